@@ -1,0 +1,31 @@
+"""The cells that buswell builds and signs off: each primitive at its smallest and largest
+parameters, taken from the bounds of its parameter class, so the two follow the bounds."""
+from __future__ import annotations
+
+from dataclasses import fields
+
+from .params import bounds
+from .primitives import GuardRing, SwitchPair, guard_ring, switch_pair
+
+
+def _at(cls, end: int, **fixed):
+    """Parameters of cls with every bounded field at its lower (end=0) or upper (end=1) bound."""
+    values = {name: lohi[end] for name, lohi in bounds(cls).items()}
+    values.update(fixed)
+    return cls(**{f.name: values[f.name] for f in fields(cls) if f.name in values})
+
+
+def cells() -> dict:
+    """{cell name: (generator, parameters)} in build order."""
+    out = {}
+    for end, tag in ((0, "min"), (1, "max")):
+        out[f"switch_pair_{tag}"] = (switch_pair, _at(SwitchPair, end))
+    for kind in ("ptap", "ntap"):
+        for end, tag in ((0, "min"), (1, "max")):
+            out[f"guard_ring_{kind}_{tag}"] = (guard_ring, _at(GuardRing, end, kind=kind))
+    return out
+
+
+def build(name: str):
+    gen, params = cells()[name]
+    return gen(params, name=name)

@@ -1,0 +1,69 @@
+"""The one MOS finger-array drawer that the primitives share.
+
+A finger array is one Activ rectangle crossed by vertical GatPoly fingers. Between and beside the
+fingers lie source/drain strips, each with a column of contacts and a Metal1 strip. The caller
+decides which strip is which net and how the gates are joined.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .geometry import Box, Drawer, even_width, fit_row
+
+
+@dataclass(frozen=True)
+class FingerArray:
+    activ: Box
+    fingers: tuple[Box, ...]  # GatPoly of each finger, with its end caps (Gat.c)
+    strips: tuple[Box, ...]  # Metal1 of each source/drain strip, left to right (fingers + 1)
+    pitch: float  # finger pitch: length plus one source/drain strip
+    endcap: float  # GatPoly extension over Activ (Gat.c)
+
+
+def strip_pitch(d: Drawer, length: float) -> float:
+    """Finger pitch: the gate plus a strip that holds one contact column (Cnt.a) spaced Cnt.f
+    from the gate on each side."""
+    t = d.tech
+    return t.snap(length + t.rule("Cnt_a") + 2 * t.rule("Cnt_f"), up=True)
+
+
+def strip_metal_width(d: Drawer, pitch: float) -> float:
+    """The widest Metal1 strip that keeps M1.b from its neighbours without reaching the width
+    (M1.e_w) at which the wider spacing M1.e applies, and that holds a Via1 (V1.a + 2 V1.c)."""
+    t = d.tech
+    w = even_width(min(pitch - t.rule("M1_e"), t.rule("M1_e_w") - t.grid), t.grid)
+    need = max(t.rule("M1_a"), t.rule("V1_a") + 2 * t.rule("V1_c"), t.rule("Cnt_a") + 2 * t.rule("M1_c"))
+    if w < need - 1e-9:
+        raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal1 strip of {need} um")
+    return round(w, 6)
+
+
+def finger_array(d: Drawer, n_fingers: int, width: float, length: float,
+                 x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = ()) -> FingerArray:
+    """Draws Activ, the GatPoly fingers with their end caps, and each strip's contacts and
+    Metal1. Strips listed in half_cut_strips get every other contact: an edge strip that serves
+    one finger then has the contact resistance per finger of an inner strip that serves two."""
+    t = d.tech
+    a, b, c = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
+    f, gc, m1c1 = t.rule("Cnt_f"), t.rule("Gat_c"), t.rule("M1_c1")
+    pitch = strip_pitch(d, length)
+    edge = c + a + f  # Activ from its edge to the first gate
+    activ = Box(x0, y0, x0 + 2 * edge + (n_fingers - 1) * pitch + length, y0 + width)
+    d.rect("Activ", activ)
+    fingers = []
+    for k in range(n_fingers):
+        gx = x0 + edge + k * pitch
+        fingers.append(d.rect("GatPoly", Box(gx, y0 - gc, gx + length, y0 + width + gc)))
+    ms = strip_metal_width(d, pitch)
+    # With half-cut strips every strip gets an even count, so that half is exact.
+    ys = [y0 + c + y for y in fit_row(width - 2 * c, a, b, t.grid, even=bool(half_cut_strips))]
+    if not ys or (half_cut_strips and len(ys) < 2):
+        raise ValueError(f"finger width {width} um holds too few contacts")
+    strips = []
+    for k in range(n_fingers + 1):
+        sx = x0 + c + a / 2 + k * pitch
+        col = ys[::2] if k in half_cut_strips else ys
+        d.cuts("Cont", [(sx, y) for y in col], a)
+        # Metal1 over the whole strip, ending M1.c1 past the contact row's ends (Cnt.c from Activ's)
+        strips.append(d.rect("Metal1", Box(sx - ms / 2, y0 + c - m1c1, sx + ms / 2, y0 + width - c + m1c1)))
+    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, gc)
