@@ -24,10 +24,11 @@ TIE_LAYERS = {"ptap": "pSD", "ntap": "NWell"}
 @dataclass(frozen=True)
 class GuardRing:
     kind: Literal["ptap", "ntap"] = "ptap"
-    # The box may be at most twice LU.a/LU.b (20 um) across, so that every point inside lies
-    # within the latch-up distance of the ring; a test holds this bound to the kit's rule.
-    inner_w: float = bounded(5.0, 1.0, 40.0, unit="um", about="width of the box inside the ring")
-    inner_h: float = bounded(5.0, 1.0, 40.0, unit="um", about="height of the box inside the ring")
+    # The box, grown by up to one contact pitch to the ring's lattice, stays under twice LU.a and
+    # LU.b across, so that every point inside lies within the latch-up distance of the ring (the
+    # guard ring's reach bench measures it; a test holds the bound to the kit's rules).
+    inner_w: float = bounded(5.0, 1.0, 39.5, unit="um", about="width of the box inside the ring")
+    inner_h: float = bounded(5.0, 1.0, 39.5, unit="um", about="height of the box inside the ring")
     # At least one contact with its Activ enclosure (Cnt.a + 2 Cnt.c); at most a few rows.
     width: float = bounded(0.5, 0.3, 2.0, unit="um", about="width of the ring's diffusion and Metal1")
 

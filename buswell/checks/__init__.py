@@ -1,0 +1,1 @@
+"""buswell's own layout checks, in KLayout Python (klayout.db)."""

@@ -1,0 +1,51 @@
+"""Runs a bench deck the way the sign-off runs it, for the project's own second simulations:
+the kit's models at a corner, .temp, .param vdd, the cells' netlists, then the deck's body.
+One ngspice run, one thread, in its own folder. Figures are read from 'name = number' lines."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def header(process: str = "tt", vdd: float = 1.2, temp: float = 27) -> str:
+    return "\n".join([
+        f"* {process}, {vdd} V, {temp} C",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_typ",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ])
+
+
+def run(deck: Path, cells: str, folder: Path, **corner) -> dict[str, float]:
+    """Figures printed by `deck` with the subcircuits in `cells`; raises DeckError on any ngspice
+    error or when nothing is printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+    lines = Path(deck).read_text().splitlines()
+    body = "\n".join(lines[1:])  # the deck's title line gives way to the header's
+    (folder / "run.sp").write_text(f"{lines[0]}\n{header(**corner)}\n.include cells.spice\n{body}\n")
+    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
+                          text=True, timeout=600)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode or re.search(r"^(Error|.*error:)", log, re.M | re.I):
+        raise DeckError(f"ngspice failed on {deck} in {folder}:\n{log[-2000:]}")
+    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, log.splitlines()) if m}
+    if not figures:
+        raise DeckError(f"{deck} printed no figure in {folder}")
+    return figures

@@ -1,0 +1,187 @@
+"""The guard-ring check (buswell/checks/ring.py) on cells drawn by tests/cases/ring_cases.py.
+Expected gate centres come from gdstk (ring_cases.gate_centres), apart from the check's klayout."""
+from __future__ import annotations
+
+import dataclasses
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent))
+from cases import ring_cases  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PREFIX = "ring-check: "
+
+
+def run(*args, env=None, cwd=ROOT):
+    r = subprocess.run([sys.executable, "-m", "buswell.checks.ring", *map(str, args)],
+                       cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
+    return r.returncode, r.stdout.splitlines(), r.stderr
+
+
+def no_verdict(out, err):
+    """An error run: nothing on stdout, and the error on stderr."""
+    return out == [] and err.startswith("ring-check: error:")
+
+
+def fail_line(cell, kind, ring, xy):
+    return f"{PREFIX}{cell}: {kind} gate at ({xy[0]:.3f}, {xy[1]:.3f}) is not inside a closed {ring} ring"
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    return ring_cases.write_all(tmp_path_factory.mktemp("ring_cases"))
+
+
+def test_ringed_pair_passes(cases):
+    assert run(cases["ringed_pair"]) == (0, [f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring"], "")
+
+
+def test_ring_removed_names_every_gate_in_order(cases):
+    path = cases["pair_without_ring"]
+    gates = ring_cases.gate_centres(path)
+    assert len(gates) == 4
+    code, out, err = run(path)
+    assert code == 1 and err == ""
+    assert out == [fail_line("pair_without_ring", "nmos", "ptap", g) for g in gates]
+
+
+def test_gates_at_one_x_are_ordered_by_y(cases):
+    gates = ring_cases.gate_centres(cases["stacked_nmos"])
+    assert len(gates) == 2 and gates[0][0] == gates[1][0] and gates[0][1] < gates[1][1]
+    assert run(cases["stacked_nmos"]) == (1, [fail_line("stacked_nmos", "nmos", "ptap", g) for g in gates], "")
+
+
+def test_one_missing_contact_opens_the_ring(cases):
+    code, out, _ = run(cases["pair_missing_contact"])
+    assert code == 1
+    assert len(out) == 4 and all(line.endswith("is not inside a closed ptap ring") for line in out)
+
+
+def test_contact_gap_at_and_just_past_the_limit(cases):
+    # contacts grown by max(Cnt.b, Cnt.b1)/2 + grid merge across a gap of up to Cnt.b1 + 2 grid
+    assert run(cases["pair_gap_at_limit"])[0] == 0
+    code, out, _ = run(cases["pair_gap_past_limit"])
+    assert code == 1 and len(out) == 4
+
+
+def test_widest_contact_gap_cnt_b1_closes(cases):
+    # rings wider than Cnt.b1_nr rows space their contacts Cnt.b1
+    for name in ("nmos_in_wide_ptap", "pmos_in_wide_ntap"):
+        assert run(cases[name]) == (0, [f"{PREFIX}{name}: 1 gates, each inside a closed ring"], "")
+
+
+def test_largest_gap_is_taken_whichever_rule_is_larger(cases):
+    import klayout.db as kdb
+
+    from buswell.checks import ring
+    from buswell.tech import load
+
+    t = load()
+    layout = kdb.Layout()
+    layout.read(str(cases["nmos_in_wide_ptap"]))
+    top = layout.top_cells()[0]
+    b, b1 = t.rule("Cnt_b"), t.rule("Cnt_b1")
+    assert b != b1
+    for lo, hi in ((b, b1), (b1, b)):
+        swapped = dataclasses.replace(t, rules={**t.rules, "Cnt_b": lo, "Cnt_b1": hi})
+        assert ring.check_cell(kdb, swapped, layout, top)[0] == 0
+
+
+def test_only_the_device_outside_the_ring_fails(tmp_path, cases):
+    path, gate = ring_cases.pair_and_outside_nmos(tmp_path)
+    pair_right = max(x for x, _ in ring_cases.gate_centres(cases["ringed_pair"]))
+    assert gate[0] > pair_right
+    assert ring_cases.gate_centres(path).count(gate) == 1
+    assert run(path) == (1, [fail_line("pair_and_outside_nmos", "nmos", "ptap", gate)], "")
+
+
+def test_ring_of_the_wrong_kind_fails(cases):
+    assert run(cases["pmos_in_ntap"]) == (0, [f"{PREFIX}pmos_in_ntap: 1 gates, each inside a closed ring"], "")
+    (gate,) = ring_cases.gate_centres(cases["pmos_in_ptap"])
+    assert run(cases["pmos_in_ptap"]) == (1, [fail_line("pmos_in_ptap", "pmos", "ntap", gate)], "")
+
+
+def test_gate_neither_nmos_nor_pmos_fails(cases):
+    (gate,) = ring_cases.gate_centres(cases["pmos_without_nwell"])
+    assert run(cases["pmos_without_nwell"]) == (1, [
+        f"{PREFIX}pmos_without_nwell: mos gate at ({gate[0]:.3f}, {gate[1]:.3f}) "
+        "is neither nmos nor pmos, so no ring kind applies"], "")
+
+
+def test_catalog_cells_pass(cases):
+    names = ["switch_pair_min", "switch_pair_max", "guard_ring_ptap_min", "guard_ring_ptap_max",
+             "guard_ring_ntap_min", "guard_ring_ntap_max"]
+    paths = [cases[n] for n in names]
+    expected = [f"{PREFIX}{n}: {len(ring_cases.gate_centres(p))} gates, each inside a closed ring"
+                for n, p in zip(names, paths)]
+    assert run(*paths) == (0, expected, "")
+
+
+@pytest.mark.parametrize("name", ["garbled", "truncated", "unknown_layer", "two_top_cells", "no_top_cell"])
+def test_unreadable_input_is_an_error(cases, name):
+    code, out, err = run(cases[name])
+    assert code == 2 and no_verdict(out, err)
+
+
+def test_missing_file_and_no_argument_are_errors(tmp_path):
+    code, out, err = run(tmp_path / "absent.gds")
+    assert code == 2 and no_verdict(out, err)
+    code, out, err = run()
+    assert code == 2 and no_verdict(out, err)
+
+
+def test_no_kit_is_an_error(cases):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    code, out, err = run(cases["ringed_pair"], env=env)
+    assert code == 2 and no_verdict(out, err)
+
+
+def test_no_klayout_is_an_error(tmp_path, cases):
+    fake = tmp_path / "shadow" / "klayout"
+    fake.mkdir(parents=True)
+    (fake / "__init__.py").write_text("raise ImportError('klayout hidden for a test')\n")
+    env = {**os.environ, "PYTHONPATH": os.pathsep.join([str(ROOT), str(fake.parent)])}
+    code, out, err = run(cases["ringed_pair"], env=env)
+    assert code == 2 and no_verdict(out, err)
+
+
+def test_a_crash_exits_2_without_a_verdict(cases, monkeypatch, capsys):
+    from buswell.checks import ring
+
+    def crash(*_):
+        raise ZeroDivisionError("a fault inside the check")
+
+    monkeypatch.setattr(ring, "check_cell", crash)
+    assert ring.main([str(cases["ringed_pair"])]) == 2
+    monkeypatch.setattr(ring, "run", crash)
+    assert ring.main([str(cases["ringed_pair"])]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("ring-check: error:") == 2
+
+
+@pytest.mark.parametrize("order", [("ringed_pair", "pair_without_ring"), ("pair_without_ring", "ringed_pair")])
+def test_worst_of_pass_and_fail_is_fail(cases, order):
+    code, out, _ = run(*(cases[n] for n in order))
+    assert code == 1
+    verdicts = {"ringed_pair": [f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring"],
+                "pair_without_ring": [fail_line("pair_without_ring", "nmos", "ptap", g)
+                                      for g in ring_cases.gate_centres(cases["pair_without_ring"])]}
+    assert out == verdicts[order[0]] + verdicts[order[1]]
+
+
+@pytest.mark.parametrize("order", [("garbled", "pair_without_ring"), ("pair_without_ring", "garbled")])
+def test_worst_of_error_and_fail_is_error(cases, order):
+    code, out, err = run(*(cases[n] for n in order))
+    assert code == 2 and err.startswith("ring-check: error:")
+    assert len(out) == 4 and all(line.startswith(f"{PREFIX}pair_without_ring: ") for line in out)
+
+
+def test_runs_as_a_file(cases):
+    r = subprocess.run([sys.executable, str(ROOT / "buswell" / "checks" / "ring.py"), str(cases["ringed_pair"])],
+                       cwd=cases["ringed_pair"].parent, capture_output=True, text=True, timeout=60)
+    assert (r.returncode, r.stdout) == (0, f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring\n")

@@ -1,0 +1,53 @@
+"""The kit loader: layers and rules come from the kit; a wrong or missing kit fails clearly."""
+import json
+
+import pytest
+
+from buswell.tech import TechError, load
+
+
+def test_layers_and_rules_come_from_the_kit():
+    t = load()
+    assert t.layer("Activ") == (1, 0)  # the kit's layer table, sg13g2.lyp
+    assert t.layer("Metal1", "text") == (8, 25)
+    assert t.rule("Cnt_a") == pytest.approx(0.16)
+    assert t.grid == pytest.approx(0.005)
+
+
+def test_a_kit_that_is_not_here_fails():
+    with pytest.raises(TechError, match="nokit"):
+        load("nokit")
+
+
+def test_no_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(TechError, match="PDK_ROOT"):
+        load.__wrapped__()
+
+
+def test_an_empty_pdk_root_fails(tmp_path):
+    with pytest.raises(TechError, match="not found"):
+        load.__wrapped__(pdk_root=str(tmp_path))
+
+
+def test_a_garbled_rule_table_fails(tmp_path):
+    kit = tmp_path / "ihp-sg13g2"
+    lyp = kit / "libs.tech/klayout/tech/sg13g2.lyp"
+    lyp.parent.mkdir(parents=True)
+    lyp.write_text("<layer-properties><properties><name>Activ.drawing</name><source>1/0@1</source>"
+                   "</properties></layer-properties>")
+    rules = kit / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    rules.parent.mkdir(parents=True)
+    rules.write_text("{ not json")
+    with pytest.raises(TechError, match="rule table"):
+        load.__wrapped__(pdk_root=str(tmp_path))
+    rules.write_text(json.dumps({"techParams": {"grid": 0.005}}))
+    t = load.__wrapped__(pdk_root=str(tmp_path))
+    assert t.layer("Activ") == (1, 0)
+    with pytest.raises(TechError, match="Cnt_a"):
+        t.rule("Cnt_a")
+
+
+def test_an_unknown_layer_fails():
+    with pytest.raises(TechError, match="Nolayer"):
+        load().layer("Nolayer")
