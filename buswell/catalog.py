@@ -20,6 +20,9 @@ def cells() -> dict:
     out = {}
     for end, tag in ((0, "min"), (1, "max")):
         out[f"switch_pair_{tag}"] = (switch_pair, _at(SwitchPair, end))
+    # The defaults: 4 fingers of 5 um, a 20 um switch at the low end of the mixer's range (the
+    # buswell architecture, section 3), where the plan's bare-device figures were taken.
+    out["switch_pair_typ"] = (switch_pair, SwitchPair())
     for kind in ("ptap", "ntap"):
         for end, tag in ((0, "min"), (1, "max")):
             out[f"guard_ring_{kind}_{tag}"] = (guard_ring, _at(GuardRing, end, kind=kind))

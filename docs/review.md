@@ -11,13 +11,13 @@ signoff/npath_mixer.toml is listed in signoff/pending.
 | finding | what covers it | state |
 |---|---|---|
 | R1. LO overlap collapses gain and attenuation at the fast corners | nothing yet; planned: `lo_buffer` with gating against the other chain, `overlap_ps` from the `tran` bench at every corner, the overlap shunt in buswell.sizing against an ideal-drive duty sweep | open: later issue (`lo_buffer` primitive, `tran` bench, sizing) |
-| R2. Row 1 can pass with no wiring resistance | signoff/npath_mixer.toml sets `parasitics = "rc"` on the block; planned: a test holding that setting, the Ron hand count of squares and vias, the datasheet's note on typical-style extraction | open: later issue (the block's `ron` bench and hand count; datasheet) |
+| R2. Row 1 can pass with no wiring resistance | signoff/npath_mixer.toml sets `parasitics = "rc"` on the block; signoff/primitives.toml sets it on every primitive, so the switch pair's Ron and mismatch rows are taken with wire resistance; tests/test_ron_pair.py: on the extracted pairs each switch's Ron lies between 1 and 1.25 times the bare kit devices, and the bare 20 um switch lies within 8 % of the plan's 33 ohm (tt) and 46.2 ohm (ss, 1.08 V, 85 C) | partly built for the primitives; the block's `ron` bench, its hand count of squares and vias, a test holding the block's rc setting and the datasheet's note: open: later issue (npath_mixer) |
 | R3. Views do not share one pin order | tests/test_pin_order.py: the `.subckt` line, the LEF pins and the GDS labels of each built cell in one order | partly built; the xschem symbol, its comparison and `[[rebuilt]]` for the block's views: open: later issue (npath_mixer views) |
 | R4. Supply current and noise figure have no hand check | nothing yet; planned: idd as a time integral, checked on a kit inverter into a cap_cmim against C V f; NF of the ideal two-path, 3.92 dB | open: later issue (`tran` and `noise` benches, tests/cases) |
 | R5. A cap between BBP and BBN counts twice, not zero | nothing yet; planned: C_IF = C_g + 2 C_d in buswell.sizing, against the ideal-switch deck in both configurations | open: later issue (sizing, `cap_array`, the baseband banks) |
 | R6. The bandwidth comparison has no transistor figure | signoff/pending lists the missing `bw` row; planned: `bw` bench, a stretch row with no limit at tt, both model comparisons failing on a missing figure | open: later issue (`bw` bench, the models of section 5) |
-| R7. The guard-ring fault can be "caught" by a crash | buswell/checks/ring.py; tests/test_ring_check.py: the exact verdict line for an unringed device, exit 2 with no verdict line on an internal error | built for the check; the block's ring fault patch with that line as `says`: open: later issue (the block's faults, section 6) |
-| R8. Primitives cannot be signed off as kind analog | signoff/primitives.toml: kind cells, `row = false`; switch_pair and guard_ring at their smallest and largest parameters, each with a bench | partly built; mirror, cap_array, lo_route, lo_buffer: open: later issue (those primitives) |
+| R7. The guard-ring fault can be "caught" by a crash | buswell/checks/ring.py; tests/test_ring_check.py: the exact verdict line for an unringed device, exit 2 with no verdict line on an internal error (missing, garbled, truncated GDS, unknown layer, a crash); signoff/primitives.toml fault `switch_pair_ring_deleted` (tests/cases/faults/switch_pair_ring_deleted.patch) with `says` the exact verdict line, caught in signoff's faults check | built for the primitives; the block's own ring fault (architecture section 6): open: later issue (npath_mixer faults) |
+| R8. Primitives cannot be signed off as kind analog | signoff/primitives.toml: kind cells, `row = false`; switch_pair (smallest, defaults, largest) and guard_ring (ptap and ntap, smallest and largest), each with a LEF and a bench; the rings' bench is refused by signoff for a device-less cell, so two 'tool:' rows stand in signoff/pending with tests/test_guard_ring_reach.py as the own check | built for switch_pair and guard_ring; mirror, cap_array, lo_route, lo_buffer: open: later issue (those primitives) |
 | R9. One CI run exceeds the time budget | nothing yet; planned: CI prints c, each bench's run count and each stage's minutes; the block keeps about 32 fingers and 12 bank units a node | open: later issue (CI timing output with the block's benches; the block's layout) |
 | R10. The noise run and the half-units fault run last | the locked limits order rows longest run first (wake, then nf); planned: the noise record fixed by count with its spread printed, the half-units fault listed first | open: later issue (`noise` bench, the block's fault list) |
 | R11. Saved vectors reach gigabytes a run | benches/wake/estimate.py reads only a linearized two-column record and refuses an uneven grid; planned: a `.save` list in every deck and a test over benches/ | open: later issue (the block's decks and the test over benches/) |
