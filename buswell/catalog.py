@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import fields
 
 from .params import bounds
-from .primitives import GuardRing, SwitchPair, guard_ring, switch_pair
+from .primitives import GuardRing, Mirror, SwitchPair, guard_ring, mirror, switch_pair
 
 
 def _at(cls, end: int, **fixed):
@@ -26,6 +26,10 @@ def cells() -> dict:
     for kind in ("ptap", "ntap"):
         for end, tag in ((0, "min"), (1, "max")):
             out[f"guard_ring_{kind}_{tag}"] = (guard_ring, _at(GuardRing, end, kind=kind))
+    for kind in ("n", "p"):
+        for pattern in ("abba", "cross"):
+            for end, tag in ((0, "min"), (1, "max")):
+                out[f"mirror_{kind}_{pattern}_{tag}"] = (mirror, _at(Mirror, end, type=kind, pattern=pattern))
     return out
 
 
