@@ -5,7 +5,11 @@ from __future__ import annotations
 from dataclasses import fields
 
 from .params import bounds
-from .primitives import GuardRing, Mirror, SwitchPair, guard_ring, mirror, switch_pair
+from .primitives import CapArray, GuardRing, Mirror, SwitchPair, cap_array, guard_ring, mirror, switch_pair
+from .primitives.cap_array import square_side
+
+# The 433 MHz paper, section II.D: the VGA's least capacitor, the unit of its 1:2:4 set.
+VGA_UNIT_F = 0.43e-12
 
 
 def _at(cls, end: int, **fixed):
@@ -30,6 +34,11 @@ def cells() -> dict:
         for pattern in ("abba", "cross"):
             for end, tag in ((0, "min"), (1, "max")):
                 out[f"mirror_{kind}_{pattern}_{tag}"] = (mirror, _at(Mirror, end, type=kind, pattern=pattern))
+    for mode in ("binary", "bank"):
+        for end, tag in ((0, "min"), (1, "max")):
+            out[f"cap_array_{mode}_{tag}"] = (cap_array, _at(CapArray, end, mode=mode))
+    side = square_side(VGA_UNIT_F)
+    out["cap_array_vga"] = (cap_array, CapArray(mode="binary", bits=3, unit_w=side, unit_l=side))
     return out
 
 

@@ -67,3 +67,36 @@ def finger_array(d: Drawer, n_fingers: int, width: float, length: float,
         # Metal1 over the whole strip, ending M1.c1 past the contact row's ends (Cnt.c from Activ's)
         strips.append(d.rect("Metal1", Box(sx - ms / 2, y0 + c - m1c1, sx + ms / 2, y0 + width - c + m1c1)))
     return FingerArray(activ, tuple(fingers), tuple(strips), pitch, gc)
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    mim: Box  # the MIM (36/0): the capacitor's area, w x l of its cap_cmim
+    vias: Box  # the extent of the Vmim array, which the top plate's TopMetal1 must enclose (TV1.d)
+    n_vias: int
+
+
+def mim_unit(d: Drawer, mim: Box, via_region: Box | None = None) -> MimUnit:
+    """The one MIM unit drawer: a MIM rectangle and its Vmim array, as the kit's cmim PCell draws
+    them (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/cmim_code.py): TV1.a cuts, MIM.d from the
+    MIM's edge, spaced twice TV1.b apart as that PCell spaces them. The caller draws the plates:
+    Metal5 under the MIM with MIM.c enclosure, TopMetal1 over the vias with TV1.d enclosure.
+    via_region, inside the MIM less MIM.d, holds the vias where a top plate must keep clear of a
+    neighbour; by default the vias fill the MIM less MIM.d."""
+    t = d.tech
+    a, enc, space = t.rule("TV1_a"), t.rule("Mim_d"), 2 * t.rule("TV1_b")
+    inner = mim.grow(-enc)
+    region = via_region or inner
+    if (region.x0 < inner.x0 - 1e-9 or region.y0 < inner.y0 - 1e-9
+            or region.x1 > inner.x1 + 1e-9 or region.y1 > inner.y1 + 1e-9):
+        raise ValueError(f"Vmim region {region} reaches within MIM.d of the MIM {mim}")
+    xs = fit_row(region.w, a, space, t.grid)
+    ys = fit_row(region.h, a, space, t.grid)
+    if not xs or not ys:
+        raise ValueError(f"a MIM of {mim.w:.3f} x {mim.h:.3f} um holds no Vmim (TV1.a + 2 MIM.d)")
+    d.rect("MIM", mim)
+    centres = [(region.x0 + x, region.y0 + y) for x in xs for y in ys]
+    d.cuts("Vmim", centres, a)
+    vias = Box(region.x0 + xs[0] - a / 2, region.y0 + ys[0] - a / 2,
+               region.x0 + xs[-1] + a / 2, region.y0 + ys[-1] + a / 2)
+    return MimUnit(mim, vias, len(centres))

@@ -4,12 +4,12 @@ from dataclasses import replace
 import pytest
 
 from buswell.params import ParamError, bounds
-from buswell.primitives import GuardRing, Mirror, SwitchPair, guard_ring, switch_pair
+from buswell.primitives import CapArray, GuardRing, Mirror, SwitchPair, guard_ring, switch_pair
 from buswell.primitives.guard_ring import contact_pitch
 from buswell.tech import load
 
 STEP = 0.005  # one grid step of the kit (checked below against the kit's grid)
-CLASSES = [SwitchPair, GuardRing, Mirror]
+CLASSES = [SwitchPair, GuardRing, Mirror, CapArray]
 
 
 def test_step_is_the_kits_grid():

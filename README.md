@@ -11,7 +11,7 @@ varactor DAC, a binary-capacitor VGA and a frequency-tracking loop.
 
 ## Commands
 
-    make          # the main job: build every view, run the ring check, sign off every configuration
+    make          # the main job: build every view, run the ring and centroid checks, sign off every configuration
     make test     # the tests: the same stages with pytest, each stage's minutes, and signoff/pending
 
 `.ci/run` installs the Python packages into a fresh virtual environment and runs `make test`.
@@ -31,8 +31,9 @@ varactor DAC, a binary-capacitor VGA and a frequency-tracking loop.
 | `buswell/tech.py` | layers (the kit's sg13g2.lyp) and rule values (the PCell library's rule table) |
 | `buswell/cell.py` | `Cell`: GDS labels, `.subckt` (Jinja2) and LEF from one pin tuple |
 | `buswell/devices.py` | the MOS finger-array drawer that the primitives share |
-| `buswell/primitives/` | `guard_ring`, `switch_pair` |
+| `buswell/primitives/` | `guard_ring`, `switch_pair`, `mirror`, `cap_array` |
 | `buswell/checks/ring.py` | every MOS gate inside a closed ring of the right kind (`make ring-check`) |
+| `buswell/checks/centroid.py` | the device groups of every pair, mirror and array share one centroid, exactly (`make centroid-check`) |
 | `buswell/catalog.py`, `buswell/build.py` | the cells built and signed off: each primitive at its smallest and largest parameters (and the switch pair at its defaults, a 20 um switch) |
 | `benches/` | ngspice decks and measurement scripts |
 | `signoff/` | configurations, the locked limits, `pending` |
