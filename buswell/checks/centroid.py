@@ -56,49 +56,18 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
+if not __package__:  # run as a file: buswell is found from the repository root
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+
 PROG = "centroid-check"
-OK, FAIL, ERROR = 0, 1, 2
 USAGE = "usage: python -m buswell.checks.centroid [--expect N] GDS [GDS ...]"
-# A GDSII stream opens with its HEADER record: length 6, record type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
 # The kit's conductors bottom up, each with the cut to the next one (None: the top of the stack).
 STACK = (("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"),
          ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None))
 KINDS = ("mos", "mim")
 DIGITS = 6  # 1e-6 um: one grid step of 5 nm moved on one of up to 5000 devices still shows
-
-
-class CheckError(Exception):
-    """The check cannot decide on this input."""
-
-
-def _error(message: str) -> None:
-    print(f"{PROG}: error: {message}", file=sys.stderr, flush=True)
-
-
-def _read(kdb, tech, path: Path):
-    """The layout and its one top cell; CheckError for anything that is not such a GDS."""
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as f:
-        head = f.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDSII stream (no HEADER record at its start)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise CheckError(f"{path}: cannot read the GDS: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = " ".join(c.name for c in tops) or "none"
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}); the check takes one")
-    known = set(tech.layers.values())
-    unknown = sorted({(i.layer, i.datatype) for i in layout.layer_infos()} - known)
-    if unknown:
-        listed = " ".join(f"{lay}/{dt}" for lay, dt in unknown)
-        raise CheckError(f"{path}: layer {listed} is not in the kit's layer table")
-    return layout, tops[0]
 
 
 def _moments(poly) -> tuple[int, int, int]:
@@ -314,54 +283,14 @@ def run(argv: list[str]) -> int:
     try:
         expect, paths = _options(argv)
     except CheckError as err:
-        _error(str(err))
+        error(PROG, str(err))
         return ERROR
-    try:
-        import klayout.db as kdb
-    except ImportError as err:
-        _error(f"KLayout's Python module klayout.db cannot be imported: {err}")
-        return ERROR
-    from buswell.tech import TechError, load
-
-    try:
-        tech = load()
-    except TechError as err:
-        _error(f"cannot load the kit: {err}")
-        return ERROR
-    worst = OK
-    for arg in paths:
-        path = Path(arg)
-        try:
-            layout, top = _read(kdb, tech, path)
-            try:
-                status, lines = check_cell(kdb, tech, layout, top, expect)
-            except CheckError as err:
-                raise CheckError(f"{path}: {top.name}: {err}") from None
-        except (CheckError, TechError) as err:
-            _error(str(err))
-            status, lines = ERROR, []
-        except Exception as err:  # an unforeseen failure is no verdict
-            _error(f"{path}: internal error: {type(err).__name__}: {err}")
-            status, lines = ERROR, []
-        for line in lines:
-            print(line)
-        sys.stdout.flush()
-        worst = max(worst, status)
-    return worst
+    return run_files(PROG, paths, lambda kdb, tech, layout, top: check_cell(kdb, tech, layout, top, expect))
 
 
 def main(argv: list[str] | None = None) -> int:
-    try:
-        return run(sys.argv[1:] if argv is None else list(argv))
-    except BaseException as err:  # whatever happens, a crash exits 2 and gives no verdict
-        try:
-            _error(f"internal error: {type(err).__name__}: {err}")
-        except BaseException:
-            pass
-        return ERROR
+    return guarded(PROG, run, sys.argv[1:] if argv is None else list(argv))
 
 
 if __name__ == "__main__":
-    if not __package__:  # run as a file: buswell is found from the repository root
-        sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
     sys.exit(main())

@@ -31,19 +31,13 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+if not __package__:  # run as a file: buswell is found from the repository root
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+
 PROG = "ring-check"
-OK, FAIL, ERROR = 0, 1, 2
-# A GDSII stream opens with its HEADER record: length 6, record type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
 RING_OF = {"nmos": "ptap", "pmos": "ntap"}
-
-
-class CheckError(Exception):
-    """The check cannot decide on this input."""
-
-
-def _error(message: str) -> None:
-    print(f"{PROG}: error: {message}", file=sys.stderr, flush=True)
 
 
 def _dbu_units(value: float, dbu: float, what: str) -> int:
@@ -51,31 +45,6 @@ def _dbu_units(value: float, dbu: float, what: str) -> int:
     if abs(n - round(n)) > 1e-6:
         raise CheckError(f"{what} of {value} um is not a whole number of the GDS's {dbu} um units")
     return int(round(n))
-
-
-def _read(kdb, tech, path: Path):
-    """The layout and its one top cell; CheckError for anything that is not such a GDS."""
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as f:
-        head = f.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDSII stream (no HEADER record at its start)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise CheckError(f"{path}: cannot read the GDS: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = " ".join(c.name for c in tops) or "none"
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}); the check takes one")
-    known = set(tech.layers.values())
-    unknown = sorted({(i.layer, i.datatype) for i in layout.layer_infos()} - known)
-    if unknown:
-        listed = " ".join(f"{lay}/{dt}" for lay, dt in unknown)
-        raise CheckError(f"{path}: layer {listed} is not in the kit's layer table")
-    return layout, tops[0]
 
 
 def check_cell(kdb, tech, layout, top) -> tuple[int, list[str]]:
@@ -132,55 +101,18 @@ def check_cell(kdb, tech, layout, top) -> tuple[int, list[str]]:
 
 def run(argv: list[str]) -> int:
     if not argv:
-        _error("no GDS given; usage: python -m buswell.checks.ring GDS [GDS ...]")
+        error(PROG, "no GDS given; usage: python -m buswell.checks.ring GDS [GDS ...]")
         return ERROR
     options = [a for a in argv if a.startswith("-")]
     if options:
-        _error(f"unknown option {options[0]}; usage: python -m buswell.checks.ring GDS [GDS ...]")
+        error(PROG, f"unknown option {options[0]}; usage: python -m buswell.checks.ring GDS [GDS ...]")
         return ERROR
-    try:
-        import klayout.db as kdb
-    except ImportError as err:
-        _error(f"KLayout's Python module klayout.db cannot be imported: {err}")
-        return ERROR
-    from buswell.tech import TechError, load
-
-    try:
-        tech = load()
-    except TechError as err:
-        _error(f"cannot load the kit: {err}")
-        return ERROR
-    worst = OK
-    for arg in argv:
-        path = Path(arg)
-        try:
-            layout, top = _read(kdb, tech, path)
-            status, lines = check_cell(kdb, tech, layout, top)
-        except (CheckError, TechError) as err:
-            _error(str(err))
-            status, lines = ERROR, []
-        except Exception as err:  # an unforeseen failure is no verdict
-            _error(f"{path}: internal error: {type(err).__name__}: {err}")
-            status, lines = ERROR, []
-        for line in lines:
-            print(line)
-        sys.stdout.flush()
-        worst = max(worst, status)
-    return worst
+    return run_files(PROG, argv, check_cell)
 
 
 def main(argv: list[str] | None = None) -> int:
-    try:
-        return run(sys.argv[1:] if argv is None else list(argv))
-    except BaseException as err:  # whatever happens, a crash exits 2 and gives no verdict
-        try:
-            _error(f"internal error: {type(err).__name__}: {err}")
-        except BaseException:
-            pass
-        return ERROR
+    return guarded(PROG, run, sys.argv[1:] if argv is None else list(argv))
 
 
 if __name__ == "__main__":
-    if not __package__:  # run as a file: buswell is found from the repository root
-        sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
     sys.exit(main())
