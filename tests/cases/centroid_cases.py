@@ -18,6 +18,9 @@ from buswell.devices import finger_array
 from buswell.geometry import Box, Drawer
 from buswell.tech import load
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/, when run as a script
+from cases import ring_cases  # noqa: E402
+
 # Device centres lie on a square of this side (um); far apart next to any device drawn here.
 PITCH = 10.0
 MIM_PITCH = 20.0
@@ -215,29 +218,9 @@ def gate_centres(path: Path) -> list[tuple[float, float]]:
 
 
 # --- inputs on which the check cannot run ------------------------------------------------------
-def garbled(folder: Path) -> Path:
-    path = Path(folder) / "garbled.gds"
-    path.write_bytes(b"this is not a GDSII stream\n" * 8)
-    return path
-
-
-def truncated(folder: Path) -> Path:
-    """The four-device case's GDS cut in half: a valid HEADER, then the stream stops."""
-    data = four_nmos(folder, "to_truncate").read_bytes()
-    path = Path(folder) / "truncated.gds"
-    path.write_bytes(data[: len(data) // 2])
-    return path
-
-
-def unknown_layer(folder: Path, layer: tuple[int, int] = (999, 7)) -> Path:
-    """The four-device case plus one rectangle on a layer/datatype that the kit does not define."""
-    if layer in load().layers.values():
-        raise ValueError(f"layer {layer} is in the kit's layer table")
-    g, d = _cell("unknown_layer")
-    for x, y, nets in ((0, 0, A), (PITCH, PITCH, A), (PITCH, 0, B), (0, PITCH, B)):
-        nmos(d, x, y, *nets)
-    g.add(gdstk.rectangle((0, 0), (1, 1), layer=layer[0], datatype=layer[1]))
-    return write(folder, "unknown_layer", g)
+# garbled, truncated and unknown_layer: the ring check's unreadable inputs serve here too (any
+# cell will do: the check must refuse the file before it looks at a device).
+garbled, truncated, unknown_layer = ring_cases.garbled, ring_cases.truncated, ring_cases.unknown_layer
 
 
 def two_top_cells(folder: Path) -> Path:
