@@ -1,8 +1,8 @@
 """GDS inputs for the centroid check (buswell/checks/centroid.py), drawn at test time with gdstk.
 
-Hand-placed cases put each device's centroid (the gate centre of a single-finger NMOS, the
+The placed cases put each device's centroid (the gate centre of a single-finger NMOS, the
 centre of a square MIM unit) on a chosen point of the kit's grid, so that each group's centroid
-is known by hand from PITCH and the grid step. Every net is named by a text on its metal.
+follows from PITCH and the grid step alone. Every net is named by a text on its metal.
 
     python tests/cases/centroid_cases.py OUTDIR     writes every case into OUTDIR
 """
