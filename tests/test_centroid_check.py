@@ -3,7 +3,6 @@ Expected centroids of the hand-placed cases come from their placement (PITCH, th
 those of the catalog's switch pairs from gdstk's gate centres, apart from the check's klayout."""
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 from fractions import Fraction
@@ -152,9 +151,9 @@ def test_digits_grow_until_unequal_centroids_print_apart():
     assert (_fixed(Fraction(-1, 400), 6), _fixed(third, 6)) == ("-0.002500", "0.333333")
 
 
-@pytest.mark.parametrize("name", ["garbled", "truncated", "unknown_layer", "two_top_cells",
-                                  "gate_without_sd", "mim_without_plate"])
-def test_unreadable_or_undecided_input_is_an_error(cases, name):
+# Unreadable GDS, a missing file, no kit, no klayout and a crash: tests/test_check_errors.py.
+@pytest.mark.parametrize("name", ["gate_without_sd", "mim_without_plate"])
+def test_undecided_input_is_an_error(cases, name):
     code, out, err = run(cases[name])
     assert code == 2 and no_verdict(out, err)
 
@@ -164,35 +163,6 @@ def test_missing_file_no_argument_and_bad_options_are_errors(tmp_path, cases):
                  ["--expect=two", cases["four_nmos"]], ["--groups", "A,B", cases["four_nmos"]]):
         code, out, err = run(*args)
         assert code == 2 and no_verdict(out, err), args
-
-
-def test_no_kit_is_an_error(cases):
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    code, out, err = run(cases["four_nmos"], env=env)
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_no_klayout_is_an_error(tmp_path, cases):
-    fake = tmp_path / "shadow" / "klayout"
-    fake.mkdir(parents=True)
-    (fake / "__init__.py").write_text("raise ImportError('klayout hidden for a test')\n")
-    env = {**os.environ, "PYTHONPATH": os.pathsep.join([str(ROOT), str(fake.parent)])}
-    code, out, err = run(cases["four_nmos"], env=env)
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_a_crash_exits_2_without_a_verdict(cases, monkeypatch, capsys):
-    from buswell.checks import centroid
-
-    def crash(*_):
-        raise ZeroDivisionError("a fault inside the check")
-
-    monkeypatch.setattr(centroid, "check_cell", crash)
-    assert centroid.main([str(cases["four_nmos"])]) == 2
-    monkeypatch.setattr(centroid, "run", crash)
-    assert centroid.main([str(cases["four_nmos"])]) == 2
-    out, err = capsys.readouterr()
-    assert out == "" and err.count("centroid-check: error:") == 2
 
 
 @pytest.mark.parametrize("order", [("four_nmos", "four_nmos_moved"), ("four_nmos_moved", "four_nmos")])

@@ -3,7 +3,6 @@ Expected gate centres come from gdstk (ring_cases.gate_centres), apart from the 
 from __future__ import annotations
 
 import dataclasses
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -120,48 +119,6 @@ def test_catalog_cells_pass(cases):
     expected = [f"{PREFIX}{n}: {len(ring_cases.gate_centres(p))} gates, each inside a closed ring"
                 for n, p in zip(names, paths)]
     assert run(*paths) == (0, expected, "")
-
-
-@pytest.mark.parametrize("name", ["garbled", "truncated", "unknown_layer", "two_top_cells", "no_top_cell"])
-def test_unreadable_input_is_an_error(cases, name):
-    code, out, err = run(cases[name])
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_missing_file_and_no_argument_are_errors(tmp_path):
-    code, out, err = run(tmp_path / "absent.gds")
-    assert code == 2 and no_verdict(out, err)
-    code, out, err = run()
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_no_kit_is_an_error(cases):
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    code, out, err = run(cases["ringed_pair"], env=env)
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_no_klayout_is_an_error(tmp_path, cases):
-    fake = tmp_path / "shadow" / "klayout"
-    fake.mkdir(parents=True)
-    (fake / "__init__.py").write_text("raise ImportError('klayout hidden for a test')\n")
-    env = {**os.environ, "PYTHONPATH": os.pathsep.join([str(ROOT), str(fake.parent)])}
-    code, out, err = run(cases["ringed_pair"], env=env)
-    assert code == 2 and no_verdict(out, err)
-
-
-def test_a_crash_exits_2_without_a_verdict(cases, monkeypatch, capsys):
-    from buswell.checks import ring
-
-    def crash(*_):
-        raise ZeroDivisionError("a fault inside the check")
-
-    monkeypatch.setattr(ring, "check_cell", crash)
-    assert ring.main([str(cases["ringed_pair"])]) == 2
-    monkeypatch.setattr(ring, "run", crash)
-    assert ring.main([str(cases["ringed_pair"])]) == 2
-    out, err = capsys.readouterr()
-    assert out == "" and err.count("ring-check: error:") == 2
 
 
 @pytest.mark.parametrize("order", [("ringed_pair", "pair_without_ring"), ("pair_without_ring", "ringed_pair")])

@@ -27,14 +27,7 @@ MIM_PITCH = 20.0
 WIDTH = 1.0  # NMOS finger width (um): half of it is on the grid, so the gate centre is too
 
 
-def write(folder: Path, stem: str, *cells: gdstk.Cell) -> Path:
-    """A GDS of these cells, in um with 1 nm resolution like buswell's own GDS."""
-    lib = gdstk.Library(name=stem, unit=1e-6, precision=1e-9)
-    for c in cells:
-        lib.add(c)
-    path = Path(folder) / f"{stem}.gds"
-    lib.write_gds(path)
-    return path
+write = ring_cases.write  # a GDS of some cells, in um with 1 nm resolution like buswell's own
 
 
 def _label(d: Drawer, metal: str, text: str, x: float, y: float) -> None:
