@@ -45,3 +45,32 @@ def cells() -> dict:
 def build(name: str):
     gen, params = cells()[name]
     return gen(params, name=name)
+
+
+def groups(name: str) -> int:
+    """How many device groups the centroid check must find in a cell: a pair's two switches, a
+    mirror's A and B, each bottom net of a cap array (pins B0 ..); 0 for a cell with no groups."""
+    if name.startswith(("switch_pair_", "mirror_")):
+        return 2
+    if name.startswith("cap_array_"):
+        return sum(1 for pin in build(name).pin_names if pin[0] == "B" and pin[1:].isdigit())
+    return 0
+
+
+def centroid_args(gds_dir: str) -> list[str]:
+    """Arguments of buswell.checks.centroid for every cell with groups: --expect N GDS .."""
+    out = []
+    for name in cells():
+        n = groups(name)
+        if n:
+            out += ["--expect", str(n), f"{gds_dir}/{name}.gds"]
+    return out
+
+
+if __name__ == "__main__":
+    import sys
+
+    if sys.argv[1:2] == ["centroid-args"] and len(sys.argv) == 3:
+        print(" ".join(centroid_args(sys.argv[2])))
+    else:
+        sys.exit("usage: python -m buswell.catalog centroid-args GDS_DIR")

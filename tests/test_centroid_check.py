@@ -184,3 +184,38 @@ def test_runs_as_a_file(cases):
                        cwd=cases["four_nmos"].parent, capture_output=True, text=True, timeout=60)
     assert (r.returncode, r.stdout.splitlines()[-1]) == (0, f"{P}four_nmos: 2 groups coincide at "
                                                             f"{xy(cc.PITCH / 2, cc.PITCH / 2)}")
+
+
+@pytest.mark.parametrize("first", ["four_nmos", "four_mim"])
+def test_each_expect_applies_to_the_files_after_it(cases, first):
+    """--expect 3 before one file and --expect 2 before the other, in both orders: only the file
+    under 3 fails, with its own count."""
+    other = "four_mim" if first == "four_nmos" else "four_nmos"
+    code, out, _ = run("--expect", 3, cases[first], "--expect", 2, cases[other])
+    assert code == 1
+    assert [line for line in out if "expected" in line] == [f"{P}{first}: 2 groups found, 3 expected"]
+    assert f"{P}{other}: 2 groups coincide at" in "\n".join(out)
+
+
+def test_an_array_that_lost_a_bit_fails_on_the_catalogs_count(tmp_path):
+    """The VGA's array with bit 0's one MIM (at the array's centre) taken out keeps two coincident
+    groups, B1 and B2; the count the catalog gives (its three bottom nets) still fails it."""
+    import gdstk
+    from buswell import catalog
+    from buswell.tech import load
+
+    paths = catalog.build("cap_array_vga").write(tmp_path, tmp_path)
+    lib = gdstk.read_gds(str(paths["gds"]))
+    (top,) = lib.top_level()
+    mim = load().layer("MIM")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+    bit0 = [q for q in top.polygons if (q.layer, q.datatype) == mim and q.contain(centre)]
+    assert len(bit0) == 1 and catalog.groups("cap_array_vga") == 3
+    top.remove(*bit0)
+    lost = tmp_path / "lost.gds"
+    lib.write_gds(str(lost))
+    code, out, _ = run("--expect", catalog.groups("cap_array_vga"), lost)
+    assert code == 1 and out[-1] == f"{P}cap_array_vga: 2 groups found, 3 expected", out
+    code, _, _ = run("--expect", 2, lost)
+    assert code == 0  # the fixed count of two would have missed it

@@ -1,6 +1,8 @@
 """centroid-check: the device groups of a layout share one centroid, exactly, on the drawn grid.
 
-    python -m buswell.checks.centroid [--expect N] GDS [GDS ...]
+    python -m buswell.checks.centroid [--expect N] GDS [GDS ...] [--expect N GDS ...]
+
+Each --expect N applies to the GDS after it, up to the next --expect.
 
 Each GDS holds exactly one top cell; it is flattened and read back on the kit's layers
 (buswell.tech). Messages name the top cell.
@@ -62,7 +64,7 @@ if not __package__:  # run as a file: buswell is found from the repository root
 from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
 
 PROG = "centroid-check"
-USAGE = "usage: python -m buswell.checks.centroid [--expect N] GDS [GDS ...]"
+USAGE = "usage: python -m buswell.checks.centroid [--expect N] GDS [GDS ...] [--expect N GDS ...]"
 # The kit's conductors bottom up, each with the cut to the next one (None: the top of the stack).
 STACK = (("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"),
          ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None))
@@ -253,8 +255,9 @@ def check_cell(kdb, tech, layout, top, expect: int = 0) -> tuple[int, list[str]]
     return status, lines + (passed if status == OK else [])
 
 
-def _options(argv: list[str]) -> tuple[int, list[str]]:
-    """(--expect value or 0, the GDS paths); CheckError for a bad command line."""
+def _options(argv: list[str]) -> list[tuple[int, str]]:
+    """(expected groups or 0, GDS path) for each path: an --expect N applies to the paths after
+    it, up to the next --expect. CheckError for a bad command line."""
     expect, paths, i = 0, [], 0
     while i < len(argv):
         arg = argv[i]
@@ -272,20 +275,24 @@ def _options(argv: list[str]) -> tuple[int, list[str]]:
         elif arg.startswith("-"):
             raise CheckError(f"unknown option {arg}; {USAGE}")
         else:
-            paths.append(arg)
+            paths.append((expect, arg))
         i += 1
     if not paths:
         raise CheckError(f"no GDS given; {USAGE}")
-    return expect, paths
+    return paths
 
 
 def run(argv: list[str]) -> int:
     try:
-        expect, paths = _options(argv)
+        paths = _options(argv)
     except CheckError as err:
         error(PROG, str(err))
         return ERROR
-    return run_files(PROG, paths, lambda kdb, tech, layout, top: check_cell(kdb, tech, layout, top, expect))
+    worst = OK
+    for expect, path in paths:
+        worst = max(worst, run_files(PROG, [path], lambda kdb, tech, layout, top, n=expect:
+                                     check_cell(kdb, tech, layout, top, n)))
+    return worst
 
 
 def main(argv: list[str] | None = None) -> int:
