@@ -9,6 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .geometry import Box, Drawer, even_width, fit_row
+from .params import ParamError
 
 
 @dataclass(frozen=True)
@@ -36,6 +37,30 @@ def strip_metal_width(d: Drawer, pitch: float) -> float:
     if w < need - 1e-9:
         raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal1 strip of {need} um")
     return round(w, 6)
+
+
+def strip_metal2_width(d: Drawer, pitch: float) -> float:
+    """The widest Metal2 over a strip that keeps Mn.b from its neighbours without reaching the
+    width (Mn.e_w) at which the wider spacing Mn.e applies; it holds a Via1 and a Via2."""
+    t = d.tech
+    return even_width(min(pitch - t.rule("Mn_e"), t.rule("Mn_e_w") - t.grid), t.grid)
+
+
+def via1_column(d: Drawer, strip: Box) -> list[float]:
+    """Centres (y) of the Via1 column that a strip's Metal1 holds with V1.c1 end caps: an even
+    count, at least two, so that a strip beside the array's edge can take exactly half."""
+    t = d.tech
+    v1c1 = t.rule("V1_c1")
+    ys = [strip.y0 + v1c1 + y for y in fit_row(strip.h - 2 * v1c1, t.rule("V1_a"), t.rule("V1_b"), t.grid, even=True)]
+    if len(ys) < 2:
+        raise ParamError(f"a strip of {strip.h:.3f} um holds fewer than two Via1")
+    return ys
+
+
+def area_growth(d: Drawer, width: float, length: float, rule: str = "Mn_d") -> float:
+    """How far a pad of width x length must grow at each end to reach the least area `rule`."""
+    t = d.tech
+    return t.snap(max(0.0, (t.rule(rule) / width - length) / 2), up=True)
 
 
 def finger_array(d: Drawer, n_fingers: int, width: float, length: float,

@@ -18,6 +18,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 RULES = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class TechError(RuntimeError):
@@ -47,16 +48,19 @@ class Tech:
             raise TechError(f"rule {key} is not a number in the kit's rule table: {value!r}")
         return float(value)
 
-    def size(self, key: str) -> float:
-        """A size written with a unit suffix in the rule table ('10u'), in um."""
-        value = str(self.rules.get(key, ""))
-        scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
-        if value and value[-1] in scale:
+    def value(self, key: str) -> float:
+        """A value written with an SI suffix in the rule table ('10u', '1.5m', '40p'), in SI units."""
+        text = str(self.rules.get(key, "")).strip()
+        if text and text[-1] in _SI:
             try:
-                return float(value[:-1]) * scale[value[-1]]
+                return float(text[:-1]) * _SI[text[-1]]
             except ValueError:
                 pass
-        raise TechError(f"rule {key} is not a size with a unit in the kit's rule table: {value!r}")
+        raise TechError(f"rule {key} is not a value with an SI suffix in the kit's rule table: {text!r}")
+
+    def size(self, key: str) -> float:
+        """A length written with an SI suffix in the rule table ('10u'), in um."""
+        return round(self.value(key) * 1e6, 9)
 
     @property
     def grid(self) -> float:

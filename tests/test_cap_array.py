@@ -29,8 +29,8 @@ from deckrun import DeckError, run
 
 from buswell.params import ParamError, bounds
 from buswell.primitives.cap_array import (LEAST_SIDE, LEAST_SIDE_BARE, PATTERNS, CapArray, cap_array,
-                                          kit_value, square_side, unit_capacitance)
-from buswell.tech import TechError, load
+                                          square_side, unit_capacitance)
+from buswell.tech import load
 from buswell import catalog
 from buswell.catalog import VGA_UNIT_F
 
@@ -151,7 +151,7 @@ def test_bounds_follow_the_kit():
     assert b["unit_w"][0] == b["unit_l"][0] == LEAST_SIDE
     assert LEAST_SIDE >= max(t.rule("Mim_a"), t.size("cmim_minLW"), math.sqrt(t.rule("Mim_f")))
     hi = b["unit_w"][1]
-    assert unit_capacitance(hi, hi, t) <= kit_value(t, "cmim_maxC") < unit_capacitance(hi + step, hi + step, t)
+    assert unit_capacitance(hi, hi, t) <= t.value("cmim_maxC") < unit_capacitance(hi + step, hi + step, t)
     assert hi * hi <= t.rule("Mim_g")
     # MIM.gR stands in the DRC deck's rule table, not in the PCells' that buswell.tech reads
     deck = json.loads((t.root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())
@@ -179,13 +179,6 @@ def test_just_past_each_limit_in_the_drawer(tmp_path, p, fixed, match):
         cap_array(p).write(tmp_path, tmp_path)
     assert list(tmp_path.iterdir()) == []
     cap_array(replace(p, **fixed))  # one step inside draws
-
-
-def test_a_garbled_kit_value_fails():
-    t = load()
-    bad = replace(t, rules=dict(t.rules, cmim_caspec="1.5x"))
-    with pytest.raises(TechError, match="cmim_caspec"):
-        kit_value(bad, "cmim_caspec")
 
 
 # bench ----------------------------------------------------------------------------------------
@@ -253,7 +246,7 @@ def test_unit_at_tt_against_the_kit_coefficients(tmp_path, built):
     t = load()
     f = run(DECK, "".join(paths["spice"].read_text() for _, paths in built.values()), tmp_path)
     w = l = CELLS["cap_array_vga"].unit_w
-    hand = w * l * 1e-12 * kit_value(t, "cmim_caspec") + 2 * (w + l) * 1e-6 * kit_value(t, "cmim_cpspec")
+    hand = w * l * 1e-12 * t.value("cmim_caspec") + 2 * (w + l) * 1e-6 * t.value("cmim_cpspec")
     assert f["c_unit_vga_ff"] == pytest.approx(1e15 * hand, rel=0.02)
     assert abs(1e15 * hand - 430) < 1  # the 433 MHz paper's 0.43 pF, to the grid
 

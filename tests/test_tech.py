@@ -51,3 +51,20 @@ def test_a_garbled_rule_table_fails(tmp_path):
 def test_an_unknown_layer_fails():
     with pytest.raises(TechError, match="Nolayer"):
         load().layer("Nolayer")
+
+
+def test_values_with_an_si_suffix():
+    t = load()
+    assert t.value("cmim_caspec") == pytest.approx(1.5e-3)  # F/m2: the kit's '1.5m'
+    assert t.value("cmim_cpspec") == pytest.approx(40e-12)
+    assert t.size("nmos_maxW") == pytest.approx(10.0)  # um: the kit's '10u'
+
+
+@pytest.mark.parametrize("text", ["1.5x", "1.5", "", "u"])
+def test_a_garbled_or_unsuffixed_value_fails(text):
+    from dataclasses import replace
+
+    t = load()
+    bad = replace(t, rules=dict(t.rules, cmim_caspec=text))
+    with pytest.raises(TechError, match="cmim_caspec"):
+        bad.value("cmim_caspec")

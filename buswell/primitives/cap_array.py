@@ -68,33 +68,19 @@ PATTERNS = {
 LEAST_SIDE = 4.0  # um, the lower bound of unit_w and unit_l
 LEAST_SIDE_BARE = 10.0  # um, without dummies
 
-_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def kit_value(t: Tech, key: str) -> float:
-    """A value of the kit's rule table written with an SI suffix ('1.5m', '40p'), in SI units."""
-    text = str(t.rules.get(key, "")).strip()
-    try:
-        if text and text[-1] in _SI:
-            return float(text[:-1]) * _SI[text[-1]]
-        return float(text)
-    except ValueError:
-        raise TechError(f"{key} is not a number in the kit's rule table: {text!r}") from None
-
-
 def unit_capacitance(w: float, l: float, t: Tech | None = None) -> float:
     """The kit's cap_cmim of w x l um, in F: area x cmim_caspec plus perimeter x cmim_cpspec
     (the model's CJ and CJSW, libs.tech/ngspice/models/capacitors_mod.lib, cmim_core)."""
     t = t or load()
     area = w * l * 1e-12
     perimeter = 2 * (w + l) * 1e-6
-    return area * kit_value(t, "cmim_caspec") + perimeter * kit_value(t, "cmim_cpspec")
+    return area * t.value("cmim_caspec") + perimeter * t.value("cmim_cpspec")
 
 
 def square_side(c: float, t: Tech | None = None) -> float:
     """The side in um, on two grid steps, of the square cap_cmim nearest to c farads."""
     t = t or load()
-    a, p = kit_value(t, "cmim_caspec") * 1e-12, kit_value(t, "cmim_cpspec") * 1e-6
+    a, p = t.value("cmim_caspec") * 1e-12, t.value("cmim_cpspec") * 1e-6
     side = (-4 * p + math.sqrt(16 * p * p + 4 * a * c)) / (2 * a)  # a s^2 + 4 p s = c
     step = 2 * t.grid
     lo = math.floor(side / step) * step
@@ -163,7 +149,7 @@ def cap_array(p: CapArray, tech: Tech | None = None, name: str | None = None) ->
         raise ParamError(f"CapArray: a unit of {area:.4f} um2 is under MIM.f ({t.rule('Mim_f')} um2)")
     if area > t.rule("Mim_g") + 1e-9:
         raise ParamError(f"CapArray: a unit of {area:.1f} um2 is over MIM.g ({t.rule('Mim_g')} um2)")
-    if c_unit > kit_value(t, "cmim_maxC") * (1 + 1e-9):
+    if c_unit > t.value("cmim_maxC") * (1 + 1e-9):
         raise ParamError(f"CapArray: a unit of {c_unit * 1e12:.4f} pF is over the kit's cmim_maxC")
 
     rows, n_nets = _grid_cells(p)

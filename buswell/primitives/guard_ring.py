@@ -18,9 +18,6 @@ from ..geometry import Box, Drawer
 from ..params import ParamError, bounded, check
 from ..tech import Tech, load
 
-TIE_LAYERS = {"ptap": "pSD", "ntap": "NWell"}
-
-
 @dataclass(frozen=True)
 class GuardRing:
     kind: Literal["ptap", "ntap"] = "ptap"
@@ -41,6 +38,13 @@ class RingShape:
     inner: Box  # the box inside the ring, after it was grown to the contact lattice
     outer: Box  # the ring's outer edge (Activ and Metal1)
     pin: Box  # Metal1 of the bottom side, where the pin B is labelled
+
+
+def clearance(t: Tech) -> float:
+    """How far a ring keeps from the devices it encloses: twice the largest of the spacings that
+    apply between them (Act.b diffusion, M1.e wide Metal1, Gat.d poly to Activ, and pSD.c1 with
+    Cnt.g1 from the ptap implant to an n+ contact)."""
+    return 2 * max(t.rule("Act_b"), t.rule("M1_e"), t.rule("Gat_d"), t.rule("pSD_c1") + t.rule("Cnt_g1"))
 
 
 def contact_pitch(t: Tech, width: float) -> tuple[float, int]:

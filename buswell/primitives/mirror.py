@@ -37,11 +37,11 @@ from typing import Literal
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import finger_array
-from ..geometry import Box, Drawer, even_width, fit_row
+from ..devices import area_growth, finger_array, strip_metal2_width, via1_column
+from ..geometry import Box, Drawer, fit_row
 from ..params import ParamError, bounded, check
 from ..tech import Tech, load
-from .guard_ring import draw_ring
+from .guard_ring import clearance, draw_ring
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 KIT_SIZES = {"n": "nmos", "p": "pmos"}  # prefix of the kit's size keys (nmos_minL, pmos_maxW)
@@ -118,7 +118,7 @@ def _row(d: Drawer, p: Mirror, units: list[str], reach: dict | None = None) -> d
     t = d.tech
     a, cd, gc = t.rule("Cnt_a"), t.rule("Cnt_d"), t.rule("Gat_c")
     m1c1, m1e = t.rule("M1_c1"), t.rule("M1_e")
-    v1, v1b, v1c1 = t.rule("V1_a"), t.rule("V1_b"), t.rule("V1_c1")
+    v1 = t.rule("V1_a")
     mnb, mnc1, vn, vnb = t.rule("Mn_b"), t.rule("Mn_c1"), t.rule("Vn_a"), t.rule("Vn_b")
     fingers = finger_pattern(units)
     n = len(fingers)
@@ -165,12 +165,10 @@ def _row(d: Drawer, p: Mirror, units: list[str], reach: dict | None = None) -> d
     # reaches S through its tie; Metal2 over them: drains to their buses, S to a pad with Via2.
     # The S strips beside the dummies serve one active finger each and carry half the contacts,
     # Via1 and Via2 of an inner S strip, which serves two: every finger sees the same cuts.
-    mw2 = even_width(min(fa.pitch - t.rule("Mn_e"), t.rule("Mn_e_w") - t.grid), t.grid)
+    mw2 = strip_metal2_width(d, fa.pitch)
     spans, s_cuts = {}, []
     for i, s in enumerate(strips[1:-1], start=1):
-        ys = [s.y0 + v1c1 + y for y in fit_row(s.h - 2 * v1c1, v1, v1b, t.grid, even=True)]
-        if len(ys) < 2:
-            raise ParamError(f"Mirror: a finger of {p.finger_w} um holds fewer than two Via1")
+        ys = via1_column(d, s)
         lo, hi = ys[0] - v1 / 2 - mnc1, ys[-1] + v1 / 2 + mnc1
         half = i in edge
         d.cuts("Via1", [(s.cx, y) for y in (ys[::2] if half else ys)], v1)
@@ -180,7 +178,7 @@ def _row(d: Drawer, p: Mirror, units: list[str], reach: dict | None = None) -> d
             d.cuts("Via2", [(s.cx, y) for y in vs], vn)
             s_cuts += [(s.cx, y) for y in vs]
             # grown about its centre to the least Metal2 area (Mn.d) where the strip is short
-            grow = t.snap(max(0.0, (t.rule("Mn_d") / mw2 - (hi - lo)) / 2), up=True)
+            grow = area_growth(d, mw2, hi - lo)
             lo, hi = lo - grow, hi + grow
         spans[i] = (lo, hi)
     top = max(hi for i, (lo, hi) in spans.items() if nets[i] != "DA")
@@ -280,11 +278,10 @@ def mirror(p: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell
         raise ParamError(f"Mirror: {p} needs a source plate wider than Slt.c ({slit} um)")
     plate = d.rect("Metal3", plate)
 
-    # The ring, around everything, with every spacing met (as switch_pair's).
+    # The ring, around everything, with every spacing met.
     (bx0, by0), (bx1, by1) = g.bounding_box()
     core = Box(bx0, by0, bx1, by1)
-    clear = 2 * max(t.rule("Act_b"), t.rule("M1_e"), t.rule("Gat_d"), t.rule("pSD_c1") + t.rule("Cnt_g1"))
-    ring = draw_ring(d, RINGS[p.type], core.grow(clear), p.ring_w)
+    ring = draw_ring(d, RINGS[p.type], core.grow(clearance(t)), p.ring_w)
 
     model = MODELS[p.type]
     na, nb = p.unit_fingers, p.ratio * p.unit_fingers

@@ -20,11 +20,11 @@ from dataclasses import dataclass
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import finger_array
-from ..geometry import Box, Drawer, even_width, fit_row
+from ..devices import area_growth, finger_array, strip_metal2_width, via1_column
+from ..geometry import Box, Drawer, fit_row
 from ..params import ParamError, bounded, check
 from ..tech import Tech, load
-from .guard_ring import draw_ring
+from .guard_ring import clearance, draw_ring
 
 MODEL = "sg13_lv_nmos"
 # Buses are this many um wide: a design choice, about 2 squares of Metal2 or Metal3 across a
@@ -75,7 +75,7 @@ def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None
     g = gdstk.Cell(name)
     d = Drawer(t, g)
     a, cd, gb = t.rule("Cnt_a"), t.rule("Cnt_d"), t.rule("Gat_b")
-    m1c1, v1, v1b, v1c1 = t.rule("M1_c1"), t.rule("V1_a"), t.rule("V1_b"), t.rule("V1_c1")
+    m1c1, v1 = t.rule("M1_c1"), t.rule("V1_a")
     mnc1, vn, vnb = t.rule("Mn_c1"), t.rule("Vn_a"), t.rule("Vn_b")
 
     n = 2 * p.fingers
@@ -100,12 +100,10 @@ def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None
         gate_bus[s] = d.rect("Metal1", bar)
 
     # Via1 columns on every strip; Metal2 over them.
-    mw2 = even_width(min(fa.pitch - t.rule("Mn_e"), t.rule("Mn_e_w") - t.grid), t.grid)
+    mw2 = strip_metal2_width(d, fa.pitch)
     cols = {}
     for i, s in enumerate(fa.strips):
-        ys = [s.y0 + v1c1 + y for y in fit_row(s.h - 2 * v1c1, v1, v1b, t.grid, even=True)]
-        if len(ys) < 2:
-            raise ParamError(f"SwitchPair: a finger of {p.finger_w} um holds fewer than two Via1")
+        ys = via1_column(d, s)
         if i in (0, n):
             ys = ys[::2]
         d.cuts("Via1", [(s.cx, y) for y in ys], v1)
@@ -113,7 +111,7 @@ def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None
 
     # The ring (or its bottom side), around the devices with every spacing met.
     core = fa.activ.union(bars["A"]).union(bars["B"])
-    clear = 2 * max(t.rule("Act_b"), t.rule("M1_e"), t.rule("Gat_d"), t.rule("pSD_c1") + t.rule("Cnt_g1"))
+    clear = clearance(t)
     ring = draw_ring(d, "ptap", core.grow(clear), p.ring_w, sides="all" if p.ring else "bottom")
     top = ring.outer.y1 if p.ring else core.y1 + clear + p.ring_w
     bus = {"OUT1": Box(ring.outer.x0, top + t.rule("Mn_b"), ring.outer.x1, top + t.rule("Mn_b") + BUS_W),
@@ -131,8 +129,7 @@ def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None
             d.rect("Metal2", Box(s.cx - mw2 / 2, bus["OUT2"].y0, s.cx + mw2 / 2, hi))
         else:
             # a pad, grown about its centre to the least Metal2 area (Mn.d) where the strip is short
-            grow = max(0.0, (t.rule("Mn_d") / mw2 - (hi - lo)) / 2)
-            grow = t.snap(grow, up=True)
+            grow = area_growth(d, mw2, hi - lo)
             d.rect("Metal2", Box(s.cx - mw2 / 2, lo - grow, s.cx + mw2 / 2, hi + grow))
             ys = [lo + mnc1 + y for y in fit_row(hi - lo - 2 * mnc1, vn, vnb, t.grid)]
             d.cuts("Via2", [(s.cx, y) for y in ys], vn)
