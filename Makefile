@@ -1,16 +1,32 @@
-# buswell's flow. `make` runs the main job (views, the ring and centroid checks, sign-off of every
-# configuration); `make test` runs the tests (the same, plus pytest, with each stage's minutes).
-PYTHON ?= python3
-STAGE := tools/stage
+# ==================================================================================================
+# Makefile
+# Views, layout checks, tests and sign-off
+# ==================================================================================================
+VENV    := .venv
+PYTHON  := $(CURDIR)/$(VENV)/bin/python
+STAMP   := $(VENV)/installed
+STAGE   := tools/stage
 CONFIGS := signoff/primitives.toml signoff/npath_mixer.toml
 
-.PHONY: all views update-views ring-check centroid-check signoff pytest test pending clean
+# Sign-off's command benches call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv views update-views ring-check centroid-check signoff pytest test pending clean
 
 all: signoff
 
-# GDS into build/gds, SPICE and LEF into build/views; the committed views/ must equal the latter
-# ([[rebuilt]] in signoff/primitives.toml). `make update-views` copies them over.
-views:
+# Environment --------------------------------------------------------------------------------------
+# An editable install, so that pip writes no build/lib or build/bdist.* into the flow's build/.
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# Views --------------------------------------------------------------------------------------------
+views: $(STAMP)
 	rm -rf build/gds build/views
 	$(PYTHON) -m buswell.build --gds build/gds --views build/views
 
@@ -20,19 +36,19 @@ update-views: views
 include mk/ring-check.mk
 include mk/centroid-check.mk
 
-# Sign-off: the project's own checks first, then `signoff run` on every configuration. Only a
-# last line SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending.
+# Sign-off -----------------------------------------------------------------------------------------
 signoff: views ring-check centroid-check
-	@for c in $(CONFIGS); do signoff run $$c || exit $$?; done
-
-pytest: views
-	$(PYTHON) -m pytest -q
+	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 pending:
 	@echo "signoff/pending: what is not met yet"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-test:
+# Tests --------------------------------------------------------------------------------------------
+pytest: views
+	$(PYTHON) -m pytest -q
+
+test: $(STAMP)
 	@$(STAGE) views $(MAKE) -s views
 	@$(STAGE) ring-check $(MAKE) -s ring-check
 	@$(STAGE) centroid-check $(MAKE) -s centroid-check

@@ -1,127 +1,216 @@
-"""The one MOS finger-array drawer that the primitives share.
-
-A finger array is one Activ rectangle crossed by vertical GatPoly fingers. Between and beside the
-fingers lie source/drain strips, each with a column of contacts and a Metal1 strip. The caller
-decides which strip is which net and how the gates are joined.
-"""
+# ==================================================================================================
+# devices.py
+# Finger arrays, guard rings and MIM units
+# ==================================================================================================
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .geometry import Box, Drawer, even_width, fit_row
-from .params import ParamError
+from .params import ParamError, bounded
+from .tech import Tech
+
+# Drain and output buses of the pair and the mirror. A few squares across a 5 um finger, far
+# below the devices' own resistance.
+BUS_WIDTH = 1.0  # um
 
 
+def ring_width():
+    """The guard-ring width field that every ringed primitive offers."""
+    return bounded(0.5, 0.3, 2.0, unit="um", about="width of the guard ring")
+
+
+# Finger array -------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class FingerArray:
-    activ: Box
-    fingers: tuple[Box, ...]  # GatPoly of each finger, with its end caps (Gat.c)
-    strips: tuple[Box, ...]  # Metal1 of each source/drain strip, left to right (fingers + 1)
-    pitch: float  # finger pitch: length plus one source/drain strip
-    endcap: float  # GatPoly extension over Activ (Gat.c)
+    activ:   Box
+    fingers: tuple[Box, ...]  # GatPoly with end caps
+    strips:  tuple[Box, ...]  # Metal1 of each source/drain strip, left to right
+    pitch:   float
+    endcap:  float
 
 
 def strip_pitch(d: Drawer, length: float) -> float:
-    """Finger pitch: the gate plus a strip that holds one contact column (Cnt.a) spaced Cnt.f
-    from the gate on each side."""
     t = d.tech
     return t.snap(length + t.rule("Cnt_a") + 2 * t.rule("Cnt_f"), up=True)
 
 
 def strip_metal_width(d: Drawer, pitch: float) -> float:
-    """The widest Metal1 strip that keeps M1.b from its neighbours without reaching the width
-    (M1.e_w) at which the wider spacing M1.e applies, and that holds a Via1 (V1.a + 2 V1.c)."""
+    """Metal1 strips stop one grid step short of M1.e_w, so the narrow spacing M1.b still holds
+    between neighbours."""
     t = d.tech
-    w = even_width(min(pitch - t.rule("M1_e"), t.rule("M1_e_w") - t.grid), t.grid)
+    width = even_width(min(pitch - t.rule("M1_e"), t.rule("M1_e_w") - t.grid), t.grid)
     need = max(t.rule("M1_a"), t.rule("V1_a") + 2 * t.rule("V1_c"), t.rule("Cnt_a") + 2 * t.rule("M1_c"))
-    if w < need - 1e-9:
+    if width < need - 1e-9:
         raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal1 strip of {need} um")
-    return round(w, 6)
+    return round(width, 6)
 
 
 def strip_metal2_width(d: Drawer, pitch: float) -> float:
-    """The widest Metal2 over a strip that keeps Mn.b from its neighbours without reaching the
-    width (Mn.e_w) at which the wider spacing Mn.e applies; it holds a Via1 and a Via2."""
     t = d.tech
     return even_width(min(pitch - t.rule("Mn_e"), t.rule("Mn_e_w") - t.grid), t.grid)
 
 
 def via1_column(d: Drawer, strip: Box) -> list[float]:
-    """Centres (y) of the Via1 column that a strip's Metal1 holds with V1.c1 end caps: an even
-    count, at least two, so that a strip beside the array's edge can take exactly half."""
+    """The count is even and at least two, so that an edge strip can take exactly half."""
     t = d.tech
-    v1c1 = t.rule("V1_c1")
-    ys = [strip.y0 + v1c1 + y for y in fit_row(strip.h - 2 * v1c1, t.rule("V1_a"), t.rule("V1_b"), t.grid, even=True)]
+    end = t.rule("V1_c1")
+    rows = fit_row(strip.h - 2 * end, t.rule("V1_a"), t.rule("V1_b"), t.grid, even=True)
+    ys = [strip.y0 + end + y for y in rows]
     if len(ys) < 2:
         raise ParamError(f"a strip of {strip.h:.3f} um holds fewer than two Via1")
     return ys
 
 
 def area_growth(d: Drawer, width: float, length: float, rule: str = "Mn_d") -> float:
-    """How far a pad of width x length must grow at each end to reach the least area `rule`."""
+    """Growth at each end of a pad that brings it to the least area of `rule`."""
     t = d.tech
     return t.snap(max(0.0, (t.rule(rule) / width - length) / 2), up=True)
 
 
 def finger_array(d: Drawer, n_fingers: int, width: float, length: float,
                  x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = ()) -> FingerArray:
-    """Draws Activ, the GatPoly fingers with their end caps, and each strip's contacts and
-    Metal1. Strips listed in half_cut_strips get every other contact: an edge strip that serves
-    one finger then has the contact resistance per finger of an inner strip that serves two."""
+    """Strips in half_cut_strips get every other contact. An edge strip serves one finger, so it
+    then has the contact resistance per finger of an inner strip, which serves two."""
     t = d.tech
-    a, b, c = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
-    f, gc, m1c1 = t.rule("Cnt_f"), t.rule("Gat_c"), t.rule("M1_c1")
+    cut, cut_space, cut_enclosure = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
+    cut_to_gate, endcap, metal_end = t.rule("Cnt_f"), t.rule("Gat_c"), t.rule("M1_c1")
     pitch = strip_pitch(d, length)
-    edge = c + a + f  # Activ from its edge to the first gate
+    edge = cut_enclosure + cut + cut_to_gate
+
+    # diffusion and fingers
     activ = Box(x0, y0, x0 + 2 * edge + (n_fingers - 1) * pitch + length, y0 + width)
     d.rect("Activ", activ)
     fingers = []
     for k in range(n_fingers):
-        gx = x0 + edge + k * pitch
-        fingers.append(d.rect("GatPoly", Box(gx, y0 - gc, gx + length, y0 + width + gc)))
-    ms = strip_metal_width(d, pitch)
-    # With half-cut strips every strip gets an even count, so that half is exact.
-    ys = [y0 + c + y for y in fit_row(width - 2 * c, a, b, t.grid, even=bool(half_cut_strips))]
+        gate_x = x0 + edge + k * pitch
+        fingers.append(d.rect("GatPoly", Box(gate_x, y0 - endcap, gate_x + length, y0 + width + endcap)))
+
+    # strips
+    metal_width = strip_metal_width(d, pitch)
+    span = fit_row(width - 2 * cut_enclosure, cut, cut_space, t.grid, even=bool(half_cut_strips))
+    ys = [y0 + cut_enclosure + y for y in span]
     if not ys or (half_cut_strips and len(ys) < 2):
         raise ValueError(f"finger width {width} um holds too few contacts")
     strips = []
     for k in range(n_fingers + 1):
-        sx = x0 + c + a / 2 + k * pitch
-        col = ys[::2] if k in half_cut_strips else ys
-        d.cuts("Cont", [(sx, y) for y in col], a)
-        # Metal1 over the whole strip, ending M1.c1 past the contact row's ends (Cnt.c from Activ's)
-        strips.append(d.rect("Metal1", Box(sx - ms / 2, y0 + c - m1c1, sx + ms / 2, y0 + width - c + m1c1)))
-    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, gc)
+        x = x0 + cut_enclosure + cut / 2 + k * pitch
+        column = ys[::2] if k in half_cut_strips else ys
+        d.cuts("Cont", [(x, y) for y in column], cut)
+        strip = Box(x - metal_width / 2, y0 + cut_enclosure - metal_end,
+                    x + metal_width / 2, y0 + width - cut_enclosure + metal_end)
+        strips.append(d.rect("Metal1", strip))
+    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
 
 
+# Guard ring ---------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class RingShape:
+    inner: Box  # after growth to the contact lattice
+    outer: Box
+    pin:   Box  # Metal1 of the bottom side
+
+
+def clearance(t: Tech) -> float:
+    """Twice the largest spacing that applies between a ring and the devices inside it."""
+    return 2 * max(t.rule("Act_b"), t.rule("M1_e"), t.rule("Gat_d"), t.rule("pSD_c1") + t.rule("Cnt_g1"))
+
+
+def contact_pitch(t: Tech, width: float) -> tuple[float, int]:
+    """Pitch of the ring's contact lattice and its number of rows. The corners hold square
+    arrays, and past Cnt.b1_nr rows the wider spacing Cnt.b1 applies to them."""
+    cut, space, enclosure = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
+    rows = int((width - 2 * enclosure - cut) / (cut + space) + 1e-9) + 1
+    if rows > t.rule("Cnt_b1_nr"):
+        space = t.rule("Cnt_b1")
+        rows = int((width - 2 * enclosure - cut) / (cut + space) + 1e-9) + 1
+    return round(cut + space, 6), rows
+
+
+def lattice_size(t: Tech, size: float, width: float) -> float:
+    """The least outer size that holds size + 2 width and that the contact lattice fills."""
+    cut, enclosure = t.rule("Cnt_a"), t.rule("Cnt_c")
+    pitch, _ = contact_pitch(t, width)
+    steps = math.ceil((size + 2 * width - 2 * enclosure - cut) / pitch - 1e-9)
+    return t.snap(2 * enclosure + cut + steps * pitch)
+
+
+def draw_ring(d: Drawer, kind: str, box: Box, width: float, sides: str = "all") -> RingShape:
+    """The box is grown to the contact lattice, so that the contact row runs unbroken round
+    every corner. sides="bottom" draws a tie bar, not a ring."""
+    t = d.tech
+    cut, enclosure = t.rule("Cnt_a"), t.rule("Cnt_c")
+    pitch, rows = contact_pitch(t, width)
+    outer_w, outer_h = lattice_size(t, box.w, width), lattice_size(t, box.h, width)
+
+    # outline
+    grow_x = t.grid * math.floor((outer_w - box.w - 2 * width) / 2 / t.grid + 1e-6)
+    grow_y = t.grid * math.floor((outer_h - box.h - 2 * width) / 2 / t.grid + 1e-6)
+    x0, y0 = t.snap(box.x0 - grow_x - width), t.snap(box.y0 - grow_y - width)
+    outer = Box(x0, y0, x0 + outer_w, y0 + outer_h)
+    inner = outer.grow(-width)
+    bands = {
+        "bottom": Box(outer.x0, outer.y0, outer.x1, inner.y0),
+        "top":    Box(outer.x0, inner.y1, outer.x1, outer.y1),
+        "left":   Box(outer.x0, inner.y0, inner.x0, inner.y1),
+        "right":  Box(inner.x1, inner.y0, outer.x1, inner.y1),
+    }
+    drawn = list(bands) if sides == "all" else [sides]
+
+    # diffusion and implant
+    for side in drawn:
+        d.rect("Activ", bands[side])
+        d.rect("Metal1", bands[side])
+    if kind == "ptap":
+        for side in drawn:
+            d.rect("pSD", bands[side].grow(t.rule("pSD_c1")))
+    elif kind == "ntap":
+        d.rect("NWell", (outer if sides == "all" else bands[sides]).grow(t.rule("NW_e")))
+    else:
+        raise ParamError(f"guard ring kind {kind!r}: must be ptap or ntap")
+
+    # contact lattice
+    nx = int(round((outer_w - 2 * enclosure - cut) / pitch)) + 1
+    ny = int(round((outer_h - 2 * enclosure - cut) / pitch)) + 1
+    centres = []
+    for i in range(nx):
+        for j in range(ny):
+            if not (i < rows or j < rows or i >= nx - rows or j >= ny - rows):
+                continue
+            x, y = outer.x0 + enclosure + cut / 2 + i * pitch, outer.y0 + enclosure + cut / 2 + j * pitch
+            band = bands.get(sides)
+            if sides == "all" or band.x0 < x < band.x1 and band.y0 < y < band.y1:
+                centres.append((x, y))
+    d.cuts("Cont", centres, cut)
+    return RingShape(inner, outer, bands["bottom"])
+
+
+# MIM unit -----------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class MimUnit:
-    mim: Box  # the MIM (36/0): the capacitor's area, w x l of its cap_cmim
-    vias: Box  # the extent of the Vmim array, which the top plate's TopMetal1 must enclose (TV1.d)
+    mim:    Box
+    vias:   Box  # extent of the Vmim array, which TopMetal1 must enclose by TV1.d
     n_vias: int
 
 
 def mim_unit(d: Drawer, mim: Box, via_region: Box | None = None) -> MimUnit:
-    """The one MIM unit drawer: a MIM rectangle and its Vmim array, as the kit's cmim PCell draws
-    them (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/cmim_code.py): TV1.a cuts, MIM.d from the
-    MIM's edge, spaced twice TV1.b apart as that PCell spaces them. The caller draws the plates:
-    Metal5 under the MIM with MIM.c enclosure, TopMetal1 over the vias with TV1.d enclosure.
-    via_region, inside the MIM less MIM.d, holds the vias where a top plate must keep clear of a
-    neighbour; by default the vias fill the MIM less MIM.d."""
+    """Vmim cuts are spaced twice TV1.b apart, as the kit's cmim PCell spaces them. The caller
+    draws both plates. A via_region keeps the vias clear of a neighbour's top plate."""
     t = d.tech
-    a, enc, space = t.rule("TV1_a"), t.rule("Mim_d"), 2 * t.rule("TV1_b")
-    inner = mim.grow(-enc)
+    cut, enclosure, space = t.rule("TV1_a"), t.rule("Mim_d"), 2 * t.rule("TV1_b")
+    inner = mim.grow(-enclosure)
     region = via_region or inner
     if (region.x0 < inner.x0 - 1e-9 or region.y0 < inner.y0 - 1e-9
             or region.x1 > inner.x1 + 1e-9 or region.y1 > inner.y1 + 1e-9):
         raise ValueError(f"Vmim region {region} reaches within MIM.d of the MIM {mim}")
-    xs = fit_row(region.w, a, space, t.grid)
-    ys = fit_row(region.h, a, space, t.grid)
+    xs = fit_row(region.w, cut, space, t.grid)
+    ys = fit_row(region.h, cut, space, t.grid)
     if not xs or not ys:
         raise ValueError(f"a MIM of {mim.w:.3f} x {mim.h:.3f} um holds no Vmim (TV1.a + 2 MIM.d)")
     d.rect("MIM", mim)
     centres = [(region.x0 + x, region.y0 + y) for x in xs for y in ys]
-    d.cuts("Vmim", centres, a)
-    vias = Box(region.x0 + xs[0] - a / 2, region.y0 + ys[0] - a / 2,
-               region.x0 + xs[-1] + a / 2, region.y0 + ys[-1] + a / 2)
+    d.cuts("Vmim", centres, cut)
+    vias = Box(region.x0 + xs[0] - cut / 2, region.y0 + ys[0] - cut / 2,
+               region.x0 + xs[-1] + cut / 2, region.y0 + ys[-1] + cut / 2)
     return MimUnit(mim, vias, len(centres))

@@ -49,3 +49,10 @@ def check(obj) -> None:
 def bounds(cls) -> dict:
     """{field: (lo, hi)} of a parameter class, for tests and documentation."""
     return {f.name: (f.metadata["lo"], f.metadata["hi"]) for f in fields(cls) if "lo" in f.metadata}
+
+
+def on_grid(owner: str, grid: float, *values: float) -> None:
+    """Raises ParamError on the first value that is not a whole number of grid steps."""
+    for value in values:
+        if abs(round(value / grid) * grid - value) > 1e-9:
+            raise ParamError(f"{owner}: {value} um is off the kit's {grid} um grid")

@@ -1,6 +1,7 @@
-"""Runs a bench deck the way the sign-off runs it, for the project's own second simulations:
-the kit's models at a corner, .temp, .param vdd, the cells' netlists, then the deck's body.
-One ngspice run, one thread, in its own folder. Figures are read from 'name = number' lines."""
+# ==================================================================================================
+# deckrun.py
+# Runs a bench deck as the sign-off runs it
+# ==================================================================================================
 from __future__ import annotations
 
 import os
@@ -9,7 +10,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+ROOT   = Path(__file__).resolve().parents[1]
+KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
@@ -30,14 +32,16 @@ def header(process: str = "tt", vdd: float = 1.2, temp: float = 27) -> str:
 
 
 def run(deck: Path, cells: str, folder: Path, **corner) -> dict[str, float]:
-    """Figures printed by `deck` with the subcircuits in `cells`; raises DeckError on any ngspice
-    error or when nothing is printed."""
+    """Figures printed as 'name = number'. One ngspice run on one thread, in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "cells.spice").write_text(cells)
+
+    # the deck's title line stays first
     lines = Path(deck).read_text().splitlines()
-    body = "\n".join(lines[1:])  # the deck's title line gives way to the header's
+    body = "\n".join(lines[1:])
     (folder / "run.sp").write_text(f"{lines[0]}\n{header(**corner)}\n.include cells.spice\n{body}\n")
+
     env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
                           text=True, timeout=600)
@@ -49,3 +53,14 @@ def run(deck: Path, cells: str, folder: Path, **corner) -> dict[str, float]:
     if not figures:
         raise DeckError(f"{deck} printed no figure in {folder}")
     return figures
+
+
+def netlists(cells) -> tuple[str, str]:
+    """The committed schematics and the layouts extracted by `signoff extract`, with the
+    extraction that signoff/primitives.toml sets for each cell."""
+    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells],
+                   cwd=ROOT, check=True, capture_output=True)
+    schematic = "".join((ROOT / "views" / f"{cell}.spice").read_text() for cell in cells)
+    extracted = "".join((ROOT / "build" / "extracted" / f"{cell}.spice").read_text() for cell in cells)
+    return schematic, extracted

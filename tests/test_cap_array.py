@@ -17,7 +17,6 @@ from __future__ import annotations
 import json
 import math
 import re
-import subprocess
 from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
@@ -25,6 +24,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import deckrun
 from deckrun import DeckError, run
 
 from buswell.params import ParamError, bounds
@@ -254,9 +254,7 @@ def test_unit_at_tt_against_the_kit_coefficients(tmp_path, built):
 def test_extracted_layouts_hold_every_ratio(tmp_path):
     """The layouts extracted by `signoff extract` (capacitance, as signoff/primitives.toml): every
     ratio under 1 %, and the VGA's unit within 2 % of the hand figure."""
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", *CELLS], cwd=ROOT, check=True, capture_output=True)
-    ext = "".join((ROOT / "build" / "extracted" / f"{c}.spice").read_text() for c in CELLS)
+    _, ext = deckrun.netlists(list(CELLS))
     f = run(DECK, ext, tmp_path)
     for name in CELLS:
         assert f[f"ratio_abs_{tag(name)}_pct"] < 1

@@ -14,7 +14,7 @@ import pytest
 
 from buswell import catalog
 from buswell.geometry import Box, Drawer
-from buswell.primitives.guard_ring import draw_ring
+from buswell.devices import draw_ring
 from buswell.tech import load
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -13,13 +13,13 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import gdstk
 import pytest
 
+import deckrun
 from deckrun import DeckError, run
 
 from buswell import catalog
@@ -225,14 +225,7 @@ def test_missing_cell_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def netlists():
-    """The schematics (bare devices) and the layouts extracted by `signoff extract` with wire
-    resistance, of every mirror cell."""
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", *CELLS],
-                   cwd=ROOT, check=True, capture_output=True)
-    bare = "".join((ROOT / "views" / f"{c}.spice").read_text() for c in CELLS)
-    ext = "".join((ROOT / "build" / "extracted" / f"{c}.spice").read_text() for c in CELLS)
-    return bare, ext
+    return deckrun.netlists(CELLS)
 
 
 def test_extracted_ratio_against_the_bare_devices(tmp_path, netlists):

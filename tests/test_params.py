@@ -5,7 +5,7 @@ import pytest
 
 from buswell.params import ParamError, bounds
 from buswell.primitives import CapArray, GuardRing, Mirror, SwitchPair, guard_ring, switch_pair
-from buswell.primitives.guard_ring import contact_pitch
+from buswell.devices import contact_pitch
 from buswell.tech import load
 
 STEP = 0.005  # one grid step of the kit (checked below against the kit's grid)

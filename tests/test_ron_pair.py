@@ -8,11 +8,11 @@
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deckrun
 from deckrun import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,15 +55,8 @@ def test_missing_cell_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    """The committed schematics (bare devices) and the layouts extracted by `signoff extract`
-    with wire resistance, for both pairs."""
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", *PAIRS],
-                   cwd=ROOT, check=True, capture_output=True)
-    bare = "".join((ROOT / "views" / f"{c}.spice").read_text() for c in PAIRS)
-    ext = "".join((ROOT / "build" / "extracted" / f"{c}.spice").read_text() for c in PAIRS)
-    return bare, ext
+def netlists():
+    return deckrun.netlists(PAIRS)
 
 
 def test_extracted_ron_lies_just_above_the_bare_devices(tmp_path, netlists):

@@ -37,19 +37,15 @@ from typing import Literal
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import area_growth, finger_array, strip_metal2_width, via1_column
+from ..devices import (BUS_WIDTH, area_growth, clearance, draw_ring, finger_array, ring_width,
+                       strip_metal2_width, via1_column)
 from ..geometry import Box, Drawer, fit_row
-from ..params import ParamError, bounded, check
+from ..params import ParamError, bounded, check, on_grid
 from ..tech import Tech, load
-from .guard_ring import clearance, draw_ring
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 KIT_SIZES = {"n": "nmos", "p": "pmos"}  # prefix of the kit's size keys (nmos_minL, pmos_maxW)
 RINGS = {"n": "ptap", "p": "ntap"}
-# Buses are this many um wide: a design choice, some tens of squares of Metal2 along the longest
-# row, carrying only the drain current of the devices, whose output conductance alone sees the
-# drop.
-BUS_W = 1.0
 
 
 @dataclass(frozen=True)
@@ -75,7 +71,7 @@ class Mirror:
     length: float = bounded(0.5, 0.13, 2.0, unit="um", about="gate length")
     pattern: Literal["abba", "cross"] = "abba"
     # At least one contact with its Activ enclosure (Cnt.a + 2 Cnt.c); at most a few rows.
-    ring_w: float = bounded(0.5, 0.3, 2.0, unit="um", about="width of the guard ring")
+    ring_w: float = ring_width()
 
     def __post_init__(self):
         check(self)
@@ -184,9 +180,9 @@ def _row(d: Drawer, p: Mirror, units: list[str], reach: dict | None = None) -> d
     top = max(hi for i, (lo, hi) in spans.items() if nets[i] != "DA")
     bottom = min(lo for i, (lo, hi) in spans.items() if nets[i] != "DB")
     xs_bus = reach["db"] if reach else (strips[0].x0, strips[-1].x1)
-    da = d.rect("Metal2", Box(strips[0].x0, top + mnb, strips[-1].x1, top + mnb + BUS_W))
+    da = d.rect("Metal2", Box(strips[0].x0, top + mnb, strips[-1].x1, top + mnb + BUS_WIDTH))
     db_top = min(bottom - mnb, bar.y0)
-    db = d.rect("Metal2", Box(xs_bus[0], db_top - BUS_W, xs_bus[1], db_top))
+    db = d.rect("Metal2", Box(xs_bus[0], db_top - BUS_WIDTH, xs_bus[1], db_top))
     for i, s in enumerate(strips[1:-1], start=1):
         lo, hi = spans[i]
         if nets[i] == "DA":
@@ -220,9 +216,7 @@ def _turned(src: gdstk.Cell, dst: gdstk.Cell, xc: float, yc: float) -> None:
 
 def mirror(p: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell:
     t = tech or load()
-    for v in (p.finger_w, p.length, p.ring_w):
-        if abs(t.snap(v) - v) > 1e-9:
-            raise ParamError(f"Mirror: {v} um is off the kit's {t.grid} um grid")
+    on_grid("Mirror", t.grid, p.finger_w, p.length, p.ring_w)
     kit = KIT_SIZES[p.type]
     if p.length < t.size(f"{kit}_minL") - 1e-9 or p.finger_w > t.size(f"{kit}_maxW") + 1e-9:
         raise ParamError(f"Mirror: {p} lies outside the kit's {MODELS[p.type]} sizes")
@@ -247,8 +241,8 @@ def mirror(p: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell
         g_x0 = strips[0].x0 - m1e - gv_w
         g_x1 = strips[-1].x1 + m1e + gv_w
         s_x0, s_x1 = probe["s"].x0, probe["s"].x1
-        db_x0 = min(g_x0, s_x0 - mnf - BUS_W)
-        db_x1 = max(g_x1, s_x1 + mnf + BUS_W)
+        db_x0 = min(g_x0, s_x0 - mnf - BUS_WIDTH)
+        db_x1 = max(g_x1, s_x1 + mnf + BUS_WIDTH)
         lower = gdstk.Cell("lower")
         r = _row(Drawer(t, lower), p, rows[0], {"g": (g_x0, g_x1), "db": (db_x0, db_x1)})
         xc = (r["activ"].x0 + r["activ"].x1) / 2
@@ -262,8 +256,8 @@ def mirror(p: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell
         for x0 in (g_x0, g_x1 - gv_w):
             d.rect("Metal1", Box(x0, r["g"].y0, x0 + gv_w, top_g.y1))
         # DB risers on Metal3 at both sides, Mn.f clear of the S plate (which may be wide).
-        for x0 in (db_x0, db_x1 - BUS_W):
-            riser = d.rect("Metal3", Box(x0, r["db"].y0, x0 + BUS_W, top_db.y1))
+        for x0 in (db_x0, db_x1 - BUS_WIDTH):
+            riser = d.rect("Metal3", Box(x0, r["db"].y0, x0 + BUS_WIDTH, top_db.y1))
             for bus in (r["db"], top_db):
                 _via2_array(d, Box(riser.x0, bus.y0, riser.x1, bus.y1))
         g_pin, da_pin, db_pin = r["g"], r["da"], r["db"]

@@ -20,16 +20,13 @@ from dataclasses import dataclass
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import area_growth, finger_array, strip_metal2_width, via1_column
+from ..devices import (BUS_WIDTH, area_growth, clearance, draw_ring, finger_array, ring_width,
+                       strip_metal2_width, via1_column)
 from ..geometry import Box, Drawer, fit_row
-from ..params import ParamError, bounded, check
+from ..params import ParamError, bounded, check, on_grid
 from ..tech import Tech, load
-from .guard_ring import clearance, draw_ring
 
 MODEL = "sg13_lv_nmos"
-# Buses are this many um wide: a design choice, about 2 squares of Metal2 or Metal3 across a
-# typical 5 um finger, far below the switch's own resistance.
-BUS_W = 1.0
 
 
 @dataclass(frozen=True)
@@ -45,7 +42,7 @@ class SwitchPair:
     # False draws the bottom side of the ring alone, a tie bar that ties B and the substrate but
     # is no ring (for a pair placed inside a ring of the block's).
     ring: bool = True
-    ring_w: float = bounded(0.5, 0.3, 2.0, unit="um", about="width of the guard ring")
+    ring_w: float = ring_width()
 
     def __post_init__(self):
         check(self)
@@ -66,9 +63,7 @@ def strip_net(i: int, n_fingers: int) -> str:
 
 def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None) -> Cell:
     t = tech or load()
-    for v in (p.finger_w, p.length, p.ring_w):
-        if abs(t.snap(v) - v) > 1e-9:
-            raise ParamError(f"SwitchPair: {v} um is off the kit's {t.grid} um grid")
+    on_grid("SwitchPair", t.grid, p.finger_w, p.length, p.ring_w)
     if p.length < t.size("nmos_minL") - 1e-9 or p.finger_w > t.size("nmos_maxW") + 1e-9:
         raise ParamError(f"SwitchPair: {p} lies outside the kit's sg13_lv_nmos sizes")
     name = name or "switch_pair"
@@ -114,8 +109,8 @@ def switch_pair(p: SwitchPair, tech: Tech | None = None, name: str | None = None
     clear = clearance(t)
     ring = draw_ring(d, "ptap", core.grow(clear), p.ring_w, sides="all" if p.ring else "bottom")
     top = ring.outer.y1 if p.ring else core.y1 + clear + p.ring_w
-    bus = {"OUT1": Box(ring.outer.x0, top + t.rule("Mn_b"), ring.outer.x1, top + t.rule("Mn_b") + BUS_W),
-           "OUT2": Box(ring.outer.x0, ring.outer.y0 - t.rule("Mn_b") - BUS_W, ring.outer.x1,
+    bus = {"OUT1": Box(ring.outer.x0, top + t.rule("Mn_b"), ring.outer.x1, top + t.rule("Mn_b") + BUS_WIDTH),
+           "OUT2": Box(ring.outer.x0, ring.outer.y0 - t.rule("Mn_b") - BUS_WIDTH, ring.outer.x1,
                        ring.outer.y0 - t.rule("Mn_b"))}
     for net, b in bus.items():
         d.rect("Metal2", b)

@@ -18,7 +18,7 @@ from buswell.devices import finger_array
 from buswell.geometry import Box, Drawer
 from buswell.params import bounds
 from buswell.primitives import GuardRing, switch_pair
-from buswell.primitives.guard_ring import draw_ring
+from buswell.devices import draw_ring
 from buswell.tech import load
 
 PAIR = "switch_pair_min"  # the ringed switch pair that the variants start from
