@@ -1,1 +1,4 @@
-"""buswell: gdstk layout primitives for IHP SG13G2 1.2 V CMOS, and the blocks built from them."""
+# ==================================================================================================
+# __init__.py
+# Layout primitives for IHP SG13G2 and blocks
+# ==================================================================================================

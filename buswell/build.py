@@ -1,7 +1,7 @@
-"""Builds every cell of the catalog: GDS into --gds, SPICE and LEF into --views.
-
-    python -m buswell.build --gds build/gds --views build/views [CELL ...]
-"""
+# ==================================================================================================
+# build.py
+# Builds the GDS, SPICE and LEF of every cell
+# ==================================================================================================
 from __future__ import annotations
 
 import argparse
@@ -13,22 +13,25 @@ from .tech import TechError
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m buswell.build", description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", default="build/gds")
-    ap.add_argument("--views", default="build/views")
-    ap.add_argument("cells", nargs="*", help="cells to build (default: all)")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python -m buswell.build",
+                                     description="Builds the GDS, SPICE and LEF of every cell.")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--views", default="build/views")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+
     names = args.cells or list(catalog.cells())
-    unknown = [n for n in names if n not in catalog.cells()]
+    unknown = [name for name in names if name not in catalog.cells()]
     if unknown:
         print(f"buswell.build: no such cell: {' '.join(unknown)}", file=sys.stderr)
         return 2
+
     try:
         for name in names:
             cell = catalog.build(name)
             cell.write(args.gds, args.views)
-            w, h = cell.size()
-            print(f"{name}: {w:.3f} x {h:.3f} um, pins {' '.join(cell.pin_names)}")
+            width, height = cell.size()
+            print(f"{name}: {width:.3f} x {height:.3f} um, pins {' '.join(cell.pin_names)}")
     except (ParamError, TechError) as err:
         print(f"buswell.build: {err}", file=sys.stderr)
         return 2

@@ -1,7 +1,10 @@
-"""One cell, three views from one pin tuple: the GDS (labels on metal, in the top cell),
-the SPICE .subckt line and the LEF macro (architecture, section 1; finding R3)."""
+# ==================================================================================================
+# cell.py
+# One cell and its GDS, SPICE and LEF views
+# ==================================================================================================
 from __future__ import annotations
 
+import datetime
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,84 +15,89 @@ from .geometry import Box
 from .tech import Tech
 
 GENERATOR = "python -m buswell.build"
-_TEMPLATES = jinja2.Environment(
+METALS    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+# A fixed GDS time stamp, so that a rebuilt view is byte-equal to the committed one.
+EPOCH     = datetime.datetime(2000, 1, 1)
+TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("buswell", "templates"),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-# Metals that a pin or an obstruction may lie on, bottom up, by the kit's layer names.
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 @dataclass(frozen=True)
 class Pin:
-    name: str
+    name:  str
     layer: str  # one of METALS
-    box: Box
-    use: str = "SIGNAL"  # LEF USE: SIGNAL, POWER or GROUND
+    box:   Box
+    use:   str = "SIGNAL"  # SIGNAL, POWER or GROUND
 
 
 @dataclass(frozen=True)
 class Device:
-    name: str
-    model: str
-    nets: tuple[str, ...]
+    name:   str
+    model:  str
+    nets:   tuple[str, ...]
     params: tuple[tuple[str, str], ...]
 
 
 @dataclass
 class Cell:
-    name: str
-    about: str
-    tech: Tech
-    gds: gdstk.Cell
-    pins: tuple[Pin, ...] = ()
+    name:    str
+    about:   str
+    tech:    Tech
+    gds:     gdstk.Cell
+    pins:    tuple[Pin, ...] = ()
     devices: tuple[Device, ...] = ()
-    extra: dict = field(default_factory=dict)  # figures the generator knows (strip counts and such)
+    extra:   dict = field(default_factory=dict)  # figures the generator knows
 
     @property
     def pin_names(self) -> tuple[str, ...]:
-        return tuple(p.name for p in self.pins)
+        return tuple(pin.name for pin in self.pins)
 
     def finish(self) -> "Cell":
-        """Moves the drawing so that its lower left corner is the origin, then writes one label
-        and one pin shape per pin, in pin order."""
+        """Moves the lower left corner to the origin and draws each pin's shape and label, in
+        pin order, in the top cell."""
+        tech = self.tech
         (x0, y0), _ = self.gds.bounding_box()
         dx, dy = -x0, -y0
-        for poly in self.gds.polygons:
-            poly.translate(dx, dy)
-        t = self.tech
+        for polygon in self.gds.polygons:
+            polygon.translate(dx, dy)
+
         moved = []
-        for p in self.pins:
-            if p.layer not in METALS:
-                raise ValueError(f"pin {p.name} of {self.name} is on {p.layer}, not on a metal")
-            b = Box(t.snap(p.box.x0 + dx), t.snap(p.box.y0 + dy), t.snap(p.box.x1 + dx), t.snap(p.box.y1 + dy))
-            moved.append(Pin(p.name, p.layer, b, p.use))
-            lay, dt = t.layer(p.layer, "pin")
-            self.gds.add(gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1), layer=lay, datatype=dt))
-            lay, dt = t.layer(p.layer, "text")
-            self.gds.add(gdstk.Label(p.name, (t.snap(b.cx), t.snap(b.cy)), layer=lay, texttype=dt))
+        for pin in self.pins:
+            if pin.layer not in METALS:
+                raise ValueError(f"pin {pin.name} of {self.name} is on {pin.layer}, not on a metal")
+            box = Box(tech.snap(pin.box.x0 + dx), tech.snap(pin.box.y0 + dy),
+                      tech.snap(pin.box.x1 + dx), tech.snap(pin.box.y1 + dy))
+            moved.append(Pin(pin.name, pin.layer, box, pin.use))
+
+            number, datatype = tech.layer(pin.layer, "pin")
+            self.gds.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=number, datatype=datatype))
+            number, texttype = tech.layer(pin.layer, "text")
+            self.gds.add(gdstk.Label(pin.name, (tech.snap(box.cx), tech.snap(box.cy)), layer=number,
+                                     texttype=texttype))
+
         self.pins = tuple(moved)
         if len(set(self.pin_names)) != len(self.pins):
             raise ValueError(f"{self.name}: a pin name repeats in {self.pin_names}")
         return self
 
-    # views -------------------------------------------------------------------------------
-    def spice(self) -> str:
-        return _TEMPLATES.get_template("subckt.spice.j2").render(
-            name=self.name, about=self.about, generator=GENERATOR,
-            pins=self.pin_names, devices=self.devices)
-
     def size(self) -> tuple[float, float]:
         (x0, y0), (x1, y1) = self.gds.bounding_box()
         return round(x1 - x0, 6), round(y1 - y0, 6)
 
+    # Views ----------------------------------------------------------------------------------------
+    def spice(self) -> str:
+        return TEMPLATES.get_template("subckt.spice.j2").render(
+            name=self.name, about=self.about, generator=GENERATOR,
+            pins=self.pin_names, devices=self.devices)
+
     def lef(self) -> str:
-        w, h = self.size()
-        t = self.tech
+        width, height = self.size()
         lines = [
-            f"# {self.name}: LEF abstract. Generated by buswell ({GENERATOR}) from one pin tuple;",
-            "# rebuild it with `make views`, do not edit.",
+            f"# Generated by buswell ({GENERATOR}) from one pin tuple. Rebuild it with `make views`.",
+            f"# {self.name}: LEF abstract",
             "VERSION 5.8 ;",
             'BUSBITCHARS "[]" ;',
             'DIVIDERCHAR "/" ;',
@@ -97,37 +105,41 @@ class Cell:
             "  CLASS BLOCK ;",
             f"  FOREIGN {self.name} 0 0 ;",
             "  ORIGIN 0 0 ;",
-            f"  SIZE {w:.3f} BY {h:.3f} ;",
+            f"  SIZE {width:.3f} BY {height:.3f} ;",
             "  SYMMETRY X Y ;",
         ]
-        for p in self.pins:
+
+        # pins
+        for pin in self.pins:
             lines += [
-                f"  PIN {p.name}",
+                f"  PIN {pin.name}",
                 "    DIRECTION INOUT ;",
-                f"    USE {p.use} ;",
+                f"    USE {pin.use} ;",
                 "    PORT",
-                f"      LAYER {p.layer} ;",
-                f"        RECT {p.box.x0:.3f} {p.box.y0:.3f} {p.box.x1:.3f} {p.box.y1:.3f} ;",
+                f"      LAYER {pin.layer} ;",
+                f"        RECT {pin.box.x0:.3f} {pin.box.y0:.3f} {pin.box.x1:.3f} {pin.box.y1:.3f} ;",
                 "    END",
-                f"  END {p.name}",
+                f"  END {pin.name}",
             ]
-        obs = []
+
+        # obstructions
+        obstructions = []
         for metal in METALS:
-            lay, dt = t.layer(metal)
-            shapes = [q for q in self.gds.polygons if q.layer == lay and q.datatype == dt]
+            number, datatype = self.tech.layer(metal)
+            shapes = [q for q in self.gds.polygons if q.layer == number and q.datatype == datatype]
             if not shapes:
                 continue
-            obs.append(f"    LAYER {metal} ;")
-            for q in gdstk.boolean(shapes, [], "or"):
-                pts = q.points
-                xs, ys = sorted(set(pts[:, 0])), sorted(set(pts[:, 1]))
-                if len(pts) == 4 and len(xs) == 2 and len(ys) == 2:
-                    obs.append(f"      RECT {xs[0]:.3f} {ys[0]:.3f} {xs[1]:.3f} {ys[1]:.3f} ;")
+            obstructions.append(f"    LAYER {metal} ;")
+            for merged in gdstk.boolean(shapes, [], "or"):
+                points = merged.points
+                xs, ys = sorted(set(points[:, 0])), sorted(set(points[:, 1]))
+                if len(points) == 4 and len(xs) == 2 and len(ys) == 2:
+                    obstructions.append(f"      RECT {xs[0]:.3f} {ys[0]:.3f} {xs[1]:.3f} {ys[1]:.3f} ;")
                 else:
-                    coords = " ".join(f"{x:.3f} {y:.3f}" for x, y in pts)
-                    obs.append(f"      POLYGON {coords} ;")
-        if obs:
-            lines += ["  OBS"] + obs + ["  END"]
+                    coords = " ".join(f"{x:.3f} {y:.3f}" for x, y in points)
+                    obstructions.append(f"      POLYGON {coords} ;")
+        if obstructions:
+            lines += ["  OBS"] + obstructions + ["  END"]
         lines += [f"END {self.name}", "", "END LIBRARY", ""]
         return "\n".join(lines)
 
@@ -135,16 +147,12 @@ class Cell:
         gds_dir, view_dir = Path(gds_dir), Path(view_dir)
         gds_dir.mkdir(parents=True, exist_ok=True)
         view_dir.mkdir(parents=True, exist_ok=True)
-        lib = gdstk.Library(name=self.name, unit=1e-6, precision=1e-9)
-        lib.add(self.gds)
-        paths = {"gds": gds_dir / f"{self.name}.gds", "spice": view_dir / f"{self.name}.spice",
-                 "lef": view_dir / f"{self.name}.lef"}
-        lib.write_gds(paths["gds"], timestamp=_EPOCH)
+        paths = {"gds":   gds_dir / f"{self.name}.gds",
+                 "spice": view_dir / f"{self.name}.spice",
+                 "lef":   view_dir / f"{self.name}.lef"}
+        library = gdstk.Library(name=self.name, unit=1e-6, precision=1e-9)
+        library.add(self.gds)
+        library.write_gds(paths["gds"], timestamp=EPOCH)
         paths["spice"].write_text(self.spice())
         paths["lef"].write_text(self.lef())
         return paths
-
-
-import datetime as _dt  # noqa: E402  (a fixed GDS time stamp keeps rebuilt files equal)
-
-_EPOCH = _dt.datetime(2000, 1, 1)

@@ -1,7 +1,7 @@
-"""Rectangles on the kit's grid, and rows of contact or via cuts.
-
-All lengths are in um. Every coordinate that reaches the GDS passes through Tech.snap.
-"""
+# ==================================================================================================
+# geometry.py
+# Grid-snapped rectangles and rows of cuts
+# ==================================================================================================
 from __future__ import annotations
 
 import math
@@ -45,26 +45,27 @@ class Box:
 
 
 def even_width(width: float, grid: float) -> float:
-    """The widest width <= width that is an even number of grid steps, so that a shape of it
-    centred on a grid point has its edges on the grid."""
+    """The widest width up to `width` that is an even number of grid steps, so that a shape
+    centred on a grid point keeps its edges on the grid."""
     return round(2 * grid * math.floor(width / (2 * grid) + 1e-6), 6)
 
 
 class Drawer:
-    """Draws rectangles of named kit layers into one gdstk cell, snapped to the grid."""
+    """Draws rectangles of the kit's named layers into one gdstk cell, on the grid."""
 
     def __init__(self, tech: Tech, cell: gdstk.Cell):
         self.tech = tech
         self.cell = cell
 
     def rect(self, layer: str, box: Box, purpose: str = "drawing") -> Box:
-        t = self.tech
-        b = Box(t.snap(box.x0), t.snap(box.y0), t.snap(box.x1), t.snap(box.y1))
-        if b.w <= 0 or b.h <= 0:
+        tech = self.tech
+        snapped = Box(tech.snap(box.x0), tech.snap(box.y0), tech.snap(box.x1), tech.snap(box.y1))
+        if snapped.w <= 0 or snapped.h <= 0:
             raise ValueError(f"empty {layer} rectangle {box}")
-        lay, dt = t.layer(layer, purpose)
-        self.cell.add(gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1), layer=lay, datatype=dt))
-        return b
+        number, datatype = tech.layer(layer, purpose)
+        self.cell.add(gdstk.rectangle((snapped.x0, snapped.y0), (snapped.x1, snapped.y1),
+                                      layer=number, datatype=datatype))
+        return snapped
 
     def cuts(self, layer: str, centres: list[tuple[float, float]], size: float) -> None:
         for x, y in centres:
@@ -72,19 +73,18 @@ class Drawer:
 
 
 def fit_row(length: float, size: float, space: float, grid: float, even: bool = False) -> list[float]:
-    """Centres of as many cuts of `size` as fit in `length` with at least `space` between them,
-    spread evenly, measured from the start of the span (even=True: the largest even number of
-    cuts, or one). Each cut's edges lie on the grid."""
+    """Centres, from the start of the span, of as many cuts as fit, spread evenly with each
+    edge on the grid. even=True keeps the largest even count, or one."""
     if length < size - 1e-9:
         return []
-    n = int(math.floor((length - size) / (size + space) + 1e-9)) + 1
-    if even and n > 1 and n % 2:
-        n -= 1
-    if n == 1:
-        pitch = 0.0
-    else:
-        # widest pitch that keeps the row inside the span, rounded down to the grid
-        pitch = math.floor(((length - size) / (n - 1)) / grid + 1e-9) * grid
-    used = size + (n - 1) * pitch
+    count = int(math.floor((length - size) / (size + space) + 1e-9)) + 1
+    if even and count > 1 and count % 2:
+        count -= 1
+
+    # widest pitch that keeps the row inside the span, on the grid
+    pitch = 0.0
+    if count > 1:
+        pitch = math.floor(((length - size) / (count - 1)) / grid + 1e-9) * grid
+    used = size + (count - 1) * pitch
     start = math.floor(((length - used) / 2) / grid + 1e-9) * grid + size / 2
-    return [round(start + i * pitch, 6) for i in range(n)]
+    return [round(start + i * pitch, 6) for i in range(count)]

@@ -1,5 +1,9 @@
-"""The kit loader: layers and rules come from the kit; a wrong or missing kit fails clearly."""
+# ==================================================================================================
+# test_tech.py
+# The kit loader
+# ==================================================================================================
 import json
+from dataclasses import replace
 
 import pytest
 
@@ -7,11 +11,11 @@ from buswell.tech import TechError, load
 
 
 def test_layers_and_rules_come_from_the_kit():
-    t = load()
-    assert t.layer("Activ") == (1, 0)  # the kit's layer table, sg13g2.lyp
-    assert t.layer("Metal1", "text") == (8, 25)
-    assert t.rule("Cnt_a") == pytest.approx(0.16)
-    assert t.grid == pytest.approx(0.005)
+    tech = load()
+    assert tech.layer("Activ") == (1, 0)
+    assert tech.layer("Metal1", "text") == (8, 25)
+    assert tech.rule("Cnt_a") == pytest.approx(0.16)
+    assert tech.grid == pytest.approx(0.005)
 
 
 def test_a_kit_that_is_not_here_fails():
@@ -42,10 +46,10 @@ def test_a_garbled_rule_table_fails(tmp_path):
     with pytest.raises(TechError, match="rule table"):
         load.__wrapped__(pdk_root=str(tmp_path))
     rules.write_text(json.dumps({"techParams": {"grid": 0.005}}))
-    t = load.__wrapped__(pdk_root=str(tmp_path))
-    assert t.layer("Activ") == (1, 0)
+    tech = load.__wrapped__(pdk_root=str(tmp_path))
+    assert tech.layer("Activ") == (1, 0)
     with pytest.raises(TechError, match="Cnt_a"):
-        t.rule("Cnt_a")
+        tech.rule("Cnt_a")
 
 
 def test_an_unknown_layer_fails():
@@ -54,17 +58,15 @@ def test_an_unknown_layer_fails():
 
 
 def test_values_with_an_si_suffix():
-    t = load()
-    assert t.value("cmim_caspec") == pytest.approx(1.5e-3)  # F/m2: the kit's '1.5m'
-    assert t.value("cmim_cpspec") == pytest.approx(40e-12)
-    assert t.size("nmos_maxW") == pytest.approx(10.0)  # um: the kit's '10u'
+    tech = load()
+    assert tech.value("cmim_caspec") == pytest.approx(1.5e-3)
+    assert tech.value("cmim_cpspec") == pytest.approx(40e-12)
+    assert tech.size("nmos_maxW") == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("text", ["1.5x", "1.5", "", "u"])
 def test_a_garbled_or_unsuffixed_value_fails(text):
-    from dataclasses import replace
-
-    t = load()
-    bad = replace(t, rules=dict(t.rules, cmim_caspec=text))
+    tech = load()
+    bad = replace(tech, rules=dict(tech.rules, cmim_caspec=text))
     with pytest.raises(TechError, match="cmim_caspec"):
         bad.value("cmim_caspec")

@@ -1,4 +1,7 @@
-"""buswell's layout primitives: each a function of typed, bounded parameters returning one Cell."""
+# ==================================================================================================
+# __init__.py
+# The layout primitives
+# ==================================================================================================
 from .cap_array import CapArray, cap_array
 from .guard_ring import GuardRing, guard_ring
 from .mirror import Mirror, mirror

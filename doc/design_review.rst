@@ -1,0 +1,212 @@
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan of the npath_mixer block and its primitives was read in one design review (R1 to R15),
+a later review of the LO chain, the LO route and the current budget (U1 to U4), and a second
+review of the plan's benches (S1, S2). Each finding has one row in the table below. A fix that
+is written but not yet built is named with the pending row that keeps it open in
+signoff/pending.
+
+.. list-table:: Findings, fixes and coverage
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - Two 20 um switches driven directly at ff_hot from 300 ohm: a gate duty of 52 % cuts the
+       gain from 7.6 dB to 3.5 dB and the 10 MHz attenuation from 10.9 dB to 7.6 dB. A sine LO
+       through a plain chain gives about 52 % duty.
+     - Serious
+     - LO inputs are sines in every bench. Each buffer chain is gated by the other chain's gate,
+       the tran bench prints overlap_ps, and the sizing adds the overlap shunt Rsw T/(2 t_ov).
+       The fast corners are the worst for gain and attenuation.
+     - Not yet covered. Pending rows plan:primitive:lo_buffer_min, plan:primitive:lo_buffer_max,
+       npath_mixer:spec:gain, npath_mixer:spec:atten and plan:npath_mixer:sizes.
+   * - R2
+     - Row 1 can pass with no wiring resistance. Signoff extracts capacitance only unless a cell
+       sets parasitics = "rc", and the bare switch at ss_hot (46.2 ohm) leaves 13.8 ohm that vias
+       and contact rows can use up unseen.
+     - Serious
+     - parasitics = "rc" on the block and on every MOS primitive. Ron is compared with the bare
+       device plus a count of squares and vias. The datasheet states that wiring is extracted at
+       the typical style.
+     - For the primitives: tests/test_ron_pair.py (extracted Ron of each pair between 1 and 1.25
+       times the bare devices; the bare 20 um switch within 8 % of 33 ohm at tt and 46.2 ohm at
+       ss_hot). For the block: not yet covered, pending row npath_mixer:spec:ron and
+       plan:npath_mixer:hand_checks.
+   * - R3
+     - A symbol that lists its supplies first connects RF to VDD in every schematic that uses it,
+       and no check compares the symbol's or the LEF's pin order with the .subckt line.
+     - Serious
+     - One pin tuple feeds the labels, the .subckt line, the LEF and the symbol. The block's
+       configuration sets ports, and [[rebuilt]] holds the committed views to a rebuild.
+     - tests/test_pin_order.py (the .subckt line, the LEF and the GDS labels of every built cell
+       in one order, each label on its pin's metal), and signoff's rebuilt check on
+       signoff/primitives.toml. The block's symbol: pending row plan:npath_mixer:symbol.
+   * - R4
+     - A plain mean of raw i(VDD) samples reads idd several times too high, because ngspice
+       crowds its time points at the LO edges. An SSB and DSB slip in NF is exactly 3 dB.
+     - Serious
+     - idd is a time integral over whole LO cycles, checked on a kit inverter into a cap_cmim
+       against C V f within 5 %. NF is checked on the ideal two-path with noiseless switches,
+       which must read 3.92 dB (a DSB slip reads 0.91 dB).
+     - Not yet covered. Pending rows npath_mixer:spec:idd, plan:npath_mixer:nf and
+       plan:npath_mixer:hand_checks.
+   * - R5
+     - The plan put 94 pF to ground on each baseband node (about 0.13 mm2 of MIM). A capacitor
+       between BBP and BBN was said to do nothing, although 31.3 pF to ground per node plus
+       31.3 pF between the nodes gives the same gain (7.99 dB) and attenuation (12.22 dB).
+     - Serious
+     - C_IF = C_g + 2 C_d with C_g >= C_d / 2. The cap_array bank mode builds nets of
+       point-mirrored unit pairs, so any union of them keeps one centroid.
+     - The bank array: tests/test_cap_array.py and make centroid-check on cap_array_bank_min and
+       cap_array_bank_max. The sizing and the split banks: pending row plan:npath_mixer:sizes.
+   * - R6
+     - The bandwidth was compared but bound by no row, so report.json holds no f3db_mhz and both
+       model comparisons could not run.
+     - Serious
+     - A stretch row with no limit runs the bw bench at tt. The model comparisons fail on a
+       missing figure.
+     - Not yet covered. Pending rows plan:npath_mixer:bw, plan:npath_mixer:model_python and
+       plan:npath_mixer:model_veriloga.
+   * - R7
+     - A ring check that crashes on a missing ring prints a traceback naming ring.py, and a short
+       says text such as "ring" matches it, so the guard-ring fault counts as caught by a crash.
+     - Serious
+     - The fault's says text is the exact verdict line for an unringed gate. An internal error
+       exits 2 and prints no verdict line.
+     - tests/test_ring_check.py and tests/test_check_errors.py (the exact verdict line; exit 2
+       with no verdict on a missing, garbled or truncated GDS, an unknown layer and a crash), and
+       the fault switch_pair_ring_deleted in signoff/primitives.toml. The block's own ring fault:
+       pending row plan:fault:guard_ring_deleted.
+   * - R8
+     - Kind analog refuses the guard ring and the LO route because their schematics hold no
+       device, and it demands [[spec]] rows, so two of the six primitives could never pass.
+     - Serious
+     - signoff/primitives.toml is kind cells with row = false. Each primitive at its smallest
+       and largest parameters is a cell with a LEF and a bench with binding rows.
+     - signoff run signoff/primitives.toml (every CI run) for switch_pair, guard_ring, mirror and
+       cap_array. The rings' bench is refused by signoff, so two 'tool:' rows stand in
+       signoff/pending and tests/test_guard_ring_reach.py stands in. lo_route and lo_buffer:
+       pending rows plan:primitive:lo_route_min to plan:primitive:lo_buffer_max.
+   * - R9
+     - 51 transient and 32 DC runs, about 165 us of 433 MHz transient, would take 119 to 159
+       minutes a CI run on two cores.
+     - Serious
+     - The budget is stated as runs x simulated us x c. The block keeps about 32 fingers and 12
+       bank units a node, and CI prints c, the run counts and each stage's minutes.
+     - Each stage's minutes: tools/stage in make test (every CI run). c and the run counts come
+       with the block's benches: pending rows npath_mixer:spec:gain and
+       plan:npath_mixer:layout.
+   * - R10
+     - The noise row ran last, and a 30 us trnoise record takes 28 to 39 minutes on one core,
+       near signoff's 30 minute limit. The half-units fault re-runs tran at six corners.
+     - Serious
+     - The noise record is fixed by count (0.5 us settling, 12 us record, 100 ps step). The
+       locked rows are ordered longest run first, and the half-units fault is listed first.
+     - The row order of signoff/npath_mixer.limits.toml (locked). The noise bench and the
+       block's faults: pending rows plan:npath_mixer:nf and plan:fault:half_units.
+   * - R11
+     - A .control run saves every node. The extracted block has 1500 to 2000 vectors, so tran
+       would take about 2 GB and a 30 us noise run over 20 GB.
+     - Serious
+     - Every deck saves only the vectors its figures read and hands its post-processing only a
+       linearized capture window.
+     - The primitives' decks carry .save lists, run by signoff on every CI run.
+       benches/wake/estimate.py refuses a record that is not on a uniform grid
+       (tests/test_wake_estimate.py). A test over every deck of the block: pending row
+       plan:npath_mixer:hand_checks.
+   * - R12
+     - If power-down does not reduce the baseband amplitude, the amplitude never leaves +-1 dB
+       and wake reads 0 us. A run shorter than t0 + 5 us plus one window can never report more
+       than its length.
+     - Lesser
+     - The estimator fails unless the power-down amplitude is at least 20 dB below the final
+       value, and fails when the record is too short to decide.
+     - tests/test_wake_estimate.py (a PD that does nothing fails, -20.05 dB passes and -19.95 dB
+       fails, a record short of one window past t0 fails). The wake deck: pending row
+       npath_mixer:spec:wake.
+   * - R13
+     - A gating NOR followed by an odd number of inverters holds both switch gates high in
+       power-down. Leakage stays low, so no row fails, and the block conducts while off.
+     - Lesser
+     - The pd bench fails if a switch gate is above 0.1 V in power-down.
+     - Not yet covered. Pending rows npath_mixer:spec:ipd and plan:primitive:lo_buffer_min.
+   * - R14
+     - 219 units of 0.43 pF a node on plates of their own come to 157,900 um2 against the
+       150,000 um2 area row, and cost minutes of RC extraction. A make views that rewrote
+       sizes.toml would undo a fault patch on it.
+     - Serious
+     - Banks of about 12 large units a node (at most 5625 um2 each, rule MIM.g) on shared bottom
+       plates, even in count. sizes.toml is written only by make sizes.
+     - The bank array's bounds: tests/test_cap_array.py (the largest unit within cmim_maxC and
+       MIM.g, the largest bank under half of MIM.gR). The sizing, the block's banks and the
+       half-units fault: pending rows plan:npath_mixer:sizes, plan:fault:half_units and
+       plan:npath_mixer:area.
+   * - R15
+     - At 1.32 V the 200 uA row allows 350 fF switched a cycle. A crude chain rose 1.22 times
+       from tt to ff_hot, and two 150 um shielded Metal4 routes add 26 to 94 uA.
+     - Serious
+     - The equal-length routes carry LOP and LON before the buffers, the output stages sit beside
+       the switch pair, and sizes.toml holds the 350 fF budget.
+     - Not yet covered. Pending rows plan:npath_mixer:sizes, plan:primitive:lo_route_min and
+       npath_mixer:spec:idd.
+   * - U1
+     - A 40 % duty row on the LO chain cannot be met with the supply row. The probe reads 39 %
+       at ss_hot before extraction, and widening the chain to 40.9 % costs 230 uA.
+     - Serious
+     - Overlap stays binding at 5 ps or less. A duty of at least 30 % only catches a stuck or
+       starved gate, and the block's gain and attenuation rows judge the rest.
+     - Not yet covered. Pending rows plan:primitive:lo_buffer_min and
+       plan:primitive:lo_buffer_max.
+   * - U2
+     - The budget assumed c = 30 CPU s per simulated us, but the unextracted probe measures 51
+       (reltol 1e-3) to 95 (1e-4), so 150 us would take 64 minutes on two cores.
+     - Serious
+     - c is measured on the extracted block before the bench list is frozen. Solver options are
+       chosen by a gain test, and amplitudes are fitted at the known tones over shorter windows.
+     - Not yet covered. Pending rows npath_mixer:spec:gain and plan:npath_mixer:layout.
+   * - U3
+     - A fault that drops the LO route's crossover cannot fail the 5 % balance row. Two bends of
+       one sense on a 300 um route differ by 0.5 % at the smallest pitch and 4 % at 3 um.
+     - Serious
+     - A drawn-length check of the project's own (make route-check) reads each lane from the GDS
+       and carries the fault. The 5 % row stays as the invariant.
+     - Not yet covered. Pending rows plan:primitive:lo_route_min and
+       plan:invariant:lo_balance.
+   * - U4
+     - A 200 uA row on the LO chain leaves nothing for the block's gate stubs. 10 fF of stub a
+       gate costs about 11 uA at 1.32 V.
+     - Lesser
+     - The typical chain's row is 180 uA. Its current is checked once against C V f summed over
+       every extracted net and the devices' own capacitance.
+     - Not yet covered. Pending row plan:primitive:lo_buffer_min.
+   * - S1
+     - An estimator timed at the window's start, with the final value from its own record,
+       reads 3.55 us for a block that takes 8.9 us to wake. Its reading can never exceed
+       5 us, so row 5 cannot fail.
+     - Serious
+     - Each estimate is timed at the end of its window. The final value is the settled amplitude
+       of the tran bench, and the record is refused unless its last window is within 0.5 dB of
+       it.
+     - tests/test_wake_estimate.py (the analytic 1 dB time within one step early and one step
+       plus one window late, the case refused as undecided, the last window at +-0.49 dB passes
+       and +-0.51 dB fails), and the study doc/studies/wake_case1.py. The wake deck: pending row
+       plan:review:S1.
+   * - S2
+     - A DC ron bench cannot select a switch behind AC-coupled, self-biased LO inputs. Each input
+       rests at its own trip point (0.617 V at tt) whatever level the LO pin holds.
+     - Serious
+     - For an AC-coupled block, ron is read with the LO running, from V(RF) while each switch's
+       gate stands at its settled high level. For a DC-coupled block the DC definition stands.
+     - The study doc/studies/ac_coupled_input.sp (ngspice, tt) and the definition in
+       benches/README.md. The ron bench: pending row plan:review:S2.
