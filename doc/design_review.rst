@@ -1,4 +1,3 @@
-
 =============
 Design review
 =============
