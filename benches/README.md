@@ -1,39 +1,141 @@
 # Benches
 
-ngspice decks with `.control` scripts and their post-processing, one folder a bench. Each prints
-`name = number` in its row's unit. The figures are defined in the buswell architecture, section 4;
-this file states the definitions that the reviews changed.
+The benches measure the figures that sign-off holds against the limits in `signoff/*.limits.toml`.
+Each bench has its own folder under `benches/` and is either an ngspice deck with a `.control`
+script or a Python script. Every figure is printed on a line of its own as `name = number`, and
+the name ends in the figure's unit (`ron1_min_ohm` in ohm, `c_unit_vga_ff` in fF).
 
-## ron
+## 1. Benches of the primitives
 
-`ron_ohm` of the npath_mixer: the on-resistance from `RF` to a baseband node through one switch,
-the worse of the two switches, with PD low.
+Table 1 lists the benches of the primitives and the cells that each one measures.
 
-- DC-coupled LO inputs: the DC definition of the buswell architecture, section 4, stands. Each
-  switch in turn is turned on by static levels on `LOP` and `LON` through its own buffer chain;
-  RF and that baseband node sit at 0 V DC; R = dV/dI for a +-10 uA step between them.
-- AC-coupled, self-biased LO inputs: the DC definition cannot select a switch, since at DC each
-  input stage rests at its own trip point whatever the LO pins do (the second review of the plan,
-  case 2). ron is taken with the LO running as in the `tran` bench (sines about VDD/2): both
-  baseband nodes are held at 0 V, RF is driven by a current of +10 uA and then -10 uA about 0 V,
-  and V(RF) is read while the gate of the switch under test stands at its settled high level
-  (past its rising edge and before its falling edge, the other gate low), over whole LO cycles
-  once the step has settled. R = (V(RF) at +10 uA - V(RF) at -10 uA) / 20 uA, for each switch
-  in turn from its own gate's high phases; the difference of the two runs removes the LO
-  feedthrough that both share.
+| bench | deck or script | cells |
+|---|---|---|
+| `ron_pair` | `benches/switch_pair/ron_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
+| `mirror_ratio` | `benches/mirror/ratio.sp` | `mirror_n_abba_min`, `mirror_n_abba_max`, `mirror_n_cross_min`, `mirror_n_cross_max`, `mirror_p_abba_min`, `mirror_p_abba_max`, `mirror_p_cross_min`, `mirror_p_cross_max` |
+| `cap_ratio` | `benches/cap_array/ratio.sp` | `cap_array_binary_min`, `cap_array_binary_max`, `cap_array_bank_min`, `cap_array_bank_max`, `cap_array_vga` |
+| `reach_ptap_min`, `reach_ptap_max`, `reach_ntap_min`, `reach_ntap_max` | `benches/guard_ring/reach.py` | `guard_ring_ptap_min`, `guard_ring_ptap_max`, `guard_ring_ntap_min`, `guard_ring_ntap_max`, one each |
 
-Either way the figure is a small-signal resistance with RF and baseband at 0 V, the block's
-operating point (the buswell architecture, section 2).
+Table 2 gives the figures. In a figure's name, SIZE stands for `min`, `typ` or `max`, and CELL for
+the cell's name without its primitive's prefix (`n_abba_min`, `binary_max`, `vga`). Each deck's
+header holds the full definition and the test conditions.
 
-## wake
+| bench | figure | unit | definition |
+|---|---|---|---|
+| `ron_pair` | `ron1_SIZE_ohm` | ohm | on-resistance of switch 1 (COM to OUT1), dV/dI for a +-10 uA step at OUT1 with COM at 0 V |
+| `ron_pair` | `ron2_SIZE_ohm` | ohm | on-resistance of switch 2 (COM to OUT2), measured in the same way |
+| `ron_pair` | `mismatch_SIZE_pct` | % | \|R1 - R2\| / ((R1 + R2) / 2) |
+| `mirror_ratio` | `ratio_err_CELL_pct` | % | I(DB) / (ratio x I(DA)) - 1, signed, with both drains at one voltage |
+| `mirror_ratio` | `ratio_abs_CELL_pct` | % | magnitude of `ratio_err_CELL_pct` |
+| `cap_ratio` | `ratio_abs_CELL_pct` | % | largest \|C_k / (2^k C_0) - 1\| over the bits (binary and vga), or \|C_k / mean - 1\| over the nets (bank) |
+| `cap_ratio` | `c_unit_CELL_ff` | fF | C_0 (binary and vga) or the mean capacitance of a net (bank) |
+| `reach_*` | `reach_um` | um | largest distance from a point inside the ring to the ring's tie diffusion |
+| `reach_*` | `lu_margin_um` | um | LU.b (ptap) or LU.a (ntap) minus `reach_um` |
 
-`wake_us`: the deck holds the block in power-down with the LO running until its state is steady,
-lets PD fall at t0 with the 500 kHz tone present throughout, and writes V(BBP)-V(BBN) on a
-linearized grid from at least one IF period before t0 to the end of the run. `wake/estimate.py` reads it:
-the IF amplitude by a single-bin DFT over one IF period, each estimate timed at the end of its
-window, against the settled IF amplitude of the `tran` bench at the same corner and tone level;
-wake = the last window end after t0 outside +-1 dB of it, minus t0. The run fails, never passes,
-when power-down is not 20 dB below that amplitude (the design review, finding R12) or when the
-last window is not within 0.5 dB of it (the second review of the plan, case 1).
+## 2. Running the benches
 
-    python benches/wake/estimate.py RECORD --t0 T0 --f-if 500e3 --final A_TRAN
+`signoff run signoff/primitives.toml` runs every deck of Table 1 at each corner of
+`signoff/primitives.limits.toml`. The decks hold no models, temperature, supply or cell netlists
+of their own. For each run, signoff supplies the corner's models and temperature, the supply as
+the parameter `vdd`, and the cells as extracted from their layouts. The switch pairs and mirrors
+are extracted with wire resistance (`rc`) and the cap arrays with capacitance alone (`c`), as
+`signoff/primitives.toml` sets. Every run has its own folder, and an ngspice error fails the run.
+
+While designing, one bench can be run at chosen corners with
+`signoff sim signoff/primitives.toml ron_pair --corner tt`. The tests run the decks through
+`tests/deckrun.py`, which builds the same header and includes either the committed schematics or
+the extracted layouts.
+
+The reach script measures the drawn GDS, so it runs once and not at each corner:
+
+    python3 benches/guard_ring/reach.py GDS ptap|ntap
+
+It exits 1 on a missing or garbled GDS, an unknown kind or a layout with no closed tie. Note that
+signoff refuses this bench, because a ring's extracted netlist holds no device. The two rows
+stand in `signoff/pending`, and `tests/test_guard_ring_reach.py` runs the script on every built
+ring instead and requires `lu_margin_um` >= 0.
+
+## 3. Benches of the npath_mixer block
+
+The block's decks are written together with the block. The definitions of two of its benches
+are settled already and are given below. Table 3 lists their figures.
+
+| bench | figure | unit | rows of `signoff/npath_mixer.limits.toml` |
+|---|---|---|---|
+| `ron` | `ron_ohm` | ohm | `ron`, `ron_mc` |
+| `wake` | `wake_us` | us | `wake` |
+
+### 3.1 ron
+
+`ron_ohm` is the on-resistance from `RF` to a baseband node through one switch, the worse of the
+two switches, with `PD` low. It is a small-signal resistance taken with RF and baseband at 0 V,
+which is the block's operating point. How a switch is selected depends on the coupling of the LO
+inputs.
+
+With DC-coupled LO inputs, each switch in turn is turned on by static levels on `LOP` and `LON`
+through its own buffer chain. RF and that switch's baseband node are held at 0 V DC, and
+R = dV/dI for a +-10 uA step between them.
+
+With AC-coupled, self-biased LO inputs, static levels cannot select a switch, because at DC each
+input stage rests at its own trip point whatever the LO pins do. The LO then runs as in the
+`tran` bench (sines about VDD/2). Both baseband nodes are held at 0 V, and RF is driven by a
+current of +10 uA and, in a second run, -10 uA about 0 V. V(RF) is read over whole LO cycles once
+the step has settled, while the gate of the switch under test stands at its settled high level
+(past its rising edge and before its falling edge, with the other gate low). Each switch's
+resistance is (V(RF) at +10 uA - V(RF) at -10 uA) / 20 uA, read from its own gate's high phases.
+The difference of the two runs removes the LO feedthrough that both share. The study in
+`doc/studies/second_review_cases.md`, section 2, shows the input stage at its trip point.
+
+### 3.2 wake
+
+`wake_us` is the time from the release of power-down to the gain lying within +-1 dB of its final
+value. The deck holds the block in power-down with the LO running until its state is steady, and
+lets `PD` fall at t0 with the 500 kHz IF tone present throughout. It writes V(BBP)-V(BBN) on a
+linearized grid from at least one IF period before t0 to the end of the run, and one IF period
+must be a whole number of grid steps. The estimator reads that record:
+
+    python benches/wake/estimate.py RECORD --t0 T0 --f-if F_IF --final A_FINAL [--step N]
+
+Table 4 describes the arguments.
+
+| argument | unit | meaning |
+|---|---|---|
+| `RECORD` | | two text columns, time (s) and V(BBP)-V(BBN) (V), on a uniform grid, with `#` lines skipped |
+| `--t0` | s | falling edge of `PD` |
+| `--f-if` | Hz | frequency of the IF tone (500e3) |
+| `--final` | V | settled IF amplitude that the `tran` bench reads at the same corner and tone level |
+| `--step` | samples | slide of the window, 10 by default, which is also the figure's resolution |
+
+The amplitude at the IF is a single-bin DFT over exactly one IF period, slid by N samples. Each
+estimate is timed at the end of its window, so a rising envelope makes the figure late and never
+early. The final value is taken from `tran` and not from the record's tail, because on a slow
+envelope the tail is still rising. `wake_us` is the last window end after t0 at which the
+amplitude lies outside +-1 dB of A_FINAL, minus t0. It reads late by up to about one window.
+
+Table 5 lists the lines printed on success.
+
+| line | unit | meaning |
+|---|---|---|
+| `pd_rel_db` | dB | loudest power-down window against A_FINAL, two decimals |
+| `last_rel_db` | dB | last window against A_FINAL, three decimals |
+| `wake_us` | us | wake time, four decimals |
+
+Table 6 gives the exit codes.
+
+| exit | output | cause |
+|---|---|---|
+| 0 | the lines of Table 5 on stdout | the record decides the wake time |
+| 1 | `wake: FAIL: ` and the reason on stderr, no `wake_us` line | the record cannot decide the wake time (see the list below) |
+| 2 | the usage message on stderr | a missing or malformed option |
+
+A record is refused with exit 1 when any of the following holds:
+
+- The power-down amplitude is not at least 20 dB below A_FINAL. A PD that does nothing would
+  otherwise read a wake time of 0.
+- The last window is not within 0.5 dB of A_FINAL, because the record is too short or the gain
+  has not settled.
+- No window after t0 lies outside +-1 dB. The record then cannot place the wake.
+- The record holds no full IF window before t0 or does not extend one full window past t0.
+- The record is missing, empty, garbled, not finite or not on a uniform grid, or one IF period is
+  not a whole number of its steps.
+- A_FINAL is not a positive number or t0 is not a number.

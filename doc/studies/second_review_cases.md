@@ -1,112 +1,133 @@
-# The second review of the plan: cases 1 and 2
+# Wake and ron bench studies
 
-Two cases of the second review of the plan, each with the run that shows it and the fix now in the
-project. Numbers are copied from the output of the commands named; nothing here comes from the
-npath_mixer block itself, which is not built yet.
+Two benches of the npath_mixer block were first defined in ways that could not judge the block.
+The wake bench could pass a block that takes 8.875 us to wake, and the DC ron bench could not select
+a switch behind AC-coupled LO inputs. The two studies below show each problem and the definition
+that replaces it. They back findings S1 and S2 of the project's review table (`doc/review.md`).
+Every number is copied from the output of the command named with it. None comes from the block
+itself, which is not built yet.
 
-## Case 1: the wake figure of a slow envelope
+## 1. Wake time of a slow envelope
 
-The case: the `wake` bench (the buswell architecture, section 4) estimates the IF amplitude over
-one 2 us IF period without saying which instant of the window the estimate belongs to, and takes
-the final value from its own record, which ends at t0 + 7 us. On a gain that recovers as
-1 - exp(-t/4 us), truly within 1 dB only at 4 us x ln(1/(1 - 10^(-1/20))) = 8.875 us, the last
-window reads 0.77 of the settled value, and the plan's estimator reads about 3.7 us (window start)
-or 4.7 us (centre): both pass row 5 (<= 5 us). With start times no reading can exceed 5 us, the
-start of the last window, so the row cannot fail.
+### 1.1 Setup
 
-The fix, in `benches/wake/estimate.py`: each single-bin DFT estimate over one IF period is timed
-at the END of its window; the final value is the settled IF amplitude of the `tran` bench at the
-same corner, given on the command line; the record is refused (exit 1, no `wake_us` line) when
-its last window is not within 0.5 dB (`LAST_WINDOW_TOL_DB`) of that value, when the power-down
-amplitude is not at least 20 dB below it (the design review, finding R12), when it holds no full
-window before t0 or after t0, and when it is missing, garbled or not on a uniform grid.
+The record is a 500 kHz tone of unit settled amplitude, zero in power-down, whose amplitude
+recovers as 1 - exp(-t/4 us) after `PD` falls at t0 = 3 us. It is sampled every 1 ns, and the
+window slides by 10 samples. The tone's phase at t = 0 is 0.3 rad in the single runs, and 24
+phases spread evenly over one turn are used for the sweeps. The gain is truly within 1 dB of its
+final value at tau ln(1 / (1 - 10^(-1/20))) after t0.
 
-Run: `/tmp/venv/bin/python docs/studies/wake_case1.py` (numpy; the script builds the case's
-envelope on a 500 kHz tone sampled every 1 ns, PD edge t0 = 3 us, power-down amplitude 0, window
-slide 10 samples, and runs both estimators on it). Output:
+Table 1 compares the two estimators that are run on the record.
 
-    truth_1db_us = 8.875
-    run = t0 + 7 us
-      plan: last window (t0+5 to t0+7 us) = 0.7698 of settled, -2.27 dB
-      plan: first in-band window starts at t0 + 3.56 us
-      plan: wake_us (window start) = 3.55
-      plan: wake_us (window centre) = 4.55
-      fixed: FAIL: last window is -2.27 dB from the settled final value, outside +-0.5 dB: the record is too short or the gain has not settled
-      over 24 phases: plan last window 0.7656 to 0.7835; wake_us (start) 3.47 to 3.85; (centre) 4.47 to 4.85
-      over 24 phases: fixed estimator refuses 24 of 24
-    run = t0 + 16 us
-      plan: last window = 0.9757; wake_us (start) = 7.29, (centre) = 8.29
-      fixed: last_rel_db = -0.213; wake_us = 9.99 (step 10 ns, window 2 us)
-      over 24 phases: fixed wake_us 9.75 to 10.07
-    fixed estimator, long runs (t0 + 12 tau + 2 windows), 24 phases: reading - truth
-      tau = 0.1 us: truth 0.222 us, late by 1.36 to 1.76 us
-      tau = 0.5 us: truth 1.109 us, late by 1.11 to 1.42 us
-      tau = 1.0 us: truth 2.219 us, late by 0.98 to 1.30 us
-      tau = 2.0 us: truth 4.437 us, late by 0.91 to 1.23 us
-      tau = 4.0 us: truth 8.875 us, late by 0.88 to 1.20 us
+| | original | fixed (`benches/wake/estimate.py`) |
+|---|---|---|
+| final value | the record's own last window | the settled amplitude of the `tran` bench, here the envelope's limit of 1 |
+| time of an estimate | start or centre of its window | end of its window |
+| run length | t0 + 7 us | any, refused unless the last window is within 0.5 dB of the final value |
 
-What it shows:
-- The plan's estimator on the case's record reads 3.55 us (start) or 4.55 us (centre), and 3.47
-  to 3.85 us or 4.47 to 4.85 us over the tone's phase: row 5 passes on a block that takes
-  8.9 us to wake. The case's hand figures (0.77, 3.7 us, 4.7 us) take the window's amplitude as
-  the mean of the envelope over it; the one-period DFT of a changing envelope also keeps an image
-  term at -f_IF, which moves each reading by a few tenths of a microsecond with the phase.
-- The fixed estimator refuses the same record at every phase (the last window is 2.27 dB under
-  the settled value), so the row fails as undecided rather than passing.
-- On a record long enough to settle (t0 + 16 us) the fixed estimator reads 9.75 to 10.07 us, past
-  the truth (8.875 us) by 0.9 to 1.2 us: row 5 fails, as it should. The plan's estimator on that
-  record still reads 7.29 us at window start, early by 1.6 us.
-- The end-timed figure is never early and reads late by 0.9 to 1.8 us (about half to nearly one
-  window) over the time constants above; tests/test_wake_estimate.py holds it within one slide
-  step early and one step plus one window late of the analytic 1 dB time. The cost: to read
-  <= 5 us the block must truly wake by about 3.2 to 4.1 us; the limit of row 5 is unchanged.
+Both use the same single-bin DFT over one 2 us IF period. The results were printed by
+`.venv/bin/python doc/studies/wake_case1.py`, run from the project's root after `make venv`.
 
-Not run: the `wake` bench deck itself and a `tran` run that gives the settled amplitude; both come
-with the npath_mixer block. The estimator was run only on synthetic records.
+### 1.2 Results
 
-## Case 2: ron of a block with AC-coupled LO inputs
+Table 2 gives the results for the original run length, which ends at t0 + 7 us. The analytic
+1 dB time is 8.875 us (`truth_1db_us`).
 
-The case: section 2 of the buswell architecture lets the block AC-couple and self-bias its LO
-input stages; the `ron` bench of section 4 is a DC measurement that selects each switch by the
-levels on the LO pins. At DC the coupling capacitors are open, so each input stage sits at its
-own trip point whatever the pins do, the cross-coupled gating settles in an arbitrary state, and
-the bench cannot select a switch.
+| quantity | phase 0.3 rad | 24 phases |
+|---|---|---|
+| original, last window (t0 + 5 to t0 + 7 us) against the settled value | 0.7698 (-2.27 dB) | 0.7656 to 0.7835 |
+| original, start of the first in-band window | t0 + 3.56 us | |
+| original, wake time with windows timed at their start | 3.55 us | 3.47 to 3.85 us |
+| original, wake time with windows timed at their centre | 4.55 us | 4.47 to 4.85 us |
+| fixed | refused, last window -2.27 dB from the settled value | refused at 24 of 24 |
 
-Run: the deck `docs/studies/ac_coupled_input.sp`: one kit inverter (sg13_lv_nmos w 1 um, sg13_lv_pmos
-w 2 um, both l 0.13 um, ng 1, tt models, 1.2 V, 27 C) whose input is coupled from the LO pin through
-an ideal 1 pF capacitor and self-biased by an ideal 10 Mohm resistor from its output; one DC
-operating point with the LO pin at 0 V and at 1.2 V; a DC-coupled inverter at the same pin levels
-for contrast; the trip point from a DC sweep of the DC-coupled inverter (the input at which
-vout = vin). Command, from a folder holding the deck and a copy of the kit's ngspice `.spiceinit`:
+Table 3 gives the results for a run to t0 + 16 us, long enough for the last window to settle.
+
+| quantity | phase 0.3 rad | 24 phases |
+|---|---|---|
+| original, last window against the settled value | 0.9757 | |
+| original, wake time timed at window start | 7.29 us | |
+| original, wake time timed at window centre | 8.29 us | |
+| fixed, `last_rel_db` | -0.213 dB | |
+| fixed, `wake_us` (10 ns step, 2 us window) | 9.99 us | 9.75 to 10.07 us |
+
+Table 4 shows how late the fixed estimator reads against the analytic 1 dB time, on runs to
+t0 + 12 tau + 2 windows over the 24 phases.
+
+| tau (us) | 1 dB time (us) | reading minus 1 dB time (us) |
+|---|---|---|
+| 0.1 | 0.222 | 1.36 to 1.76 |
+| 0.5 | 1.109 | 1.11 to 1.42 |
+| 1.0 | 2.219 | 0.98 to 1.30 |
+| 2.0 | 4.437 | 0.91 to 1.23 |
+| 4.0 | 8.875 | 0.88 to 1.20 |
+
+### 1.3 Conclusions
+
+The original estimator reads 3.55 us at window start and 4.55 us at window centre. Both pass the
+wake row (at most 5 us) on a block that takes 8.875 us to wake. Timed at window start, no reading
+of a run that ends at t0 + 7 us can exceed 5 us, the start of its last window, and the row can
+never fail. The readings move with the tone's phase because the one-period DFT of a changing
+envelope keeps an image term at -f_IF.
+
+The fixed estimator refuses the same record at every phase, and the row fails as undecided instead
+of passing. On the long record it reads 9.75 to 10.07 us and fails the row, as it should, while the
+original estimator still reads 7.29 us at window start.
+
+The end-timed figure is never early. It reads late by 0.88 to 1.76 us over the time constants of
+Table 4, less than one 2 us window. A block must therefore be within 1 dB that much sooner than
+5 us to pass, and the limit itself is unchanged. `tests/test_wake_estimate.py` holds the figure
+between one slide step early and one step plus one window late of the analytic 1 dB time.
+
+The `wake` deck and the `tran` run that gives the settled amplitude come with the block. The
+estimator has been run on synthetic records only.
+
+## 2. ron behind AC-coupled LO inputs
+
+### 2.1 Setup
+
+The block may AC-couple and self-bias its LO input stages. A DC ron bench selects each switch by
+the levels on `LOP` and `LON`. At DC the coupling capacitors are open, so each input stage would
+rest at its own trip point whatever the pins do, and the bench could not select a switch.
+
+The deck `doc/studies/ac_coupled_input.sp` contains one kit inverter (sg13_lv_nmos of 1 um and
+sg13_lv_pmos of 2 um, both 0.13 um long with one finger). Its input is coupled from the LO pin
+through an ideal 1 pF capacitor and biased through an ideal 10 Mohm resistor from its output. The
+operating point is solved with the LO pin at 0 V and at 1.2 V, with tt models at 1.2 V and 27 C.
+A DC-coupled inverter at the same pin levels is the contrast, and a DC sweep of that inverter
+gives the trip point as the input at which vout = vin. The deck was run from the project's root
+with the following commands, which copy it and the kit's `.spiceinit` into a scratch folder:
 
     export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-    cp $PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit .
-    taskset -c 0 ngspice -b ac_coupled_input.sp
+    scratch=$(mktemp -d)
+    cp doc/studies/ac_coupled_input.sp $PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit $scratch
+    cd $scratch && taskset -c 0 ngspice -b ac_coupled_input.sp
 
-Output (ngspice 45):
+### 2.2 Results
 
-    ac_lo_in_v = 0.617305
-    ac_lo_out_v = 0.617292
-    ac_hi_in_v = 0.617305
-    ac_hi_out_v = 0.617292
-    dc_lo_out_v = 1.2
-    dc_hi_out_v = 6.76115E-08
-    trip_v = 0.617304
+Table 5 gives the values that ngspice 45 printed.
 
-| LO pin | AC-coupled input | AC-coupled output | DC-coupled output |
-|---|---|---|---|
-| 0 V | 0.6173 V | 0.6173 V | 1.2 V |
-| 1.2 V | 0.6173 V | 0.6173 V | 68 nV |
+| figure | value (V) | node |
+|---|---|---|
+| `ac_lo_in_v` | 0.617305 | AC-coupled input, LO pin at 0 V |
+| `ac_lo_out_v` | 0.617292 | AC-coupled output, LO pin at 0 V |
+| `ac_hi_in_v` | 0.617305 | AC-coupled input, LO pin at 1.2 V |
+| `ac_hi_out_v` | 0.617292 | AC-coupled output, LO pin at 1.2 V |
+| `dc_lo_out_v` | 1.2 | DC-coupled output, LO pin at 0 V |
+| `dc_hi_out_v` | 6.76115E-08 | DC-coupled output, LO pin at 1.2 V |
+| `trip_v` | 0.617304 | trip point of the DC-coupled inverter |
 
-The trip point of the inverter is 0.6173 V. The AC-coupled stage sits there at both pin levels,
-identical to six digits (the 13 uV between its input and output is gate leakage across 10 Mohm),
-so a DC bench that sets LOP high and LON low drives nothing: neither switch gate is selected. The
-DC-coupled stage follows its pin rail to rail. Not run: a full buffer chain and the cross-coupled
-gating (the `lo_buffer` primitive is not built); past the first stage, where the chain settles
-from two inputs at their trip points depends on mismatch and sizing, which is the case's
-"arbitrary state".
+### 2.3 Conclusions
 
-The fix, written into the description of the `ron` bench (benches/README.md, section "ron"): for an
-AC-coupled block, ron is measured with the LO running, from V(RF) while each switch's gate stands at
-its settled high level, for a +-10 uA step with RF and baseband at 0 V; for a DC-coupled block the
-DC definition of the buswell architecture, section 4, stands.
+The AC-coupled stage rests at the inverter's trip point at both pin levels, with the same
+voltages to six digits. The 13 uV between its input and output is the gate leakage current
+flowing through the 10 Mohm resistor. A DC bench that sets `LOP` high and `LON` low therefore
+selects neither switch. The DC-coupled stage follows its pin from rail to rail.
+
+The full buffer chain and the cross-coupled gating were not simulated, because the `lo_buffer`
+primitive is not built. Past the first stage, the state in which the chain settles from two
+inputs at their trip points depends on mismatch and sizing.
+
+The ron bench is now defined for both couplings in `benches/README.md`, section 3.1. For an
+AC-coupled block it is measured with the LO running, from V(RF) while the gate of each switch
+stands at its settled high level.
