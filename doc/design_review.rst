@@ -199,7 +199,7 @@ signoff/pending.
        it.
      - tests/test_wake_estimate.py (the analytic 1 dB time within one step early and one step
        plus one window late, the case refused as undecided, the last window at +-0.49 dB passes
-       and +-0.51 dB fails), and the study doc/studies/wake_case1.py. The wake deck: pending row
+       and +-0.51 dB fails), and the study doc/studies/wake_slow_envelope.py. The wake deck: pending row
        plan:review:S1.
    * - S2
      - A DC ron bench cannot select a switch behind AC-coupled, self-biased LO inputs. Each input

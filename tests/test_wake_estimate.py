@@ -219,7 +219,7 @@ def test_missing_file_fails(tmp_path):
 def test_missing_option_fails(tmp_path):
     t, v = record(step_envelope(0.0), T0 + 3 * T_IF)
     run = run_cli(write(tmp_path, t, v), "--t0", T0, "--f-if", F_IF)
-    assert run.returncode != 0 and "wake_us" not in run.stdout
+    assert run.returncode == 2 and "wake_us" not in run.stdout
 
 
 def test_cli_prints_wake(tmp_path):

@@ -1,5 +1,5 @@
 # ==================================================================================================
-# wake_case1.py
+# wake_slow_envelope.py
 # Original and fixed wake estimators on a slow envelope
 # ==================================================================================================
 from __future__ import annotations

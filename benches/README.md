@@ -84,7 +84,7 @@ the step has settled, while the gate of the switch under test stands at its sett
 (past its rising edge and before its falling edge, with the other gate low). Each switch's
 resistance is (V(RF) at +10 uA - V(RF) at -10 uA) / 20 uA, read from its own gate's high phases.
 The difference of the two runs removes the LO feedthrough that both share. The study in
-`doc/studies/second_review_cases.md`, section 2, shows the input stage at its trip point.
+`doc/studies/bench_studies.md`, section 2, shows the input stage at its trip point.
 
 ### 3.2 wake
 

@@ -3,7 +3,7 @@
 Two benches of the npath_mixer block were first defined in ways that could not judge the block.
 The wake bench could pass a block that takes 8.875 us to wake, and the DC ron bench could not select
 a switch behind AC-coupled LO inputs. The two studies below show each problem and the definition
-that replaces it. They back findings S1 and S2 of the project's review table (`doc/review.md`).
+that replaces it. They back findings S1 and S2 of the project's review table (`doc/design_review.rst`).
 Every number is copied from the output of the command named with it. None comes from the block
 itself, which is not built yet.
 
@@ -26,7 +26,7 @@ Table 1 compares the two estimators that are run on the record.
 | run length | t0 + 7 us | any, refused unless the last window is within 0.5 dB of the final value |
 
 Both use the same single-bin DFT over one 2 us IF period. The results were printed by
-`.venv/bin/python doc/studies/wake_case1.py`, run from the project's root after `make venv`.
+`.venv/bin/python doc/studies/wake_slow_envelope.py`, run from the project's root after `make venv`.
 
 ### 1.2 Results
 
