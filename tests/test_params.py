@@ -1,14 +1,17 @@
-"""Parameters: just inside and just outside each bound, wrong types, and bounds held to the kit."""
+# ==================================================================================================
+# test_params.py
+# Parameter bounds, types and grid of the primitives
+# ==================================================================================================
 from dataclasses import replace
 
 import pytest
 
+from buswell.devices import contact_pitch
 from buswell.params import ParamError, bounds
 from buswell.primitives import CapArray, GuardRing, Mirror, SwitchPair, guard_ring, switch_pair
-from buswell.devices import contact_pitch
 from buswell.tech import load
 
-STEP = 0.005  # one grid step of the kit (checked below against the kit's grid)
+STEP    = 0.005  # one grid step of the kit
 CLASSES = [SwitchPair, GuardRing, Mirror, CapArray]
 
 
@@ -16,18 +19,27 @@ def test_step_is_the_kits_grid():
     assert load().grid == pytest.approx(STEP)
 
 
+# Bounds -------------------------------------------------------------------------------------------
 @pytest.mark.parametrize("cls", CLASSES)
 def test_each_bound_just_inside_and_just_outside(cls):
     for name, (lo, hi) in bounds(cls).items():
-        d = 2 if isinstance(lo, int) else STEP
+        step = 2 if isinstance(lo, int) else STEP
         cls(**{name: lo})
         cls(**{name: hi})
         with pytest.raises(ParamError, match=name):
-            cls(**{name: lo - d})
+            cls(**{name: lo - step})
         with pytest.raises(ParamError, match=name):
-            cls(**{name: hi + d})
+            cls(**{name: hi + step})
 
 
+def test_both_ends_of_every_bound_draw():
+    for end in (0, 1):
+        params = SwitchPair(**{name: ends[end] for name, ends in bounds(SwitchPair).items()})
+        assert switch_pair(params).pin_names == ("COM", "OUT1", "OUT2", "G1", "G2", "B")
+        assert switch_pair(replace(params, ring=False)).pin_names[-1] == "B"
+
+
+# Types, choices and grid --------------------------------------------------------------------------
 def test_types_and_choices():
     with pytest.raises(ParamError, match="even"):
         SwitchPair(fingers=5)
@@ -49,19 +61,15 @@ def test_off_grid_values_raise_and_write_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+# Bounds against the kit ---------------------------------------------------------------------------
 def test_bounds_follow_the_kit():
-    t = load()
-    b = bounds(SwitchPair)
-    assert b["finger_w"][1] == pytest.approx(t.size("nmos_maxW"))
-    assert b["length"][0] == pytest.approx(t.size("nmos_minL"))
+    tech = load()
+    pair_bounds = bounds(SwitchPair)
+    assert pair_bounds["finger_w"][1] == pytest.approx(tech.size("nmos_maxW"))
+    assert pair_bounds["length"][0] == pytest.approx(tech.size("nmos_minL"))
+
     # The ring's box, grown by up to one lattice pitch, stays within twice the latch-up distance.
-    pitch, _ = contact_pitch(t, bounds(GuardRing)["width"][1])
-    hi = bounds(GuardRing)["inner_w"][1]
-    assert hi + pitch <= 2 * min(t.rule("LU_a"), t.rule("LU_b"))
-
-
-def test_both_ends_of_every_bound_draw():
-    for lo_hi in (0, 1):
-        p = SwitchPair(**{k: v[lo_hi] for k, v in bounds(SwitchPair).items()})
-        assert switch_pair(p).pin_names == ("COM", "OUT1", "OUT2", "G1", "G2", "B")
-        assert switch_pair(replace(p, ring=False)).pin_names[-1] == "B"
+    ring_bounds = bounds(GuardRing)
+    pitch, _ = contact_pitch(tech, ring_bounds["width"][1])
+    for side in ("inner_w", "inner_h"):
+        assert ring_bounds[side][1] + pitch <= 2 * min(tech.rule("LU_a"), tech.rule("LU_b")), side

@@ -1,17 +1,7 @@
-"""reach: how far the inside of a guard ring lies from the ring's tie, against the latch-up rule.
-
-A guard ring is there to tie the substrate (ptap) or the well (ntap) all round the devices it
-encloses: every N+ Activ in PWell must lie within LU.b of a pSD-PWell tie, every P+ Activ in NWell
-within LU.a of an NWell tie. The figure is the largest distance from any point inside the ring to
-the ring's diffusion, found by shrinking the ring's hole until nothing is left.
-
-    python3 benches/guard_ring/reach.py GDS ptap|ntap
-
-prints
-    reach_um = <largest distance from a point inside to the tie, um>
-    lu_margin_um = <LU.b (ptap) or LU.a (ntap) minus reach, um>
-and exits 1 on a missing or garbled GDS, an unknown kind, or a layout with no closed tie.
-"""
+# ==================================================================================================
+# reach.py
+# Guard-ring reach against the latch-up distance
+# ==================================================================================================
 from __future__ import annotations
 
 import sys
@@ -23,12 +13,13 @@ from buswell.tech import TechError, load
 LATCH_UP = {"ptap": "LU_b", "ntap": "LU_a"}
 
 
+# Measurement --------------------------------------------------------------------------------------
 def tie_region(layout: kdb.Layout, top: kdb.Cell, kind: str, tech) -> kdb.Region:
-    def reg(name):
-        lay, dt = tech.layer(name)
-        return kdb.Region(top.begin_shapes_rec(layout.layer(lay, dt)))
+    def region(name):
+        layer, datatype = tech.layer(name)
+        return kdb.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
 
-    activ, psd, nwell = reg("Activ"), reg("pSD"), reg("NWell")
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
     if kind == "ptap":
         return (activ & psd) - nwell
     return (activ & nwell) - psd
@@ -46,11 +37,14 @@ def reach_dbu(hole: kdb.Region) -> int:
     return lo
 
 
+# Command line -------------------------------------------------------------------------------------
 def main(argv) -> int:
     if len(argv) != 3 or argv[2] not in LATCH_UP:
         print("reach: usage: reach.py GDS ptap|ntap", file=sys.stderr)
         return 1
     path, kind = argv[1], argv[2]
+
+    # layout
     try:
         tech = load()
         layout = kdb.Layout()
@@ -62,10 +56,14 @@ def main(argv) -> int:
     if len(tops) != 1:
         print(f"reach: {path} has {len(tops)} top cells, not one", file=sys.stderr)
         return 1
+
+    # holes of the tie
     holes = tie_region(layout, tops[0], kind, tech).merged().holes()
     if holes.is_empty():
         print(f"reach: {path} holds no closed {kind} ring", file=sys.stderr)
         return 1
+
+    # figures
     reach = max(reach_dbu(kdb.Region(h)) for h in holes.each()) * layout.dbu
     limit = tech.rule(LATCH_UP[kind])
     print(f"reach_um = {reach:.3f}")
