@@ -1,54 +1,60 @@
 ratio: each bottom net of the cap_array cells against its binary weight, or against the bank's mean
-* Definition (the buswell architecture, section 8, cap_array): TOP is driven by an AC
-* source of 1 V and each bottom net Bk is held at 0 V by its own 0 V source, whose current is read:
-* C_k = Im(I_k) / (2 pi f V). Every other net (the dummies' VSS, the substrate) sits at 0 V too, so
-* that only the capacitance between TOP and Bk carries I_k.
-* Binary: ratio_abs = max over bits of |C_k / (2^k C_0) - 1| x 100, c_unit = C_0.
-* Bank: ratio_abs = max over nets of |C_k / mean - 1| x 100, c_unit = the mean of the C_k (a net is
-* a unit and its point mirror: two units).
-* f = 1 MHz, in the receiver's baseband (the 433 MHz paper: a 500 kHz IF), where the cap_cmim is a
-* pure capacitor: its model is a capacitor behind 55 mOhm (libs.tech/ngspice/models/
-* capacitors_mod.lib), so omega R C is about 3e-6 for the largest unit and Im(I) / (omega V) is C
-* to (omega R C)^2; the extraction ("c") adds capacitors only. A zero C_0 or mean is a division
-* by zero, an ngspice error, so a missing bottom plate fails the run.
+* ==================================================================================================
+* ratio.sp
+* Ratio error and unit capacitance of the capacitor arrays
+* ==================================================================================================
+* Each bottom net is held at 0 V by its own source, whose current gives C = Im(I) / (2 pi f V).
+* A missing bottom plate makes C_0 or the mean zero, and the division by zero fails the run.
+
+* top plate drive
 Vtop top 0 dc 0 ac 1
 
-Xbinary_min top b0_binary_min b1_binary_min 0 cap_array_binary_min
-Vb0_binary_min b0_binary_min 0 0
-Vb1_binary_min b1_binary_min 0 0
+* cap_array_binary_min
+Xbinary_min     top b0_binary_min b1_binary_min 0 cap_array_binary_min
+Vb0_binary_min  b0_binary_min  0  0
+Vb1_binary_min  b1_binary_min  0  0
 
-Xbinary_max top b0_binary_max b1_binary_max b2_binary_max b3_binary_max 0 cap_array_binary_max
-Vb0_binary_max b0_binary_max 0 0
-Vb1_binary_max b1_binary_max 0 0
-Vb2_binary_max b2_binary_max 0 0
-Vb3_binary_max b3_binary_max 0 0
+* cap_array_binary_max
+Xbinary_max     top b0_binary_max b1_binary_max b2_binary_max b3_binary_max 0 cap_array_binary_max
+Vb0_binary_max  b0_binary_max  0  0
+Vb1_binary_max  b1_binary_max  0  0
+Vb2_binary_max  b2_binary_max  0  0
+Vb3_binary_max  b3_binary_max  0  0
 
-Xbank_min top b0_bank_min b1_bank_min 0 cap_array_bank_min
-Vb0_bank_min b0_bank_min 0 0
-Vb1_bank_min b1_bank_min 0 0
+* cap_array_bank_min
+Xbank_min       top b0_bank_min b1_bank_min 0 cap_array_bank_min
+Vb0_bank_min    b0_bank_min    0  0
+Vb1_bank_min    b1_bank_min    0  0
 
-Xbank_max top b0_bank_max b1_bank_max b2_bank_max b3_bank_max b4_bank_max b5_bank_max b6_bank_max b7_bank_max 0 cap_array_bank_max
-Vb0_bank_max b0_bank_max 0 0
-Vb1_bank_max b1_bank_max 0 0
-Vb2_bank_max b2_bank_max 0 0
-Vb3_bank_max b3_bank_max 0 0
-Vb4_bank_max b4_bank_max 0 0
-Vb5_bank_max b5_bank_max 0 0
-Vb6_bank_max b6_bank_max 0 0
-Vb7_bank_max b7_bank_max 0 0
+* cap_array_bank_max
+Xbank_max       top b0_bank_max b1_bank_max b2_bank_max b3_bank_max b4_bank_max b5_bank_max
++               b6_bank_max b7_bank_max 0 cap_array_bank_max
+Vb0_bank_max    b0_bank_max    0  0
+Vb1_bank_max    b1_bank_max    0  0
+Vb2_bank_max    b2_bank_max    0  0
+Vb3_bank_max    b3_bank_max    0  0
+Vb4_bank_max    b4_bank_max    0  0
+Vb5_bank_max    b5_bank_max    0  0
+Vb6_bank_max    b6_bank_max    0  0
+Vb7_bank_max    b7_bank_max    0  0
 
-Xvga top b0_vga b1_vga b2_vga 0 cap_array_vga
-Vb0_vga b0_vga 0 0
-Vb1_vga b1_vga 0 0
-Vb2_vga b2_vga 0 0
+* cap_array_vga
+Xvga            top b0_vga b1_vga b2_vga 0 cap_array_vga
+Vb0_vga         b0_vga         0  0
+Vb1_vga         b1_vga         0  0
+Vb2_vga         b2_vga         0  0
 
-.save i(vb0_binary_min) i(vb1_binary_min) i(vb0_binary_max) i(vb1_binary_max) i(vb2_binary_max) i(vb3_binary_max)
-+ i(vb0_bank_min) i(vb1_bank_min) i(vb0_bank_max) i(vb1_bank_max) i(vb2_bank_max)
-+ i(vb3_bank_max) i(vb4_bank_max) i(vb5_bank_max) i(vb6_bank_max) i(vb7_bank_max) i(vb0_vga)
-+ i(vb1_vga) i(vb2_vga)
+.save i(vb0_binary_min) i(vb1_binary_min)
++     i(vb0_binary_max) i(vb1_binary_max) i(vb2_binary_max) i(vb3_binary_max)
++     i(vb0_bank_min)   i(vb1_bank_min)
++     i(vb0_bank_max)   i(vb1_bank_max)   i(vb2_bank_max)   i(vb3_bank_max)
++     i(vb4_bank_max)   i(vb5_bank_max)   i(vb6_bank_max)   i(vb7_bank_max)
++     i(vb0_vga)        i(vb1_vga)        i(vb2_vga)
+
 .control
 ac lin 1 1meg 1meg
 let w = 2 * pi * real(frequency)
+
 * cap_array_binary_min
 let c0_binary_min = imag(i(vb0_binary_min)) / w
 let c1_binary_min = imag(i(vb1_binary_min)) / w
@@ -58,6 +64,7 @@ let r_binary_min[1] = abs(c1_binary_min / (2 * c0_binary_min) - 1)
 let c_unit_binary_min_ff = 1e15 * c0_binary_min
 let ratio_abs_binary_min_pct = 100 * vecmax(r_binary_min)
 print ratio_abs_binary_min_pct c_unit_binary_min_ff
+
 * cap_array_binary_max
 let c0_binary_max = imag(i(vb0_binary_max)) / w
 let c1_binary_max = imag(i(vb1_binary_max)) / w
@@ -71,6 +78,7 @@ let r_binary_max[3] = abs(c3_binary_max / (8 * c0_binary_max) - 1)
 let c_unit_binary_max_ff = 1e15 * c0_binary_max
 let ratio_abs_binary_max_pct = 100 * vecmax(r_binary_max)
 print ratio_abs_binary_max_pct c_unit_binary_max_ff
+
 * cap_array_bank_min
 let c0_bank_min = imag(i(vb0_bank_min)) / w
 let c1_bank_min = imag(i(vb1_bank_min)) / w
@@ -81,6 +89,7 @@ let r_bank_min[1] = abs(c1_bank_min / mean_bank_min - 1)
 let c_unit_bank_min_ff = 1e15 * mean_bank_min
 let ratio_abs_bank_min_pct = 100 * vecmax(r_bank_min)
 print ratio_abs_bank_min_pct c_unit_bank_min_ff
+
 * cap_array_bank_max
 let c0_bank_max = imag(i(vb0_bank_max)) / w
 let c1_bank_max = imag(i(vb1_bank_max)) / w
@@ -103,6 +112,7 @@ let r_bank_max[7] = abs(c7_bank_max / mean_bank_max - 1)
 let c_unit_bank_max_ff = 1e15 * mean_bank_max
 let ratio_abs_bank_max_pct = 100 * vecmax(r_bank_max)
 print ratio_abs_bank_max_pct c_unit_bank_max_ff
+
 * cap_array_vga
 let c0_vga = imag(i(vb0_vga)) / w
 let c1_vga = imag(i(vb1_vga)) / w

@@ -1,0 +1,111 @@
+# cap_array
+
+## 1. Design
+
+cap_array places equal cap_cmim units in common centroid, either as a binary-weighted set or as an
+even bank. Every unit shares one top plate (TOP), and each bottom net (B0, B1 ..) gathers units
+that are point-symmetric about the centre of the array, so all nets have one centroid. The
+function `buswell.primitives.cap_array.cap_array` draws the cell from a `CapArray`.
+
+### 1.1 Units and top plate
+
+Each unit is a MIM with its own Vmim array and a Metal5 bottom plate that encloses it by MIM.c. A
+single TopMetal1 sheet covers every unit, the gaps between units and a strip Mn.f wide beyond the
+array's edge. Every plate edge therefore sees the same top-plate overlap and the same next Metal5
+(a neighbour's plate or the dummy ring) wherever the unit lies. The sheet has a hole over each
+grid cell that holds no unit.
+
+The columns line up in every row, and the gaps between columns and between rows are symmetric
+about the centre. Each unit side is a whole number of two grid steps (0.01 um), so the centre of
+the array, where every net's centroid lies, is a grid point.
+
+### 1.2 Binary mode
+
+Bit k is net Bk and holds 2^k units. Bit 0 is the centre cell of an odd grid, and the other bits
+are placed in runs about it. The patterns below list the rows from the top, with D for a dummy
+unit.
+
+| bits | units | rows |
+|---|---|---|
+| 2 | 3 | `101` |
+| 3 | 7 | `D22`, `101`, `22D` |
+| 4 | 15 | `33331`, `22022`, `13333` |
+
+### 1.3 Bank mode
+
+A bank holds N equal units, N even, in a grid of R rows and C columns, where R is the largest
+divisor of N that does not exceed its square root. Counting units from the top left in reading
+order, unit i and its point mirror N - 1 - i form net Bk with k the smaller of the two, so a bank
+has N/2 nets of two units. Any union of these nets is point-symmetric too. A block can therefore
+join them as it needs, for example all to one node or half to each of two nodes, and keep one
+centroid.
+
+### 1.4 Shared bottom plates
+
+With `shared` set, neighbouring units of one net sit on one Metal5 plate. Units on separate plates
+are two MIM.c enclosures and one Mn.f apart (1.8 um), and units on one plate are MIM.b apart
+(0.6 um). A gap is narrowed only where every row (or column) shares it, so that the columns keep
+one pitch in every row and the centroids stay exact. Plates of one net that lie apart are joined
+by Metal4 and a Metal3 spine under the middle row, where the plates shield the spine from TOP.
+In a bank the two units of a net meet only at the centre, so sharing seldom applies there.
+
+### 1.5 Dummies
+
+With `dummies` set, a ring of narrow dummy MIM strips surrounds the array, and a full dummy unit
+fills each grid cell that no bit uses (the two corners of the 3-bit pattern). Every dummy plate is
+tied to VSS. The ring's Metal5 begins Mn.f past the TOP sheet, so an edge unit sees a plate beyond
+its edge as an inner unit does. The strips are kept narrow so that a large array stays under the
+kit's recommended total MIM area (MIM.gR).
+
+## 2. Parameters
+
+The parameters of `CapArray` are listed below. A value out of bounds raises `ParamError` before
+anything is drawn.
+
+| parameter | default | lower | upper | unit | description |
+|---|---|---|---|---|---|
+| mode | binary | | | | `binary` or `bank` |
+| unit_w | 16.88 | 4.0 | 72.97 | um | width of a unit's MIM, on two grid steps |
+| unit_l | 16.88 | 4.0 | 72.97 | um | length of a unit's MIM, on two grid steps |
+| bits | 3 | 2 | 4 | | number of bits in binary mode |
+| units | 12 | 4 | 16 | | number of units in bank mode, even |
+| shared | True | | | | neighbours of one net share a bottom plate |
+| dummies | True | | | | dummy ring and grid dummies, plates on VSS |
+
+The default unit is the VGA's 0.43 pF unit (`square_side(0.43e-12)`). The upper bound on a side
+keeps a unit within the kit's cmim_maxC of 8 pF and under MIM.g, and 16 of the largest units use
+under half of MIM.gR. Without dummies a unit must be at least 10 um on each side
+(`LEAST_SIDE_BARE`), because an edge unit then lacks the Metal5 beyond its plate. The lower bound
+of 4 um (`LEAST_SIDE`) and this 10 um keep the worst ratio error under half of the 1 % limit.
+
+The capacitance of a unit is area x cmim_caspec plus perimeter x cmim_cpspec, as in the cap_cmim
+model (`unit_capacitance`).
+
+## 3. Pins
+
+The pins are listed below in their order in the SPICE subcircuit, the LEF and the GDS labels. TOP
+is the first (PLUS) terminal of every cap_cmim.
+
+| pin | layer | description |
+|---|---|---|
+| TOP | TopMetal1 | common top plate, over the B0 unit nearest the centre |
+| B0 .. Bn-1 | Metal5 | bottom plate of each net, at its unit nearest the centre |
+| VSS | Metal5 | dummy plates, on the ring's bottom side (only with dummies) |
+
+## 4. Testbench
+
+The testbench `benches/cap_array/ratio.sp` drives TOP with an AC source of 1 V at 1 MHz and holds
+each bottom net at 0 V through its own source. The capacitance of net k is C_k = Im(I_k) / (2 pi f
+V). VSS and the substrate also sit at 0 V, so only the capacitance between TOP and Bk carries I_k.
+At 1 MHz the cap_cmim model, a capacitor behind 55 mOhm, gives an omega R C of about 3e-6 for the
+largest unit, so Im(I) / (omega V) is C to within (omega R C)^2.
+
+The figures are listed below, one of each for every cell (`binary_min`, `binary_max`, `bank_min`,
+`bank_max` and `vga`).
+
+| figure | unit | binary mode | bank mode | limit |
+|---|---|---|---|---|
+| ratio_abs_CELL_pct | % | max over k of \|C_k / (2^k C_0) - 1\| x 100 | max over k of \|C_k / mean - 1\| x 100 | under 1 |
+| c_unit_CELL_ff | fF | C_0 | mean of C_k (two units) | 421 to 439 for `vga` at tt |
+
+A missing bottom plate makes C_0 or the mean zero, and the division by zero fails the run.
