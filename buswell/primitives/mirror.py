@@ -1,34 +1,7 @@
-"""mirror: a current mirror of two sg13_lv_nmos or sg13_lv_pmos devices in common centroid.
-
-Device A (drain DA) has `unit_fingers` fingers, device B (drain DB) `ratio` times as many; both
-share G and S, and their body is the guard ring B (ptap around NMOS, ntap with its NWell around
-PMOS).
-
-A row is one finger array. Its strips run S, S, D, S, D, S, .., S, S: each drain strip serves the
-two fingers beside it, which belong to one device (a "unit" of two fingers), and the strips
-between units are S. The outermost finger at each end of a row is a dummy between two S strips
-with its gate tied to S, so every active finger has a finger on both sides; the dummy's gate,
-drain and source are all S, so it draws no current.
-
-Placement of the units (the centroid of a device is the mean of its gate areas, all equal):
-- "abba": one row whose sequence of units reads the same from both ends (A B B A for equal
-  devices, B A B .. A .. B A B for a ratio), so that the centroids of A and B both lie on the
-  row's centre line.
-- "cross": two rows, the upper one the lower one turned by 180 degrees about the centre of the
-  pair (A B over B A for equal devices): every unit has its image through that centre, so both
-  centroids lie on it.
-Each half of a row (or the lower row) spreads A's and B's units evenly, so that A and B sample
-a gradient, and the source plate's drop, alike beyond its first moment.
-
-Routing:
-- G: the active fingers run down to a GatPoly bar with a Metal1 bus (the upper row: up); in
-  "cross" Metal1 risers at both sides join the two bars.
-- D: DA strips rise on Metal2 to the DA bus above the row; DB strips fall to the DB bus below it.
-  In "cross" the two rows share the DA bus between them, and Metal3 risers at both sides join
-  the two DB buses.
-- S: every S strip stacks Via1 and Via2 to one Metal3 plate over the rows, labelled at its centre,
-  which is the devices' common centroid in x, so that A and B see the same plate on both sides.
-"""
+# ==================================================================================================
+# mirror.py
+# Common-centroid current mirror in a guard ring
+# ==================================================================================================
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -37,263 +10,365 @@ from typing import Literal
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import (BUS_WIDTH, area_growth, clearance, draw_ring, finger_array, ring_width,
-                       strip_metal2_width, via1_column)
+from ..devices import (BUS_WIDTH, FingerArray, area_growth, clearance, draw_ring, finger_array,
+                       ring_width, strip_metal2_width, via1_column)
 from ..geometry import Box, Drawer, fit_row
 from ..params import ParamError, bounded, check, on_grid
 from ..tech import Tech, load
 
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-KIT_SIZES = {"n": "nmos", "p": "pmos"}  # prefix of the kit's size keys (nmos_minL, pmos_maxW)
-RINGS = {"n": "ptap", "p": "ntap"}
+MODELS    = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+KIT_SIZES = {"n": "nmos",         "p": "pmos"}  # prefix of the kit's size keys (nmos_minL)
+RINGS     = {"n": "ptap",         "p": "ntap"}
+
+Span = tuple[float, float]
 
 
+# Parameters ---------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Mirror:
-    type: Literal["n", "p"] = "n"
-    # A's fingers. A device takes fingers in pairs (one drain strip serves two fingers, and every
-    # row starts and ends on S), and two pairs are the fewest that place A about the centre of
-    # one row or of two. Up to 8, 80 um of A at the widest finger, more than a bias or
-    # charge-pump reference device needs; with ratio 8 the single row stays under 200 um.
-    unit_fingers: int = bounded(4, 4, 8, even=True, about="fingers of device A")
-    # B has ratio x unit_fingers fingers: from a copy (1) to 8, a charge pump's output mirror or
-    # the widest branch of a bias tree; a larger ratio is better split over two mirrors, as A's
-    # share of the layout, and of its gradients, shrinks.
-    ratio: int = bounded(1, 1, 8, about="fingers of B per finger of A")
-    # At least two contacts and two Via1 on a strip, so that the strip beside a dummy can carry
-    # exactly half of them; up to the kit's widest finger (nmos_maxW, pmos_maxW). Two rows of the
-    # widest finger keep the ring's inside under twice LU.a and LU.b across, and the source plate
-    # under the width that needs slits (Slt.c).
-    finger_w: float = bounded(2.0, 0.75, 10.0, unit="um", about="width of one finger")
-    # From the kit's shortest device (nmos_minL, pmos_minL) to 2 um: a bias mirror lengthens its
-    # gates for output resistance and for matching (Vth spread goes as 1/sqrt(W L)); 2 um leaves
-    # room above the 0.5 um to 1 um of a typical bias mirror.
-    length: float = bounded(0.5, 0.13, 2.0, unit="um", about="gate length")
-    pattern: Literal["abba", "cross"] = "abba"
-    # At least one contact with its Activ enclosure (Cnt.a + 2 Cnt.c); at most a few rows.
-    ring_w: float = ring_width()
+    type:         Literal["n", "p"]        = "n"
+    # Fingers come in pairs because one drain strip serves two. Two pairs are the fewest that
+    # centre A in one row or in two. Eight fingers cover a bias or charge-pump reference, and at
+    # ratio 8 they keep one row under 200 um.
+    unit_fingers: int                      = bounded(4, 4, 8, even=True, about="fingers of device A")
+    # A ratio above 8 is better split over two mirrors, because A's share of the layout and of
+    # its gradients shrinks.
+    ratio:        int                      = bounded(1, 1, 8, about="fingers of B per finger of A")
+    # A finger holds at least two contacts and two Via1, so that a strip beside a dummy can take
+    # half of them. Two rows of the kit's widest finger (nmos_maxW) keep the ring's inside within
+    # twice LU.a and LU.b and the source plate below the slit width Slt.c.
+    finger_w:     float                    = bounded(2.0, 0.75, 10.0, unit="um", about="width of one finger")
+    # From the kit's shortest gate (nmos_minL) to 2 um. A bias mirror lengthens its gates for
+    # output resistance and matching, typically to 0.5 um to 1 um.
+    length:       float                    = bounded(0.5, 0.13, 2.0, unit="um", about="gate length")
+    pattern:      Literal["abba", "cross"] = "abba"
+    # At least one contact with its Activ enclosure (Cnt.a + 2 Cnt.c), at most a few rows.
+    ring_w:       float                    = ring_width()
 
     def __post_init__(self):
         check(self)
-        units_a = self.unit_fingers // 2
+        pairs_a = self.unit_fingers // 2
         if self.pattern == "cross" and self.unit_fingers % 4:
-            raise ParamError(f"Mirror.unit_fingers = {self.unit_fingers}: pattern cross puts A's pairs of "
-                             "fingers half in each row, so it needs a multiple of 4")
-        if self.pattern == "abba" and units_a % 2 and (self.ratio * units_a) % 2:
-            raise ParamError(f"Mirror.unit_fingers = {self.unit_fingers} with ratio {self.ratio}: a row whose "
-                             "pairs of A and of B are both odd in number has no common centroid; use a "
-                             "multiple of 4 or an even ratio")
+            raise ParamError(f"Mirror.unit_fingers = {self.unit_fingers}: pattern cross puts half "
+                             "of A's pairs of fingers in each row, so it needs a multiple of 4")
+        if self.pattern == "abba" and pairs_a % 2 and (self.ratio * pairs_a) % 2:
+            raise ParamError(f"Mirror.unit_fingers = {self.unit_fingers} with ratio {self.ratio}: "
+                             "a row with an odd number of pairs of both A and B has no common "
+                             "centroid. Use a multiple of 4 or an even ratio")
 
 
+# Placement ----------------------------------------------------------------------------------------
 def spread(na: int, nb: int) -> list[str]:
-    """na 'A' and nb 'B' spread evenly: each item sits at the middle of its share of the span."""
-    keyed = [((2 * i + 1) / (2 * na), 0, "A") for i in range(na)] + [((2 * j + 1) / (2 * nb), 1, "B") for j in range(nb)]
-    return [s for _, _, s in sorted(keyed)]
+    """Each A and each B sits at the middle of its own share of the span."""
+    keyed = [((2 * i + 1) / (2 * na), 0, "A") for i in range(na)]
+    keyed += [((2 * j + 1) / (2 * nb), 1, "B") for j in range(nb)]
+    return [device for _, _, device in sorted(keyed)]
 
 
-def unit_rows(p: Mirror) -> list[list[str]]:
-    """The sequence of units (pairs of fingers) of each row, left to right, as drawn before the
-    upper row of "cross" is turned."""
-    a, b = p.unit_fingers // 2, p.ratio * p.unit_fingers // 2
-    if p.pattern == "cross":
+def unit_rows(params: Mirror) -> list[list[str]]:
+    """Units (pairs of fingers) of each row, left to right, before the upper cross row is turned."""
+    a = params.unit_fingers // 2
+    b = params.ratio * params.unit_fingers // 2
+    if params.pattern == "cross":
         return [spread(a // 2, b // 2)] * 2
-    centre = ["A"] * (a % 2) + ["B"] * (b % 2)
     half = spread(a // 2, b // 2)
+    centre = ["A"] * (a % 2) + ["B"] * (b % 2)
     return [half + centre + half[::-1]]
 
 
 def finger_pattern(units: list[str]) -> str:
-    """Each finger of a row: 'D' for a dummy, else its device."""
-    return "D" + "".join(u + u for u in units) + "D"
+    """Each finger of a row, 'D' for a dummy and otherwise its device."""
+    return "D" + "".join(unit + unit for unit in units) + "D"
 
 
-def _row(d: Drawer, p: Mirror, units: list[str], reach: dict | None = None) -> dict:
-    """One row at the origin, G bar and DB bus below it, dummy ties and DA bus above it. reach,
-    when given, holds the x spans that the G bar's Metal1 ("g") and the DB bus ("db") reach out
-    to, for the risers of "cross". Returns the boxes that the caller joins."""
-    t = d.tech
-    a, cd, gc = t.rule("Cnt_a"), t.rule("Cnt_d"), t.rule("Gat_c")
-    m1c1, m1e = t.rule("M1_c1"), t.rule("M1_e")
-    v1 = t.rule("V1_a")
-    mnb, mnc1, vn, vnb = t.rule("Mn_b"), t.rule("Mn_c1"), t.rule("Vn_a"), t.rule("Vn_b")
-    fingers = finger_pattern(units)
-    n = len(fingers)
-    edge = (1, n - 1)  # the S strips between a dummy and the first or last active finger
-    fa = finger_array(d, n, p.finger_w, p.length, half_cut_strips=edge)
-    strips = fa.strips
-    # strip i lies between fingers i-1 and i; a drain strip serves a unit, all others are S
-    nets = ["S"] * (n + 1)
-    for j, u in enumerate(units):
-        nets[2 + 2 * j] = "DA" if u == "A" else "DB"
+# One row ------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Row:
+    activ:  Box
+    strips: tuple[Box, ...]
+    gate:   Box  # Metal1 of the G bar
+    da:     Box
+    db:     Box
+    source: Box  # extent of the S strips' Via2
 
-    # PMOS: pSD over the device Activ, pSD.c past P+ Activ in NWell and pSD.i past the PFET gate,
-    # as the kit's pmos PCell draws it (ihp/pmos_code.py). The ring's NWell holds the devices.
-    if p.type == "p":
-        d.rect("pSD", Box(fa.activ.x0 - t.rule("pSD_c"), fa.activ.y0 - t.rule("pSD_i"),
-                          fa.activ.x1 + t.rule("pSD_c"), fa.activ.y1 + t.rule("pSD_i")))
 
-    # G: a GatPoly bar under the active fingers, tall enough for a contact with GatPoly enclosure
-    # Cnt.d, its Metal1 M1.e below the strips' Metal1 (a bar over 0.3 um wide may count as wide).
-    bar_h = a + 2 * cd
-    bar_top = t.snap(min(-gc, strips[0].y0 - m1e))
-    first, last = fa.fingers[1], fa.fingers[-2]
-    bar = d.rect("GatPoly", Box(first.x0, bar_top - bar_h, last.x1, bar_top))
-    for f, kind in zip(fa.fingers, fingers):
+def _gate_bar(draw: Drawer, array: FingerArray, fingers: str,
+              span: Span | None) -> tuple[Box, Box]:
+    """GatPoly bar under the active fingers and its Metal1, which span may widen."""
+    tech = draw.tech
+    cont_size     = tech.rule("Cnt_a")
+    cont_space    = tech.rule("Cnt_b")
+    poly_over_cut = tech.rule("Cnt_d")
+    gate_endcap   = tech.rule("Gat_c")
+    metal1_end    = tech.rule("M1_c1")
+    metal1_space  = tech.rule("M1_e")
+
+    # bar and gate extensions
+    bar_height = cont_size + 2 * poly_over_cut
+    # The bar is placed M1.e below the strips because its Metal1, 0.3 um tall, may count as wide.
+    bar_top = tech.snap(min(-gate_endcap, array.strips[0].y0 - metal1_space))
+    first, last = array.fingers[1], array.fingers[-2]
+    bar = draw.rect("GatPoly", Box(first.x0, bar_top - bar_height, last.x1, bar_top))
+    for finger, kind in zip(array.fingers, fingers):
         if kind != "D":
-            d.rect("GatPoly", Box(f.x0, bar.y0, f.x1, f.y1))
-    inset = max(cd, m1c1)
-    cx = fit_row(bar.w - 2 * inset, a, t.rule("Cnt_b"), t.grid)
-    d.cuts("Cont", [(bar.x0 + inset + x, bar.cy) for x in cx], a)
-    gx = reach["g"] if reach else (bar.x0, bar.x1)
-    g_m1 = d.rect("Metal1", Box(gx[0], bar.y0, gx[1], bar.y1))
+            draw.rect("GatPoly", Box(finger.x0, bar.y0, finger.x1, finger.y1))
 
-    # Dummies: each gate rises to a GatPoly head with one contact (Cnt.e from Activ, since the
-    # head starts Gat.c above it), and one Metal1 block joins that contact to the two S strips.
-    head_h = a + 2 * cd
-    for k, (s0, s1) in ((0, (0, 1)), (n - 1, (n - 1, n))):
-        f = fa.fingers[k]
-        hw = max(f.w, a + 2 * cd)
-        head = d.rect("GatPoly", Box(f.cx - hw / 2, f.y1, f.cx + hw / 2, f.y1 + head_h))
-        d.cuts("Cont", [(f.cx, head.cy)], a)
-        d.rect("Metal1", Box(strips[s0].x0, strips[s0].y0, strips[s1].x1, head.cy + a / 2 + m1c1))
+    # contacts and Metal1
+    inset = max(poly_over_cut, metal1_end)
+    xs = fit_row(bar.w - 2 * inset, cont_size, cont_space, tech.grid)
+    draw.cuts("Cont", [(bar.x0 + inset + x, bar.cy) for x in xs], cont_size)
+    x0, x1 = span or (bar.x0, bar.x1)
+    metal = draw.rect("Metal1", Box(x0, bar.y0, x1, bar.y1))
+    return bar, metal
 
-    # Via1 on every strip but the two outermost, whose dummy diffusion carries no current and
-    # reaches S through its tie; Metal2 over them: drains to their buses, S to a pad with Via2.
-    # The S strips beside the dummies serve one active finger each and carry half the contacts,
-    # Via1 and Via2 of an inner S strip, which serves two: every finger sees the same cuts.
-    mw2 = strip_metal2_width(d, fa.pitch)
-    spans, s_cuts = {}, []
-    for i, s in enumerate(strips[1:-1], start=1):
-        ys = via1_column(d, s)
-        lo, hi = ys[0] - v1 / 2 - mnc1, ys[-1] + v1 / 2 + mnc1
+
+def _dummy_ties(draw: Drawer, array: FingerArray) -> None:
+    """Each dummy gate rises to a GatPoly head with one contact, and one Metal1 block joins that
+    contact to the dummy's two strips. The head starts Gat.c above Activ, which keeps the contact
+    Cnt.e clear of it."""
+    tech = draw.tech
+    cont_size     = tech.rule("Cnt_a")
+    poly_over_cut = tech.rule("Cnt_d")
+    metal1_end    = tech.rule("M1_c1")
+    strips = array.strips
+    n = len(array.fingers)
+
+    head_height = cont_size + 2 * poly_over_cut
+    for k, (left, right) in ((0, (0, 1)), (n - 1, (n - 1, n))):
+        finger = array.fingers[k]
+        head_width = max(finger.w, cont_size + 2 * poly_over_cut)
+        head = draw.rect("GatPoly", Box(finger.cx - head_width / 2, finger.y1,
+                                        finger.cx + head_width / 2, finger.y1 + head_height))
+        draw.cuts("Cont", [(finger.cx, head.cy)], cont_size)
+        draw.rect("Metal1", Box(strips[left].x0, strips[left].y0,
+                                strips[right].x1, head.cy + cont_size / 2 + metal1_end))
+
+
+def _strip_vias(draw: Drawer, array: FingerArray, nets: list[str], edge: tuple[int, int],
+                metal2_width: float) -> tuple[dict[int, Span], list[tuple[float, float]]]:
+    """Via1 on the inner strips and Via2 on the S strips. Returns the Metal2 span of each inner
+    strip and the Via2 centres."""
+    tech = draw.tech
+    via1_size     = tech.rule("V1_a")
+    via2_size     = tech.rule("Vn_a")
+    via2_space    = tech.rule("Vn_b")
+    metal_end     = tech.rule("Mn_c1")
+    strips = array.strips
+
+    # The two outermost strips get no Via1, because the dummy diffusion carries no current and
+    # reaches S through its tie. The strips beside the dummies serve one active finger, so they
+    # take every other cut to give each finger the same contact and via resistance.
+    spans, source_cuts = {}, []
+    for i, strip in enumerate(strips[1:-1], start=1):
+        ys = via1_column(draw, strip)
+        lo, hi = ys[0] - via1_size / 2 - metal_end, ys[-1] + via1_size / 2 + metal_end
         half = i in edge
-        d.cuts("Via1", [(s.cx, y) for y in (ys[::2] if half else ys)], v1)
+        draw.cuts("Via1", [(strip.cx, y) for y in (ys[::2] if half else ys)], via1_size)
+
         if nets[i] == "S":
-            vs = [lo + mnc1 + y for y in fit_row(hi - lo - 2 * mnc1, vn, vnb, t.grid, even=True)]
+            column = fit_row(hi - lo - 2 * metal_end, via2_size, via2_space, tech.grid, even=True)
+            vs = [lo + metal_end + y for y in column]
             vs = vs[::2] if half else vs
-            d.cuts("Via2", [(s.cx, y) for y in vs], vn)
-            s_cuts += [(s.cx, y) for y in vs]
-            # grown about its centre to the least Metal2 area (Mn.d) where the strip is short
-            grow = area_growth(d, mw2, hi - lo)
+            draw.cuts("Via2", [(strip.cx, y) for y in vs], via2_size)
+            source_cuts += [(strip.cx, y) for y in vs]
+
+            # least Metal2 area (Mn.d)
+            grow = area_growth(draw, metal2_width, hi - lo)
             lo, hi = lo - grow, hi + grow
         spans[i] = (lo, hi)
+    return spans, source_cuts
+
+
+def _row(draw: Drawer, params: Mirror, units: list[str],
+         gate_span: Span | None = None, db_span: Span | None = None) -> Row:
+    """One row at the origin, with the G bar and DB bus below it and the dummy ties and DA bus
+    above it. gate_span and db_span widen the G bar's Metal1 and the DB bus out to the cross
+    pattern's risers."""
+    tech = draw.tech
+    bus_space     = tech.rule("Mn_b")
+    via2_size     = tech.rule("Vn_a")
+    metal_end     = tech.rule("Mn_c1")
+
+    # fingers and strips
+    fingers = finger_pattern(units)
+    n = len(fingers)
+    edge = (1, n - 1)
+    array = finger_array(draw, n, params.finger_w, params.length, half_cut_strips=edge)
+    strips = array.strips
+    nets = ["S"] * (n + 1)
+    for j, unit in enumerate(units):
+        nets[2 + 2 * j] = "DA" if unit == "A" else "DB"
+
+    # pSD is drawn pSD.c past the Activ and pSD.i past the gate ends, as the kit's pmos PCell
+    # (ihp/pmos_code.py) draws it. The NWell comes with the ntap ring.
+    if params.type == "p":
+        psd_over_activ = tech.rule("pSD_c")
+        psd_over_gate  = tech.rule("pSD_i")
+        activ = array.activ
+        draw.rect("pSD", Box(activ.x0 - psd_over_activ, activ.y0 - psd_over_gate,
+                             activ.x1 + psd_over_activ, activ.y1 + psd_over_gate))
+
+    # gate bar and dummy ties
+    bar, gate = _gate_bar(draw, array, fingers, gate_span)
+    _dummy_ties(draw, array)
+
+    # strip vias
+    metal2_width = strip_metal2_width(draw, array.pitch)
+    spans, source_cuts = _strip_vias(draw, array, nets, edge, metal2_width)
+
+    # drain buses
     top = max(hi for i, (lo, hi) in spans.items() if nets[i] != "DA")
     bottom = min(lo for i, (lo, hi) in spans.items() if nets[i] != "DB")
-    xs_bus = reach["db"] if reach else (strips[0].x0, strips[-1].x1)
-    da = d.rect("Metal2", Box(strips[0].x0, top + mnb, strips[-1].x1, top + mnb + BUS_WIDTH))
-    db_top = min(bottom - mnb, bar.y0)
-    db = d.rect("Metal2", Box(xs_bus[0], db_top - BUS_WIDTH, xs_bus[1], db_top))
-    for i, s in enumerate(strips[1:-1], start=1):
+    db_x0, db_x1 = db_span or (strips[0].x0, strips[-1].x1)
+    da_y0 = top + bus_space
+    da = draw.rect("Metal2", Box(strips[0].x0, da_y0, strips[-1].x1, da_y0 + BUS_WIDTH))
+    db_top = min(bottom - bus_space, bar.y0)
+    db = draw.rect("Metal2", Box(db_x0, db_top - BUS_WIDTH, db_x1, db_top))
+
+    # Metal2 columns
+    for i, strip in enumerate(strips[1:-1], start=1):
         lo, hi = spans[i]
         if nets[i] == "DA":
-            lo, hi = lo, da.y1
+            hi = da.y1
         elif nets[i] == "DB":
-            lo, hi = db.y0, hi
-        d.rect("Metal2", Box(s.cx - mw2 / 2, lo, s.cx + mw2 / 2, hi))
-    sx = [x for x, _ in s_cuts]
-    sy = [y for _, y in s_cuts]
-    s_box = Box(min(sx) - mw2 / 2, min(sy) - vn / 2 - mnc1, max(sx) + mw2 / 2, max(sy) + vn / 2 + mnc1)
-    return {"activ": fa.activ, "strips": strips, "g": g_m1, "da": da, "db": db, "s": s_box}
+            lo = db.y0
+        draw.rect("Metal2", Box(strip.cx - metal2_width / 2, lo, strip.cx + metal2_width / 2, hi))
+
+    # source extent
+    xs = [x for x, _ in source_cuts]
+    ys = [y for _, y in source_cuts]
+    source = Box(min(xs) - metal2_width / 2, min(ys) - via2_size / 2 - metal_end,
+                 max(xs) + metal2_width / 2, max(ys) + via2_size / 2 + metal_end)
+    return Row(array.activ, strips, gate, da, db, source)
 
 
-def _via2_array(d: Drawer, box: Box) -> None:
-    """Via2 cuts filling box, at most three a side so that the wider array spacing Vn.b1 does not
-    apply (Vn.b1_nr)."""
-    t = d.tech
-    vn, vnb, mnc1 = t.rule("Vn_a"), t.rule("Vn_b"), t.rule("Mn_c1")
-    most = int(t.rule("Vn_b1_nr"))
-    xs = fit_row(box.w - 2 * mnc1, vn, vnb, t.grid)[:most]
-    ys = fit_row(box.h - 2 * mnc1, vn, vnb, t.grid)[:most]
-    d.cuts("Via2", [(box.x0 + mnc1 + x, box.y0 + mnc1 + y) for x in xs for y in ys], vn)
+# Two rows -----------------------------------------------------------------------------------------
+def _via2_array(draw: Drawer, box: Box) -> None:
+    """At most three cuts a side, so that the wider array space Vn.b1 does not apply (Vn.b1_nr)."""
+    tech = draw.tech
+    via2_size     = tech.rule("Vn_a")
+    via2_space    = tech.rule("Vn_b")
+    metal_end     = tech.rule("Mn_c1")
+    most          = int(tech.rule("Vn_b1_nr"))
+
+    xs = fit_row(box.w - 2 * metal_end, via2_size, via2_space, tech.grid)[:most]
+    ys = fit_row(box.h - 2 * metal_end, via2_size, via2_space, tech.grid)[:most]
+    centres = [(box.x0 + metal_end + x, box.y0 + metal_end + y) for x in xs for y in ys]
+    draw.cuts("Via2", centres, via2_size)
 
 
-def _turned(src: gdstk.Cell, dst: gdstk.Cell, xc: float, yc: float) -> None:
-    """Copies src's polygons into dst, each turned by 180 degrees about (xc, yc)."""
-    for q in src.polygons:
-        pts = [(round(2 * xc - x, 6), round(2 * yc - y, 6)) for x, y in q.points]
-        dst.add(gdstk.Polygon(pts, layer=q.layer, datatype=q.datatype))
+def _turned_box(box: Box, xc: float, yc: float) -> Box:
+    return Box(2 * xc - box.x1, 2 * yc - box.y1, 2 * xc - box.x0, 2 * yc - box.y0)
 
 
-def mirror(p: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell:
-    t = tech or load()
-    on_grid("Mirror", t.grid, p.finger_w, p.length, p.ring_w)
-    kit = KIT_SIZES[p.type]
-    if p.length < t.size(f"{kit}_minL") - 1e-9 or p.finger_w > t.size(f"{kit}_maxW") + 1e-9:
-        raise ParamError(f"Mirror: {p} lies outside the kit's {MODELS[p.type]} sizes")
-    name = name or f"mirror_{p.type}_{p.pattern}"
-    g = gdstk.Cell(name)
-    d = Drawer(t, g)
-    m1e, mnf = t.rule("M1_e"), t.rule("Mn_f")
-    rows = unit_rows(p)
+def _turned(source: gdstk.Cell, target: gdstk.Cell, xc: float, yc: float) -> None:
+    """Copies each polygon turned by 180 degrees about (xc, yc)."""
+    for polygon in source.polygons:
+        points = [(round(2 * xc - x, 6), round(2 * yc - y, 6)) for x, y in polygon.points]
+        target.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
 
-    if p.pattern == "abba":
-        r = _row(d, p, rows[0])
-        g_pin, da_pin, db_pin = r["g"], r["da"], r["db"]
-        plate = Box(r["s"].x0, r["db"].y0, r["s"].x1, r["da"].y1)
-        s_rows = r["s"]
+
+def _cross(draw: Drawer, params: Mirror, units: list[str]) -> tuple[Row, Box, Box]:
+    """The lower row, the upper row turned about the centre of the shared DA bus, and the risers
+    that join their G bars and DB buses. Returns the lower row, the extent of both rows' S cuts
+    and the plate over both rows and their buses."""
+    tech = draw.tech
+    metal1_wide_space = tech.rule("M1_e")
+    metal_wide_space  = tech.rule("Mn_f")
+    gate_riser_width  = 2 * tech.rule("M1_a")  # no current flows in a G riser
+
+    # A first row is drawn and thrown away to place the strips and S cuts that the risers clear.
+    probe = _row(Drawer(tech, gdstk.Cell("probe")), params, units)
+    strips = probe.strips
+    g_x0 = strips[0].x0 - metal1_wide_space - gate_riser_width
+    g_x1 = strips[-1].x1 + metal1_wide_space + gate_riser_width
+    db_x0 = min(g_x0, probe.source.x0 - metal_wide_space - BUS_WIDTH)
+    db_x1 = max(g_x1, probe.source.x1 + metal_wide_space + BUS_WIDTH)
+
+    # lower and upper rows
+    lower = gdstk.Cell("lower")
+    row = _row(Drawer(tech, lower), params, units, gate_span=(g_x0, g_x1), db_span=(db_x0, db_x1))
+    xc = (row.activ.x0 + row.activ.x1) / 2
+    yc = (row.da.y0 + row.da.y1) / 2
+    for polygon in lower.polygons:
+        draw.cell.add(polygon.copy())
+    _turned(lower, draw.cell, xc, yc)
+    top_db = _turned_box(row.db, xc, yc)
+    top_gate = _turned_box(row.gate, xc, yc)
+
+    # G risers on Metal1
+    for x0 in (g_x0, g_x1 - gate_riser_width):
+        draw.rect("Metal1", Box(x0, row.gate.y0, x0 + gate_riser_width, top_gate.y1))
+
+    # The DB risers on Metal3 keep Mn.f from the S plate because the plate may be wide.
+    for x0 in (db_x0, db_x1 - BUS_WIDTH):
+        riser = draw.rect("Metal3", Box(x0, row.db.y0, x0 + BUS_WIDTH, top_db.y1))
+        for bus in (row.db, top_db):
+            _via2_array(draw, Box(riser.x0, bus.y0, riser.x1, bus.y1))
+
+    source = Box(row.source.x0, row.source.y0, row.source.x1, 2 * yc - row.source.y0)
+    plate = Box(row.source.x0, row.db.y0, row.source.x1, top_db.y1)
+    return row, source, plate
+
+
+# Cell ---------------------------------------------------------------------------------------------
+def mirror(params: Mirror, tech: Tech | None = None, name: str | None = None) -> Cell:
+    tech = tech or load()
+    on_grid("Mirror", tech.grid, params.finger_w, params.length, params.ring_w)
+    kit = KIT_SIZES[params.type]
+    if (params.length < tech.size(f"{kit}_minL") - 1e-9
+            or params.finger_w > tech.size(f"{kit}_maxW") + 1e-9):
+        raise ParamError(f"Mirror: {params} lies outside the kit's {MODELS[params.type]} sizes")
+    name = name or f"mirror_{params.type}_{params.pattern}"
+    gds = gdstk.Cell(name)
+    draw = Drawer(tech, gds)
+    rows = unit_rows(params)
+
+    # rows
+    if params.pattern == "abba":
+        row = _row(draw, params, rows[0])
+        source = row.source
+        plate = Box(row.source.x0, row.db.y0, row.source.x1, row.da.y1)
     else:
-        # The lower row is drawn with the G bar and DB bus reaching out to the risers; the upper
-        # row is its image turned about the centre of the shared DA bus. A first drawing, thrown
-        # away, places the strips and the S cuts that the risers keep clear of.
-        probe = _row(Drawer(t, gdstk.Cell("probe")), p, rows[0])
-        strips = probe["strips"]
-        gv_w = t.rule("M1_a") * 2  # a G riser: no current flows in it
-        g_x0 = strips[0].x0 - m1e - gv_w
-        g_x1 = strips[-1].x1 + m1e + gv_w
-        s_x0, s_x1 = probe["s"].x0, probe["s"].x1
-        db_x0 = min(g_x0, s_x0 - mnf - BUS_WIDTH)
-        db_x1 = max(g_x1, s_x1 + mnf + BUS_WIDTH)
-        lower = gdstk.Cell("lower")
-        r = _row(Drawer(t, lower), p, rows[0], {"g": (g_x0, g_x1), "db": (db_x0, db_x1)})
-        xc = (r["activ"].x0 + r["activ"].x1) / 2
-        yc = (r["da"].y0 + r["da"].y1) / 2
-        for q in lower.polygons:
-            g.add(q.copy())
-        _turned(lower, g, xc, yc)
-        top_db = Box(2 * xc - r["db"].x1, 2 * yc - r["db"].y1, 2 * xc - r["db"].x0, 2 * yc - r["db"].y0)
-        top_g = Box(2 * xc - r["g"].x1, 2 * yc - r["g"].y1, 2 * xc - r["g"].x0, 2 * yc - r["g"].y0)
-        # G risers on Metal1 at both sides, M1.e clear of the strips and dummy ties.
-        for x0 in (g_x0, g_x1 - gv_w):
-            d.rect("Metal1", Box(x0, r["g"].y0, x0 + gv_w, top_g.y1))
-        # DB risers on Metal3 at both sides, Mn.f clear of the S plate (which may be wide).
-        for x0 in (db_x0, db_x1 - BUS_WIDTH):
-            riser = d.rect("Metal3", Box(x0, r["db"].y0, x0 + BUS_WIDTH, top_db.y1))
-            for bus in (r["db"], top_db):
-                _via2_array(d, Box(riser.x0, bus.y0, riser.x1, bus.y1))
-        g_pin, da_pin, db_pin = r["g"], r["da"], r["db"]
-        s_rows = Box(r["s"].x0, r["s"].y0, r["s"].x1, 2 * yc - r["s"].y0)
-        plate = Box(r["s"].x0, r["db"].y0, r["s"].x1, top_db.y1)
-    # The S plate covers the buses too, for a lower sheet resistance, unless that would make it
-    # as wide as a Metal3 that needs slits (Slt.c).
-    slit = t.rule("Slt_c")
-    if min(plate.w, plate.h) > slit - t.grid:
-        plate = s_rows
-    if min(plate.w, plate.h) > slit - t.grid:
-        raise ParamError(f"Mirror: {p} needs a source plate wider than Slt.c ({slit} um)")
-    plate = d.rect("Metal3", plate)
+        row, source, plate = _cross(draw, params, rows[0])
 
-    # The ring, around everything, with every spacing met.
-    (bx0, by0), (bx1, by1) = g.bounding_box()
-    core = Box(bx0, by0, bx1, by1)
-    ring = draw_ring(d, RINGS[p.type], core.grow(clearance(t)), p.ring_w)
+    # The Metal3 source plate covers the buses too for a lower sheet resistance. It falls back to
+    # the rows alone where it would be wide enough to need slits (Slt.c).
+    slit = tech.rule("Slt_c")
+    if min(plate.w, plate.h) > slit - tech.grid:
+        plate = source
+    if min(plate.w, plate.h) > slit - tech.grid:
+        raise ParamError(f"Mirror: {params} needs a source plate wider than Slt.c ({slit} um)")
+    plate = draw.rect("Metal3", plate)
 
-    model = MODELS[p.type]
-    na, nb = p.unit_fingers, p.ratio * p.unit_fingers
-    nd = 2 * (2 if p.pattern == "cross" else 1)
+    # guard ring
+    (x0, y0), (x1, y1) = gds.bounding_box()
+    core = Box(x0, y0, x1, y1).grow(clearance(tech))
+    ring = draw_ring(draw, RINGS[params.type], core, params.ring_w)
 
-    def params(nf):
-        return (("w", f"{nf * p.finger_w:g}u"), ("l", f"{p.length:g}u"), ("ng", str(nf)), ("m", "1"))
+    # devices and pins
+    model = MODELS[params.type]
+    na, nb = params.unit_fingers, params.ratio * params.unit_fingers
+    nd = 2 * (2 if params.pattern == "cross" else 1)
 
-    devices = (Device("MA", model, ("DA", "G", "S", "B"), params(na)),
-               Device("MB", model, ("DB", "G", "S", "B"), params(nb)),
-               Device("MD", model, ("S", "S", "S", "B"), params(nd)))
-    use = "GROUND" if p.type == "n" else "POWER"
-    pins = (Pin("DA", "Metal2", da_pin), Pin("DB", "Metal2", db_pin), Pin("G", "Metal1", g_pin),
-            Pin("S", "Metal3", plate), Pin("B", "Metal1", ring.pin, use))
-    layout = [finger_pattern(u) for u in rows]
-    if p.pattern == "cross":
+    def sizes(count):
+        return (("w", f"{count * params.finger_w:g}u"), ("l", f"{params.length:g}u"),
+                ("ng", str(count)), ("m", "1"))
+
+    devices = (Device("MA", model, ("DA", "G", "S", "B"), sizes(na)),
+               Device("MB", model, ("DB", "G", "S", "B"), sizes(nb)),
+               Device("MD", model, ("S", "S", "S", "B"), sizes(nd)))
+    use = "GROUND" if params.type == "n" else "POWER"
+    pins = (Pin("DA", "Metal2", row.da),
+            Pin("DB", "Metal2", row.db),
+            Pin("G",  "Metal1", row.gate),
+            Pin("S",  "Metal3", plate),
+            Pin("B",  "Metal1", ring.pin, use))
+    layout = [finger_pattern(units) for units in rows]
+    if params.pattern == "cross":
         layout = [layout[0], layout[0][::-1]]
-    about = (f"{model} current mirror 1:{p.ratio}, A {na} and B {nb} fingers of {p.finger_w} x {p.length} um, "
-             f"{p.pattern} common centroid with {nd} dummies, in a {RINGS[p.type]} ring")
-    return Cell(name, about, t, g, pins=pins, devices=devices,
+    about = (f"{model} current mirror 1:{params.ratio}, A {na} and B {nb} fingers of "
+             f"{params.finger_w} x {params.length} um, {params.pattern} common centroid with {nd} "
+             f"dummies, in a {RINGS[params.type]} ring")
+    return Cell(name, about, tech, gds, pins=pins, devices=devices,
                 extra={"rows": tuple(layout)}).finish()
