@@ -31,65 +31,65 @@ class FingerArray:
     endcap:  float
 
 
-def strip_pitch(d: Drawer, length: float) -> float:
-    t = d.tech
-    return t.snap(length + t.rule("Cnt_a") + 2 * t.rule("Cnt_f"), up=True)
+def strip_pitch(draw: Drawer, length: float) -> float:
+    tech = draw.tech
+    return tech.snap(length + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_f"), up=True)
 
 
-def strip_metal_width(d: Drawer, pitch: float) -> float:
+def strip_metal_width(draw: Drawer, pitch: float) -> float:
     """Metal1 strips stop one grid step short of M1.e_w, so the narrow spacing M1.b still holds
     between neighbours."""
-    t = d.tech
-    width = even_width(min(pitch - t.rule("M1_e"), t.rule("M1_e_w") - t.grid), t.grid)
-    need = max(t.rule("M1_a"), t.rule("V1_a") + 2 * t.rule("V1_c"), t.rule("Cnt_a") + 2 * t.rule("M1_c"))
+    tech = draw.tech
+    width = even_width(min(pitch - tech.rule("M1_e"), tech.rule("M1_e_w") - tech.grid), tech.grid)
+    need = max(tech.rule("M1_a"), tech.rule("V1_a") + 2 * tech.rule("V1_c"), tech.rule("Cnt_a") + 2 * tech.rule("M1_c"))
     if width < need - 1e-9:
         raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal1 strip of {need} um")
     return round(width, 6)
 
 
-def strip_metal2_width(d: Drawer, pitch: float) -> float:
-    t = d.tech
-    return even_width(min(pitch - t.rule("Mn_e"), t.rule("Mn_e_w") - t.grid), t.grid)
+def strip_metal2_width(draw: Drawer, pitch: float) -> float:
+    tech = draw.tech
+    return even_width(min(pitch - tech.rule("Mn_e"), tech.rule("Mn_e_w") - tech.grid), tech.grid)
 
 
-def via1_column(d: Drawer, strip: Box) -> list[float]:
+def via1_column(draw: Drawer, strip: Box) -> list[float]:
     """The count is even and at least two, so that an edge strip can take exactly half."""
-    t = d.tech
-    end = t.rule("V1_c1")
-    rows = fit_row(strip.h - 2 * end, t.rule("V1_a"), t.rule("V1_b"), t.grid, even=True)
+    tech = draw.tech
+    end = tech.rule("V1_c1")
+    rows = fit_row(strip.h - 2 * end, tech.rule("V1_a"), tech.rule("V1_b"), tech.grid, even=True)
     ys = [strip.y0 + end + y for y in rows]
     if len(ys) < 2:
         raise ParamError(f"a strip of {strip.h:.3f} um holds fewer than two Via1")
     return ys
 
 
-def area_growth(d: Drawer, width: float, length: float, rule: str = "Mn_d") -> float:
+def area_growth(draw: Drawer, width: float, length: float, rule: str = "Mn_d") -> float:
     """Growth at each end of a pad that brings it to the least area of `rule`."""
-    t = d.tech
-    return t.snap(max(0.0, (t.rule(rule) / width - length) / 2), up=True)
+    tech = draw.tech
+    return tech.snap(max(0.0, (tech.rule(rule) / width - length) / 2), up=True)
 
 
-def finger_array(d: Drawer, n_fingers: int, width: float, length: float,
+def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
                  x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = ()) -> FingerArray:
     """Strips in half_cut_strips get every other contact. An edge strip serves one finger, so it
     then has the contact resistance per finger of an inner strip, which serves two."""
-    t = d.tech
-    cut, cut_space, cut_enclosure = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
-    cut_to_gate, endcap, metal_end = t.rule("Cnt_f"), t.rule("Gat_c"), t.rule("M1_c1")
-    pitch = strip_pitch(d, length)
+    tech = draw.tech
+    cut, cut_space, cut_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
+    cut_to_gate, endcap, metal_end = tech.rule("Cnt_f"), tech.rule("Gat_c"), tech.rule("M1_c1")
+    pitch = strip_pitch(draw, length)
     edge = cut_enclosure + cut + cut_to_gate
 
     # diffusion and fingers
     activ = Box(x0, y0, x0 + 2 * edge + (n_fingers - 1) * pitch + length, y0 + width)
-    d.rect("Activ", activ)
+    draw.rect("Activ", activ)
     fingers = []
     for k in range(n_fingers):
         gate_x = x0 + edge + k * pitch
-        fingers.append(d.rect("GatPoly", Box(gate_x, y0 - endcap, gate_x + length, y0 + width + endcap)))
+        fingers.append(draw.rect("GatPoly", Box(gate_x, y0 - endcap, gate_x + length, y0 + width + endcap)))
 
     # strips
-    metal_width = strip_metal_width(d, pitch)
-    span = fit_row(width - 2 * cut_enclosure, cut, cut_space, t.grid, even=bool(half_cut_strips))
+    metal_width = strip_metal_width(draw, pitch)
+    span = fit_row(width - 2 * cut_enclosure, cut, cut_space, tech.grid, even=bool(half_cut_strips))
     ys = [y0 + cut_enclosure + y for y in span]
     if not ys or (half_cut_strips and len(ys) < 2):
         raise ValueError(f"finger width {width} um holds too few contacts")
@@ -97,10 +97,10 @@ def finger_array(d: Drawer, n_fingers: int, width: float, length: float,
     for k in range(n_fingers + 1):
         x = x0 + cut_enclosure + cut / 2 + k * pitch
         column = ys[::2] if k in half_cut_strips else ys
-        d.cuts("Cont", [(x, y) for y in column], cut)
+        draw.cuts("Cont", [(x, y) for y in column], cut)
         strip = Box(x - metal_width / 2, y0 + cut_enclosure - metal_end,
                     x + metal_width / 2, y0 + width - cut_enclosure + metal_end)
-        strips.append(d.rect("Metal1", strip))
+        strips.append(draw.rect("Metal1", strip))
     return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
 
 
@@ -112,42 +112,42 @@ class RingShape:
     pin:   Box  # Metal1 of the bottom side
 
 
-def clearance(t: Tech) -> float:
+def clearance(tech: Tech) -> float:
     """Twice the largest spacing that applies between a ring and the devices inside it."""
-    return 2 * max(t.rule("Act_b"), t.rule("M1_e"), t.rule("Gat_d"), t.rule("pSD_c1") + t.rule("Cnt_g1"))
+    return 2 * max(tech.rule("Act_b"), tech.rule("M1_e"), tech.rule("Gat_d"), tech.rule("pSD_c1") + tech.rule("Cnt_g1"))
 
 
-def contact_pitch(t: Tech, width: float) -> tuple[float, int]:
+def contact_pitch(tech: Tech, width: float) -> tuple[float, int]:
     """Pitch of the ring's contact lattice and its number of rows. The corners hold square
     arrays, and past Cnt.b1_nr rows the wider spacing Cnt.b1 applies to them."""
-    cut, space, enclosure = t.rule("Cnt_a"), t.rule("Cnt_b"), t.rule("Cnt_c")
+    cut, space, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
     rows = int((width - 2 * enclosure - cut) / (cut + space) + 1e-9) + 1
-    if rows > t.rule("Cnt_b1_nr"):
-        space = t.rule("Cnt_b1")
+    if rows > tech.rule("Cnt_b1_nr"):
+        space = tech.rule("Cnt_b1")
         rows = int((width - 2 * enclosure - cut) / (cut + space) + 1e-9) + 1
     return round(cut + space, 6), rows
 
 
-def lattice_size(t: Tech, size: float, width: float) -> float:
+def lattice_size(tech: Tech, size: float, width: float) -> float:
     """The least outer size that holds size + 2 width and that the contact lattice fills."""
-    cut, enclosure = t.rule("Cnt_a"), t.rule("Cnt_c")
-    pitch, _ = contact_pitch(t, width)
+    cut, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_c")
+    pitch, _ = contact_pitch(tech, width)
     steps = math.ceil((size + 2 * width - 2 * enclosure - cut) / pitch - 1e-9)
-    return t.snap(2 * enclosure + cut + steps * pitch)
+    return tech.snap(2 * enclosure + cut + steps * pitch)
 
 
-def draw_ring(d: Drawer, kind: str, box: Box, width: float, sides: str = "all") -> RingShape:
+def draw_ring(draw: Drawer, kind: str, box: Box, width: float, sides: str = "all") -> RingShape:
     """The box is grown to the contact lattice, so that the contact row runs unbroken round
     every corner. sides="bottom" draws a tie bar, not a ring."""
-    t = d.tech
-    cut, enclosure = t.rule("Cnt_a"), t.rule("Cnt_c")
-    pitch, rows = contact_pitch(t, width)
-    outer_w, outer_h = lattice_size(t, box.w, width), lattice_size(t, box.h, width)
+    tech = draw.tech
+    cut, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_c")
+    pitch, rows = contact_pitch(tech, width)
+    outer_w, outer_h = lattice_size(tech, box.w, width), lattice_size(tech, box.h, width)
 
     # outline
-    grow_x = t.grid * math.floor((outer_w - box.w - 2 * width) / 2 / t.grid + 1e-6)
-    grow_y = t.grid * math.floor((outer_h - box.h - 2 * width) / 2 / t.grid + 1e-6)
-    x0, y0 = t.snap(box.x0 - grow_x - width), t.snap(box.y0 - grow_y - width)
+    grow_x = tech.grid * math.floor((outer_w - box.w - 2 * width) / 2 / tech.grid + 1e-6)
+    grow_y = tech.grid * math.floor((outer_h - box.h - 2 * width) / 2 / tech.grid + 1e-6)
+    x0, y0 = tech.snap(box.x0 - grow_x - width), tech.snap(box.y0 - grow_y - width)
     outer = Box(x0, y0, x0 + outer_w, y0 + outer_h)
     inner = outer.grow(-width)
     bands = {
@@ -160,13 +160,13 @@ def draw_ring(d: Drawer, kind: str, box: Box, width: float, sides: str = "all") 
 
     # diffusion and implant
     for side in drawn:
-        d.rect("Activ", bands[side])
-        d.rect("Metal1", bands[side])
+        draw.rect("Activ", bands[side])
+        draw.rect("Metal1", bands[side])
     if kind == "ptap":
         for side in drawn:
-            d.rect("pSD", bands[side].grow(t.rule("pSD_c1")))
+            draw.rect("pSD", bands[side].grow(tech.rule("pSD_c1")))
     elif kind == "ntap":
-        d.rect("NWell", (outer if sides == "all" else bands[sides]).grow(t.rule("NW_e")))
+        draw.rect("NWell", (outer if sides == "all" else bands[sides]).grow(tech.rule("NW_e")))
     else:
         raise ParamError(f"guard ring kind {kind!r}: must be ptap or ntap")
 
@@ -182,7 +182,7 @@ def draw_ring(d: Drawer, kind: str, box: Box, width: float, sides: str = "all") 
             band = bands.get(sides)
             if sides == "all" or band.x0 < x < band.x1 and band.y0 < y < band.y1:
                 centres.append((x, y))
-    d.cuts("Cont", centres, cut)
+    draw.cuts("Cont", centres, cut)
     return RingShape(inner, outer, bands["bottom"])
 
 
@@ -194,23 +194,23 @@ class MimUnit:
     n_vias: int
 
 
-def mim_unit(d: Drawer, mim: Box, via_region: Box | None = None) -> MimUnit:
+def mim_unit(draw: Drawer, mim: Box, via_region: Box | None = None) -> MimUnit:
     """Vmim cuts are spaced twice TV1.b apart, as the kit's cmim PCell spaces them. The caller
     draws both plates. A via_region keeps the vias clear of a neighbour's top plate."""
-    t = d.tech
-    cut, enclosure, space = t.rule("TV1_a"), t.rule("Mim_d"), 2 * t.rule("TV1_b")
+    tech = draw.tech
+    cut, enclosure, space = tech.rule("TV1_a"), tech.rule("Mim_d"), 2 * tech.rule("TV1_b")
     inner = mim.grow(-enclosure)
     region = via_region or inner
     if (region.x0 < inner.x0 - 1e-9 or region.y0 < inner.y0 - 1e-9
             or region.x1 > inner.x1 + 1e-9 or region.y1 > inner.y1 + 1e-9):
         raise ValueError(f"Vmim region {region} reaches within MIM.d of the MIM {mim}")
-    xs = fit_row(region.w, cut, space, t.grid)
-    ys = fit_row(region.h, cut, space, t.grid)
+    xs = fit_row(region.w, cut, space, tech.grid)
+    ys = fit_row(region.h, cut, space, tech.grid)
     if not xs or not ys:
         raise ValueError(f"a MIM of {mim.w:.3f} x {mim.h:.3f} um holds no Vmim (TV1.a + 2 MIM.d)")
-    d.rect("MIM", mim)
+    draw.rect("MIM", mim)
     centres = [(region.x0 + x, region.y0 + y) for x in xs for y in ys]
-    d.cuts("Vmim", centres, cut)
+    draw.cuts("Vmim", centres, cut)
     vias = Box(region.x0 + xs[0] - cut / 2, region.y0 + ys[0] - cut / 2,
                region.x0 + xs[-1] + cut / 2, region.y0 + ys[-1] + cut / 2)
     return MimUnit(mim, vias, len(centres))
