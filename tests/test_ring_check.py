@@ -1,34 +1,28 @@
-"""The guard-ring check (buswell/checks/ring.py) on cells drawn by tests/cases/ring_cases.py.
-Expected gate centres come from gdstk (ring_cases.gate_centres), apart from the check's klayout."""
+# ==================================================================================================
+# test_ring_check.py
+# Guard-ring check on drawn pass and fail cases
+# ==================================================================================================
 from __future__ import annotations
 
 import dataclasses
-import subprocess
-import sys
-from pathlib import Path
+from functools import partial
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent))
-from cases import ring_cases  # noqa: E402
+import checkrun
+from cases import ring_cases
 
-ROOT = Path(__file__).resolve().parents[1]
 PREFIX = "ring-check: "
 
-
-def run(*args, env=None, cwd=ROOT):
-    r = subprocess.run([sys.executable, "-m", "buswell.checks.ring", *map(str, args)],
-                       cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
-    return r.returncode, r.stdout.splitlines(), r.stderr
-
-
-def no_verdict(out, err):
-    """An error run: nothing on stdout, and the error on stderr."""
-    return out == [] and err.startswith("ring-check: error:")
+run = partial(checkrun.run, "ring")
 
 
 def fail_line(cell, kind, ring, xy):
     return f"{PREFIX}{cell}: {kind} gate at ({xy[0]:.3f}, {xy[1]:.3f}) is not inside a closed {ring} ring"
+
+
+def pass_line(cell, gates):
+    return f"{PREFIX}{cell}: {gates} gates, each inside a closed ring"
 
 
 @pytest.fixture(scope="session")
@@ -36,8 +30,10 @@ def cases(tmp_path_factory):
     return ring_cases.write_all(tmp_path_factory.mktemp("ring_cases"))
 
 
+# Rings that pass and fail -------------------------------------------------------------------------
+# Expected gate centres come from gdstk (ring_cases.gate_centres), not from the check's KLayout.
 def test_ringed_pair_passes(cases):
-    assert run(cases["ringed_pair"]) == (0, [f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring"], "")
+    assert run(cases["ringed_pair"]) == (0, [pass_line("switch_pair_min", 4)], "")
 
 
 def test_ring_removed_names_every_gate_in_order(cases):
@@ -46,49 +42,14 @@ def test_ring_removed_names_every_gate_in_order(cases):
     assert len(gates) == 4
     code, out, err = run(path)
     assert code == 1 and err == ""
-    assert out == [fail_line("pair_without_ring", "nmos", "ptap", g) for g in gates]
+    assert out == [fail_line("pair_without_ring", "nmos", "ptap", gate) for gate in gates]
 
 
 def test_gates_at_one_x_are_ordered_by_y(cases):
     gates = ring_cases.gate_centres(cases["stacked_nmos"])
     assert len(gates) == 2 and gates[0][0] == gates[1][0] and gates[0][1] < gates[1][1]
-    assert run(cases["stacked_nmos"]) == (1, [fail_line("stacked_nmos", "nmos", "ptap", g) for g in gates], "")
-
-
-def test_one_missing_contact_opens_the_ring(cases):
-    code, out, _ = run(cases["pair_missing_contact"])
-    assert code == 1
-    assert len(out) == 4 and all(line.endswith("is not inside a closed ptap ring") for line in out)
-
-
-def test_contact_gap_at_and_just_past_the_limit(cases):
-    # contacts grown by max(Cnt.b, Cnt.b1)/2 + grid merge across a gap of up to Cnt.b1 + 2 grid
-    assert run(cases["pair_gap_at_limit"])[0] == 0
-    code, out, _ = run(cases["pair_gap_past_limit"])
-    assert code == 1 and len(out) == 4
-
-
-def test_widest_contact_gap_cnt_b1_closes(cases):
-    # rings wider than Cnt.b1_nr rows space their contacts Cnt.b1
-    for name in ("nmos_in_wide_ptap", "pmos_in_wide_ntap"):
-        assert run(cases[name]) == (0, [f"{PREFIX}{name}: 1 gates, each inside a closed ring"], "")
-
-
-def test_largest_gap_is_taken_whichever_rule_is_larger(cases):
-    import klayout.db as kdb
-
-    from buswell.checks import ring
-    from buswell.tech import load
-
-    t = load()
-    layout = kdb.Layout()
-    layout.read(str(cases["nmos_in_wide_ptap"]))
-    top = layout.top_cells()[0]
-    b, b1 = t.rule("Cnt_b"), t.rule("Cnt_b1")
-    assert b != b1
-    for lo, hi in ((b, b1), (b1, b)):
-        swapped = dataclasses.replace(t, rules={**t.rules, "Cnt_b": lo, "Cnt_b1": hi})
-        assert ring.check_cell(kdb, swapped, layout, top)[0] == 0
+    expected = [fail_line("stacked_nmos", "nmos", "ptap", gate) for gate in gates]
+    assert run(cases["stacked_nmos"]) == (1, expected, "")
 
 
 def test_only_the_device_outside_the_ring_fails(tmp_path, cases):
@@ -100,7 +61,7 @@ def test_only_the_device_outside_the_ring_fails(tmp_path, cases):
 
 
 def test_ring_of_the_wrong_kind_fails(cases):
-    assert run(cases["pmos_in_ntap"]) == (0, [f"{PREFIX}pmos_in_ntap: 1 gates, each inside a closed ring"], "")
+    assert run(cases["pmos_in_ntap"]) == (0, [pass_line("pmos_in_ntap", 1)], "")
     (gate,) = ring_cases.gate_centres(cases["pmos_in_ptap"])
     assert run(cases["pmos_in_ptap"]) == (1, [fail_line("pmos_in_ptap", "pmos", "ntap", gate)], "")
 
@@ -115,30 +76,67 @@ def test_gate_neither_nmos_nor_pmos_fails(cases):
 def test_catalog_cells_pass(cases):
     names = ["switch_pair_min", "switch_pair_max", "guard_ring_ptap_min", "guard_ring_ptap_max",
              "guard_ring_ntap_min", "guard_ring_ntap_max"]
-    paths = [cases[n] for n in names]
-    expected = [f"{PREFIX}{n}: {len(ring_cases.gate_centres(p))} gates, each inside a closed ring"
-                for n, p in zip(names, paths)]
+    paths = [cases[name] for name in names]
+    expected = [pass_line(name, len(ring_cases.gate_centres(path))) for name, path in zip(names, paths)]
     assert run(*paths) == (0, expected, "")
 
 
-@pytest.mark.parametrize("order", [("ringed_pair", "pair_without_ring"), ("pair_without_ring", "ringed_pair")])
-def test_worst_of_pass_and_fail_is_fail(cases, order):
-    code, out, _ = run(*(cases[n] for n in order))
+# Contact gaps -------------------------------------------------------------------------------------
+def test_one_missing_contact_opens_the_ring(cases):
+    code, out, _ = run(cases["pair_missing_contact"])
     assert code == 1
-    verdicts = {"ringed_pair": [f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring"],
-                "pair_without_ring": [fail_line("pair_without_ring", "nmos", "ptap", g)
-                                      for g in ring_cases.gate_centres(cases["pair_without_ring"])]}
+    assert len(out) == 4 and all(line.endswith("is not inside a closed ptap ring") for line in out)
+
+
+def test_contact_gap_at_and_just_past_the_limit(cases):
+    # largest closing gap is max(Cnt.b, Cnt.b1) + 2 grid
+    assert run(cases["pair_gap_at_limit"])[0] == 0
+    code, out, _ = run(cases["pair_gap_past_limit"])
+    assert code == 1 and len(out) == 4
+
+
+def test_widest_contact_gap_cnt_b1_closes(cases):
+    # rings wider than Cnt.b1_nr rows space their contacts Cnt.b1
+    for name in ("nmos_in_wide_ptap", "pmos_in_wide_ntap"):
+        assert run(cases[name]) == (0, [pass_line(name, 1)], "")
+
+
+def test_largest_gap_is_taken_whichever_rule_is_larger(cases):
+    import klayout.db as kdb
+
+    from buswell.checks import ring
+    from buswell.tech import load
+
+    tech = load()
+    layout = kdb.Layout()
+    layout.read(str(cases["nmos_in_wide_ptap"]))
+    top = layout.top_cells()[0]
+    b, b1 = tech.rule("Cnt_b"), tech.rule("Cnt_b1")
+    assert b != b1
+    for first, second in ((b, b1), (b1, b)):
+        swapped = dataclasses.replace(tech, rules={**tech.rules, "Cnt_b": first, "Cnt_b1": second})
+        assert ring.check_cell(kdb, swapped, layout, top)[0] == 0
+
+
+# Several files ------------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [("ringed_pair", "pair_without_ring"),
+                                   ("pair_without_ring", "ringed_pair")])
+def test_worst_of_pass_and_fail_is_fail(cases, order):
+    code, out, _ = run(*(cases[name] for name in order))
+    assert code == 1
+    verdicts = {"ringed_pair": [pass_line("switch_pair_min", 4)],
+                "pair_without_ring": [fail_line("pair_without_ring", "nmos", "ptap", gate)
+                                      for gate in ring_cases.gate_centres(cases["pair_without_ring"])]}
     assert out == verdicts[order[0]] + verdicts[order[1]]
 
 
 @pytest.mark.parametrize("order", [("garbled", "pair_without_ring"), ("pair_without_ring", "garbled")])
 def test_worst_of_error_and_fail_is_error(cases, order):
-    code, out, err = run(*(cases[n] for n in order))
+    code, out, err = run(*(cases[name] for name in order))
     assert code == 2 and err.startswith("ring-check: error:")
     assert len(out) == 4 and all(line.startswith(f"{PREFIX}pair_without_ring: ") for line in out)
 
 
+# Started as a file --------------------------------------------------------------------------------
 def test_runs_as_a_file(cases):
-    r = subprocess.run([sys.executable, str(ROOT / "buswell" / "checks" / "ring.py"), str(cases["ringed_pair"])],
-                       cwd=cases["ringed_pair"].parent, capture_output=True, text=True, timeout=60)
-    assert (r.returncode, r.stdout) == (0, f"{PREFIX}switch_pair_min: 4 gates, each inside a closed ring\n")
+    assert checkrun.run_as_file("ring", cases["ringed_pair"]) == (0, pass_line("switch_pair_min", 4) + "\n")
