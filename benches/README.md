@@ -83,8 +83,8 @@ current of +10 uA and, in a second run, -10 uA about 0 V. V(RF) is read over who
 the step has settled, while the gate of the switch under test stands at its settled high level
 (past its rising edge and before its falling edge, with the other gate low). Each switch's
 resistance is (V(RF) at +10 uA - V(RF) at -10 uA) / 20 uA, read from its own gate's high phases.
-The difference of the two runs removes the LO feedthrough that both share. The study in
-`doc/studies/bench_studies.md`, section 2, shows the input stage at its trip point.
+The difference of the two runs removes the LO feedthrough that both share. Section 2 of the
+study "Wake and ron bench studies" (in doc/studies) shows the input stage at its trip point.
 
 ### 3.2 wake
 
