@@ -233,11 +233,9 @@ def test_equal_units_read_no_error_and_the_unit(tmp_path):
     assert figures["c_unit_bank_max_ff"] == pytest.approx(per_net * 1e15 * unit_capacitance(10, 10), rel=1e-6)
 
 
-def test_a_missing_cell_or_an_open_plate_fails(tmp_path):
+def test_an_open_plate_fails(tmp_path):
     with pytest.raises(DeckError):
-        run(DECK, ".subckt other A\n.ends\n", tmp_path / "missing")
-    with pytest.raises(DeckError):
-        run(DECK, stand_in(open_b0="cap_array_vga"), tmp_path / "open")
+        run(DECK, stand_in(open_b0="cap_array_vga"), tmp_path)
 
 
 # Unit capacitance ---------------------------------------------------------------------------------

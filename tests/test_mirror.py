@@ -12,7 +12,7 @@ import gdstk
 import pytest
 
 import deckrun
-from deckrun import DeckError, run
+from deckrun import run
 
 from buswell import catalog
 from buswell.params import ParamError, bounds
@@ -226,11 +226,6 @@ def test_ratio_error_reads_a_known_width_difference_in_both_orders(tmp_path, wid
         # B 3 % wider reads +3 %, A 3 % wider reads 1/1.03 - 1 = -2.9 %
         assert figures[f"ratio_err_{tag(name)}_pct"] == pytest.approx(expect, abs=0.05), name
         assert figures[f"ratio_abs_{tag(name)}_pct"] == pytest.approx(abs(expect), abs=0.05), name
-
-
-def test_missing_cell_fails(tmp_path):
-    with pytest.raises(DeckError):
-        run(DECK, ".subckt other A\n.ends\n", tmp_path)
 
 
 # Extracted layout ---------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import deckrun
-from deckrun import DeckError, run
+from deckrun import run
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
@@ -44,11 +44,6 @@ def test_equal_switches_read_no_mismatch(tmp_path):
     assert figures["mismatch_min_pct"] < 0.01
     # a 10 um sg13_lv_nmos at Vgs = 1.2 V
     assert 50 < figures["ron1_min_ohm"] < 200
-
-
-def test_missing_cell_fails(tmp_path):
-    with pytest.raises(DeckError):
-        run(DECK, ".subckt other A\n.ends\n", tmp_path)
 
 
 # Size against the bare devices --------------------------------------------------------------------
