@@ -5,9 +5,9 @@ Design review
 1. Findings
 ===========
 
-The plan of the npath_mixer block and its primitives was read in one design review (R1 to R15),
+The design of the npath_mixer block and its primitives was read in one design review (R1 to R15),
 a later review of the LO chain, the LO route and the current budget (U1 to U4), and a second
-review of the plan's benches (S1, S2). Each finding has one row in the table below. A fix that
+review of the block's benches (S1, S2). Each finding has one row in the table below. A fix that
 is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -61,7 +61,7 @@ signoff/pending.
      - Not yet covered. Pending rows npath_mixer:spec:idd, plan:npath_mixer:nf and
        plan:npath_mixer:hand_checks.
    * - R5
-     - The plan put 94 pF to ground on each baseband node (about 0.13 mm2 of MIM). A capacitor
+     - The first design put 94 pF to ground on each baseband node (about 0.13 mm2 of MIM). A capacitor
        between BBP and BBN was said to do nothing, although 31.3 pF to ground per node plus
        31.3 pF between the nodes gives the same gain (7.99 dB) and attenuation (12.22 dB).
      - Serious
