@@ -36,6 +36,8 @@ update-views: views
 include mk/ring-check.mk
 include mk/centroid-check.mk
 
+ring-check centroid-check: $(STAMP)
+
 # Sign-off -----------------------------------------------------------------------------------------
 signoff: views ring-check centroid-check
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
