@@ -59,9 +59,11 @@ def build(name: str):
 
 
 def groups(name: str) -> int:
-    """Device groups that the centroid check must find in a cell: the pair's two switches, the
-    mirror's A and B, each bottom net of a cap array."""
-    if name.startswith(("switch_pair_", "mirror_")):
+    """Device groups that the centroid check must find in a cell: the pair's two switches and its
+    dummies, the mirror's A and B, each bottom net of a cap array."""
+    if name.startswith("switch_pair_"):
+        return 3
+    if name.startswith("mirror_"):
         return 2
     if name.startswith("cap_array_"):
         return sum(1 for pin in build(name).pin_names if pin[0] == "B" and pin[1:].isdigit())

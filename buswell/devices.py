@@ -29,27 +29,60 @@ class FingerArray:
     strips:  tuple[Box, ...]  # Metal1 of each source/drain strip, left to right
     pitch:   float
     endcap:  float
+    columns: int = 1          # contact columns on a full strip
 
 
-def strip_pitch(draw: Drawer, length: float) -> float:
+def column_offsets(size: float, space: float, columns: int) -> list[float]:
+    """x offsets from a strip's centre of `columns` columns of cuts."""
+    return [round((j - (columns - 1) / 2) * (size + space), 6) for j in range(columns)]
+
+
+def strip_pitch(draw: Drawer, length: float, columns: int = 1) -> float:
     tech = draw.tech
-    return tech.snap(length + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_f"), up=True)
+    cut, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    gap = columns * cut + (columns - 1) * space + 2 * tech.rule("Cnt_f")
+    if columns == 1:
+        return tech.snap(length + gap, up=True)
+
+    # The kit's deck joins Via1 that lie exactly V1.b1 apart into one array, so the Via1 pairs of
+    # neighbouring strips keep one grid step more. An even number of grid steps between gates
+    # puts each strip's centre on the grid.
+    via, via_space = tech.rule("V1_a"), tech.rule("V1_b")
+    via_pitch = columns * via + (columns - 1) * via_space + tech.rule("V1_b1") + tech.grid
+    gap = max(gap, via_pitch - length)
+    return round(length + 2 * tech.grid * math.ceil(gap / (2 * tech.grid) - 1e-6), 6)
 
 
-def strip_metal_width(draw: Drawer, pitch: float) -> float:
-    """Metal1 strips stop one grid step short of M1.e_w, so the narrow spacing M1.b still holds
-    between neighbours."""
+def strip_metal_width(draw: Drawer, pitch: float, length: float, columns: int = 1) -> float:
+    """A one-column strip stops one grid step short of M1.e_w, so the narrow spacing M1.b still
+    holds between neighbours. A two-column strip is wide and keeps M1.e."""
     tech = draw.tech
-    width = even_width(min(pitch - tech.rule("M1_e"), tech.rule("M1_e_w") - tech.grid), tech.grid)
-    need = max(tech.rule("M1_a"), tech.rule("V1_a") + 2 * tech.rule("V1_c"), tech.rule("Cnt_a") + 2 * tech.rule("M1_c"))
+    width = pitch - tech.rule("M1_e")
+    if columns == 1:
+        width = min(width, tech.rule("M1_e_w") - tech.grid)
+    else:
+        # no wider than the diffusion between two gates, so that an edge strip stays over Activ
+        width = min(width, pitch - length)
+    width = even_width(width, tech.grid)
+    via_span = columns * tech.rule("V1_a") + (columns - 1) * tech.rule("V1_b")
+    cont_span = columns * tech.rule("Cnt_a") + (columns - 1) * tech.rule("Cnt_b")
+    need = max(tech.rule("M1_a"), via_span + 2 * tech.rule("V1_c"),
+               cont_span + 2 * tech.rule("M1_c"))
     if width < need - 1e-9:
         raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal1 strip of {need} um")
     return round(width, 6)
 
 
-def strip_metal2_width(draw: Drawer, pitch: float) -> float:
+def strip_metal2_width(draw: Drawer, pitch: float, columns: int = 1) -> float:
     tech = draw.tech
-    return even_width(min(pitch - tech.rule("Mn_e"), tech.rule("Mn_e_w") - tech.grid), tech.grid)
+    width = pitch - tech.rule("Mn_e")
+    if columns == 1:
+        width = min(width, tech.rule("Mn_e_w") - tech.grid)
+    width = even_width(width, tech.grid)
+    need = columns * tech.rule("V1_a") + (columns - 1) * tech.rule("V1_b") + 2 * tech.rule("Mn_c")
+    if width < need - 1e-9:
+        raise ValueError(f"finger pitch {pitch} um leaves no room for a Metal2 strip of {need} um")
+    return width
 
 
 def via1_column(draw: Drawer, strip: Box) -> list[float]:
@@ -70,14 +103,23 @@ def area_growth(draw: Drawer, width: float, length: float, rule: str = "Mn_d") -
 
 
 def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
-                 x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = ()) -> FingerArray:
-    """Strips in half_cut_strips get every other contact. An edge strip serves one finger, so it
-    then has the contact resistance per finger of an inner strip, which serves two."""
+                 x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = (),
+                 columns: int = 1) -> FingerArray:
+    """Strips in half_cut_strips get half the contacts: every other one of a single column, or
+    one centred column in place of two. Such a strip serves one finger of the switch that is on,
+    so it then has the contact resistance per finger of a full strip that serves two."""
     tech = draw.tech
     cut, cut_space, cut_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
     cut_to_gate, endcap, metal_end = tech.rule("Cnt_f"), tech.rule("Gat_c"), tech.rule("M1_c1")
-    pitch = strip_pitch(draw, length)
-    edge = cut_enclosure + cut + cut_to_gate
+    if columns not in (1, 2):
+        raise ValueError(f"a strip holds one or two contact columns, not {columns}")
+    pitch = strip_pitch(draw, length, columns)
+    group = columns * cut + (columns - 1) * cut_space
+    if columns == 1:
+        edge = cut_enclosure + group + cut_to_gate
+    else:
+        # the strips centred between the gates
+        edge = cut_enclosure + group / 2 + (pitch - length) / 2
 
     # diffusion and fingers
     activ = Box(x0, y0, x0 + 2 * edge + (n_fingers - 1) * pitch + length, y0 + width)
@@ -88,20 +130,27 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
         fingers.append(draw.rect("GatPoly", Box(gate_x, y0 - endcap, gate_x + length, y0 + width + endcap)))
 
     # strips
-    metal_width = strip_metal_width(draw, pitch)
-    span = fit_row(width - 2 * cut_enclosure, cut, cut_space, tech.grid, even=bool(half_cut_strips))
+    metal_width = strip_metal_width(draw, pitch, length, columns)
+    halved = bool(half_cut_strips) and columns == 1
+    span = fit_row(width - 2 * cut_enclosure, cut, cut_space, tech.grid, even=halved)
     ys = [y0 + cut_enclosure + y for y in span]
-    if not ys or (half_cut_strips and len(ys) < 2):
+    if not ys or (halved and len(ys) < 2):
         raise ValueError(f"finger width {width} um holds too few contacts")
+    offsets = column_offsets(cut, cut_space, columns)
     strips = []
     for k in range(n_fingers + 1):
-        x = x0 + cut_enclosure + cut / 2 + k * pitch
-        column = ys[::2] if k in half_cut_strips else ys
-        draw.cuts("Cont", [(x, y) for y in column], cut)
+        x = x0 + cut_enclosure + group / 2 + k * pitch
+        if k not in half_cut_strips:
+            centres = [(x + dx, y) for dx in offsets for y in ys]
+        elif columns == 1:
+            centres = [(x, y) for y in ys[::2]]
+        else:
+            centres = [(x, y) for y in ys]
+        draw.cuts("Cont", centres, cut)
         strip = Box(x - metal_width / 2, y0 + cut_enclosure - metal_end,
                     x + metal_width / 2, y0 + width - cut_enclosure + metal_end)
         strips.append(draw.rect("Metal1", strip))
-    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
+    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap, columns)
 
 
 # Guard ring ---------------------------------------------------------------------------------------

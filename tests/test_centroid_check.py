@@ -116,10 +116,10 @@ def test_catalog_switch_pairs_coincide(cases):
 
         # equal fingers, so the mean of all gate centres
         centre = xy(sum(x for x, _ in gates) / len(gates), sum(y for _, y in gates) / len(gates))
-        count = len(gates) // 2
-        expected += [group(cell, "COM,G1,OUT1", count, centre), group(cell, "COM,G2,OUT2", count, centre),
-                     coincide(cell, 2, centre)]
-    assert run("--expect", 2, *(cases[cell] for cell in PAIRS)) == (0, expected, "")
+        count = (len(gates) - 2) // 2
+        expected += [group(cell, "B,COM", 2, centre), group(cell, "COM,G1,OUT1", count, centre),
+                     group(cell, "COM,G2,OUT2", count, centre), coincide(cell, 3, centre)]
+    assert run("--expect", 3, *(cases[cell] for cell in PAIRS)) == (0, expected, "")
 
 
 def test_switch_pair_with_one_finger_moved_fails(cases, grid):
@@ -128,7 +128,7 @@ def test_switch_pair_with_one_finger_moved_fails(cases, grid):
     x, y = (float(value) for value in typical.split(" at (")[1].rstrip(")").split(", "))
     fingers = centroid_cases.catalog.cells()["switch_pair_typ"][1].fingers
     a, b = xy(x + grid / fingers, y), xy(x, y)
-    assert code == 1 and out[-1] == apart("pair_finger_moved", "COM,G1,OUT1", "COM,G2,OUT2", a, b)
+    assert code == 1 and out[-1] == apart("pair_finger_moved", "B,COM", "COM,G1,OUT1", b, a)
 
 
 def test_an_array_that_lost_a_bit_fails_on_the_catalogs_count(tmp_path):

@@ -2,8 +2,6 @@
 # test_params.py
 # Parameter bounds, types and grid of the primitives
 # ==================================================================================================
-from dataclasses import replace
-
 import pytest
 
 from buswell.devices import contact_pitch
@@ -36,7 +34,6 @@ def test_both_ends_of_every_bound_draw():
     for end in (0, 1):
         params = SwitchPair(**{name: ends[end] for name, ends in bounds(SwitchPair).items()})
         assert switch_pair(params).pin_names == ("COM", "OUT1", "OUT2", "G1", "G2", "B")
-        assert switch_pair(replace(params, ring=False)).pin_names[-1] == "B"
 
 
 # Types, choices and grid --------------------------------------------------------------------------
@@ -45,8 +42,13 @@ def test_types_and_choices():
         SwitchPair(fingers=5)
     with pytest.raises(ParamError, match="whole number"):
         SwitchPair(fingers=4.0)
+    with pytest.raises(ParamError, match="multiple of 4"):
+        SwitchPair(fingers=6)
+    # The pair always draws its own ring.
+    with pytest.raises(TypeError, match="ring"):
+        SwitchPair(ring=False)
     with pytest.raises(ParamError, match="True or False"):
-        SwitchPair(ring=1)
+        CapArray(shared=1)
     with pytest.raises(ParamError, match="one of"):
         GuardRing(kind="nwell")
     with pytest.raises(ParamError, match="number"):

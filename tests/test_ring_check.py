@@ -13,6 +13,8 @@ import checkrun
 from cases import ring_cases
 
 PREFIX = "ring-check: "
+# switch_pair_min: four fingers a switch and two end dummies
+GATES  = 10
 
 run = partial(checkrun.run, "ring")
 
@@ -33,13 +35,13 @@ def cases(tmp_path_factory):
 # Rings that pass and fail -------------------------------------------------------------------------
 # Expected gate centres come from gdstk (ring_cases.gate_centres), not from the check's KLayout.
 def test_ringed_pair_passes(cases):
-    assert run(cases["ringed_pair"]) == (0, [pass_line("switch_pair_min", 4)], "")
+    assert run(cases["ringed_pair"]) == (0, [pass_line("switch_pair_min", GATES)], "")
 
 
 def test_ring_removed_names_every_gate_in_order(cases):
     path = cases["pair_without_ring"]
     gates = ring_cases.gate_centres(path)
-    assert len(gates) == 4
+    assert len(gates) == GATES
     code, out, err = run(path)
     assert code == 1 and err == ""
     assert out == [fail_line("pair_without_ring", "nmos", "ptap", gate) for gate in gates]
@@ -85,14 +87,14 @@ def test_catalog_cells_pass(cases):
 def test_one_missing_contact_opens_the_ring(cases):
     code, out, _ = run(cases["pair_missing_contact"])
     assert code == 1
-    assert len(out) == 4 and all(line.endswith("is not inside a closed ptap ring") for line in out)
+    assert len(out) == GATES and all(line.endswith("is not inside a closed ptap ring") for line in out)
 
 
 def test_contact_gap_at_and_just_past_the_limit(cases):
     # largest closing gap is max(Cnt.b, Cnt.b1) + 2 grid
     assert run(cases["pair_gap_at_limit"])[0] == 0
     code, out, _ = run(cases["pair_gap_past_limit"])
-    assert code == 1 and len(out) == 4
+    assert code == 1 and len(out) == GATES
 
 
 def test_widest_contact_gap_cnt_b1_closes(cases):
@@ -124,7 +126,7 @@ def test_largest_gap_is_taken_whichever_rule_is_larger(cases):
 def test_worst_of_pass_and_fail_is_fail(cases, order):
     code, out, _ = run(*(cases[name] for name in order))
     assert code == 1
-    verdicts = {"ringed_pair": [pass_line("switch_pair_min", 4)],
+    verdicts = {"ringed_pair": [pass_line("switch_pair_min", GATES)],
                 "pair_without_ring": [fail_line("pair_without_ring", "nmos", "ptap", gate)
                                       for gate in ring_cases.gate_centres(cases["pair_without_ring"])]}
     assert out == verdicts[order[0]] + verdicts[order[1]]
@@ -134,9 +136,9 @@ def test_worst_of_pass_and_fail_is_fail(cases, order):
 def test_worst_of_error_and_fail_is_error(cases, order):
     code, out, err = run(*(cases[name] for name in order))
     assert code == 2 and err.startswith("ring-check: error:")
-    assert len(out) == 4 and all(line.startswith(f"{PREFIX}pair_without_ring: ") for line in out)
+    assert len(out) == GATES and all(line.startswith(f"{PREFIX}pair_without_ring: ") for line in out)
 
 
 # Started as a file --------------------------------------------------------------------------------
 def test_runs_as_a_file(cases):
-    assert checkrun.run_as_file("ring", cases["ringed_pair"]) == (0, pass_line("switch_pair_min", 4) + "\n")
+    assert checkrun.run_as_file("ring", cases["ringed_pair"]) == (0, pass_line("switch_pair_min", GATES) + "\n")

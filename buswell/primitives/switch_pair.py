@@ -9,45 +9,60 @@ from dataclasses import dataclass
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import (BUS_WIDTH, area_growth, clearance, draw_ring, finger_array, ring_width,
-                       strip_metal2_width, via1_column)
-from ..geometry import Box, Drawer, fit_row
+from ..devices import (BUS_WIDTH, area_growth, clearance, column_offsets, draw_ring, finger_array,
+                       ring_width, strip_metal2_width, via1_column)
+from ..geometry import Box, Drawer, even_width, fit_row
 from ..params import ParamError, bounded, check, on_grid
 from ..tech import Tech, load
 
-MODEL = "sg13_lv_nmos"
+MODEL   = "sg13_lv_nmos"
+# Two contact columns a strip halve the contact and via resistance that each finger sees, which
+# is most of what the wiring adds to Ron.
+COLUMNS = 2
 
 
 # Parameters ---------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class SwitchPair:
-    # Even, so that the ABBA pattern closes on itself. The mixer's switch is about 4 to 6 fingers
-    # of 5 um (20 to 30 um).
-    fingers:  int   = bounded(4, 2, 16, even=True, about="fingers per switch")
-    # At least two contacts and two Via1 on a strip, so that an edge strip can take exactly half.
+    # The fingers go in pairs that share a drain, and a switch needs an even number of pairs for
+    # the A B B A order to give both switches one centroid. The mixer's switch is about 4 to 8
+    # fingers of 3 to 5 um (20 to 30 um).
+    fingers:  int   = bounded(4, 4, 16, even=True, about="fingers per switch, a multiple of 4")
+    # At least two contacts and two Via1 on a strip, so that a strip can take exactly half.
     finger_w: float = bounded(5.0, 0.75, 10.0, unit="um", about="width of one finger")
     length:   float = bounded(0.13, 0.13, 1.0, unit="um", about="gate length")
-    # False draws only the bottom side, a tie bar that ties B to the substrate but is no ring,
-    # for a pair placed inside a ring of the block.
-    ring:     bool  = True
     ring_w:   float = ring_width()
 
     def __post_init__(self):
         check(self)
+        if self.fingers % 4:
+            raise ParamError(f"SwitchPair.fingers = {self.fingers}: must be a multiple of 4, so "
+                             "that each switch has an even number of pairs of fingers")
 
 
 # Finger pattern -----------------------------------------------------------------------------------
-def finger_switch(k: int) -> str:
-    """'A' or 'B' for finger k of the pattern A B B A A B B A .."""
-    return "A" if ((k + 1) // 2) % 2 == 0 else "B"
+def finger_roles(fingers: int) -> str:
+    """'A' or 'B' for the switch of each finger, left to right, and 'D' for the end dummies. The
+    pairs of fingers follow A B B A."""
+    pairs = "ABBA" * (fingers // 4)
+    return "D" + "".join(switch + switch for switch in pairs) + "D"
 
 
-def strip_net(i: int, n_fingers: int) -> str:
-    """Net of source/drain strip i (0 .. n_fingers)."""
+def strip_net(i: int, roles: str) -> str:
+    """Net of source/drain strip i (0 .. len(roles)). Each pair's middle strip is its drain, the
+    strips between pairs are COM, and the dummies' outer strips are tied to B."""
+    if i in (0, len(roles)):
+        return "B"
     if i % 2:
         return "COM"
-    k = i if i < n_fingers else i - 1
-    return "OUT1" if finger_switch(k) == "A" else "OUT2"
+    return "OUT1" if roles[i] == "A" else "OUT2"
+
+
+def strip_load(i: int, roles: str) -> int:
+    """Most fingers of one switch that strip i serves. A COM strip between A and B serves one
+    finger of whichever switch is on, and a COM strip between two pairs of one switch serves two."""
+    beside = [role for role in roles[max(i - 1, 0):i + 1] if role != "D"]
+    return max((beside.count(switch) for switch in "AB"), default=0)
 
 
 # Generator ----------------------------------------------------------------------------------------
@@ -67,27 +82,36 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     gate_space     = tech.rule("Gat_b")
     metal1_endcap  = tech.rule("M1_c1")
     via1_size      = tech.rule("V1_a")
+    via1_space     = tech.rule("V1_b")
     metal_space    = tech.rule("Mn_b")
+    wide_space     = tech.rule("Mn_e")
     metal_endcap   = tech.rule("Mn_c1")
     via2_size      = tech.rule("Vn_a")
     via2_space     = tech.rule("Vn_b")
 
     # finger array
-    n = 2 * params.fingers
-    array = finger_array(draw, n, params.finger_w, params.length, half_cut_strips=(0, n))
-    finger_width, endcap = params.finger_w, array.endcap
+    roles = finger_roles(params.fingers)
+    n = len(roles)
+    nets = [strip_net(i, roles) for i in range(n + 1)]
+    # A strip that serves one finger of the switch that is on takes half the cuts, so that every
+    # finger sees the same strip resistance as one of two fingers on a full strip.
+    half = {i for i in range(n + 1) if nets[i] != "B" and strip_load(i, roles) == 1}
+    array = finger_array(draw, n, params.finger_w, params.length,
+                         half_cut_strips=tuple(sorted(half)), columns=COLUMNS)
+    fingers, strips = array.fingers, array.strips
 
     # gate bars
     bar_height = cont_size + 2 * poly_enclosure
-    x0, x1 = array.fingers[0].x0, array.fingers[-1].x1
-    # Each bar spans the whole array, Gat.b clear of the other switch's end caps.
-    bars = {"A": Box(x0, -endcap - gate_space - bar_height, x1, -endcap - gate_space),
-            "B": Box(x0, finger_width + endcap + gate_space,
-                     x1, finger_width + endcap + gate_space + bar_height)}
-    for k, finger in enumerate(array.fingers):
-        bar = bars[finger_switch(k)]
-        draw.rect("GatPoly", Box(finger.x0, min(finger.y0, bar.y0),
-                                 finger.x1, max(finger.y1, bar.y1)))
+    x0, x1 = fingers[1].x0, fingers[-2].x1
+    gap = array.endcap + gate_space
+    # Each bar spans the active fingers, Gat.b clear of the other switch's end caps.
+    bars = {"A": Box(x0, -gap - bar_height, x1, -gap),
+            "B": Box(x0, params.finger_w + gap, x1, params.finger_w + gap + bar_height)}
+    for finger, role in zip(fingers, roles):
+        if role != "D":
+            bar = bars[role]
+            draw.rect("GatPoly", Box(finger.x0, min(finger.y0, bar.y0),
+                                     finger.x1, max(finger.y1, bar.y1)))
     gate_bus = {}
     for switch, bar in bars.items():
         draw.rect("GatPoly", bar)
@@ -96,76 +120,105 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
         draw.cuts("Cont", [(bar.x0 + inset + x, bar.cy) for x in xs], cont_size)
         gate_bus[switch] = draw.rect("Metal1", bar)
 
-    # Via1 columns
-    metal2_width = strip_metal2_width(draw, array.pitch)
-    columns = {}
-    for i, strip in enumerate(array.strips):
-        ys = via1_column(draw, strip)
-        # An edge strip takes every other Via1, because it serves one finger and must show the
-        # same resistance per finger as an inner strip.
-        if i in (0, n):
-            ys = ys[::2]
-        draw.cuts("Via1", [(strip.cx, y) for y in ys], via1_size)
-        columns[i] = ys
-
     # guard ring
     core = array.activ.union(bars["A"]).union(bars["B"])
-    clear = clearance(tech)
-    ring = draw_ring(draw, "ptap", core.grow(clear), params.ring_w,
-                     sides="all" if params.ring else "bottom")
-    top = ring.outer.y1 if params.ring else core.y1 + clear + params.ring_w
+    ring = draw_ring(draw, "ptap", core.grow(clearance(tech)), params.ring_w)
+
+    # dummy ties
+    # The left dummy's gate rises to a head beside the A bar and the right dummy's beside the B
+    # bar, so that the pair turned by 180 degrees keeps its dummies. One Metal1 tie joins each
+    # head and the dummy's outer strip to the ring.
+    for k, bar, outer in ((0, bars["A"], 0), (n - 1, bars["B"], n)):
+        finger, strip = fingers[k], strips[outer]
+        head_width = max(finger.w, bar_height)
+        head = draw.rect("GatPoly", Box(finger.cx - head_width / 2, bar.y0,
+                                        finger.cx + head_width / 2, bar.y1))
+        draw.rect("GatPoly", Box(finger.x0, min(finger.y0, head.y0),
+                                 finger.x1, max(finger.y1, head.y1)))
+        draw.cuts("Cont", [(finger.cx, head.cy)], cont_size)
+        reach = cont_size / 2 + metal1_endcap
+        if k == 0:
+            draw.rect("Metal1", Box(ring.outer.x0, bar.y0, finger.cx + reach, bar.y1))
+            draw.rect("Metal1", Box(strip.x0, bar.y0, strip.x1, strip.cy))
+        else:
+            draw.rect("Metal1", Box(finger.cx - reach, bar.y0, ring.outer.x1, bar.y1))
+            draw.rect("Metal1", Box(strip.x0, strip.cy, strip.x1, bar.y1))
+
+    # Via1 columns
+    metal2_width = strip_metal2_width(draw, array.pitch, COLUMNS)
+    via1_offsets = column_offsets(via1_size, via1_space, COLUMNS)
+    via2_offsets = column_offsets(via2_size, via2_space, COLUMNS)
+    spans = {}
+    for i, strip in enumerate(strips):
+        if nets[i] == "B":
+            continue
+        ys = via1_column(draw, strip)
+        offsets = [0.0] if i in half else via1_offsets
+        draw.cuts("Via1", [(strip.cx + dx, y) for dx in offsets for y in ys], via1_size)
+        spans[i] = (ys[0] - via1_size / 2 - metal_endcap, ys[-1] + via1_size / 2 + metal_endcap)
+
+    # COM pads
+    com_cuts, pads = [], []
+    for i, (lo, hi) in spans.items():
+        if nets[i] != "COM":
+            continue
+        cx = strips[i].cx
+        rows = fit_row(hi - lo - 2 * metal_endcap, via2_size, via2_space, tech.grid, even=True)
+        ys = [lo + metal_endcap + y for y in rows]
+        offsets = [0.0] if i in half else via2_offsets
+        cuts = [(cx + dx, y) for dx in offsets for y in ys]
+        draw.cuts("Via2", cuts, via2_size)
+        com_cuts += cuts
+        # A short strip grows its pad about the centre to the least Metal2 area (Mn.d).
+        grow = area_growth(draw, metal2_width, hi - lo)
+        pads.append(draw.rect("Metal2", Box(cx - metal2_width / 2, lo - grow,
+                                            cx + metal2_width / 2, hi + grow)))
 
     # output buses
-    bus = {"OUT1": Box(ring.outer.x0, top + metal_space,
-                       ring.outer.x1, top + metal_space + BUS_WIDTH),
+    bus = {"OUT1": Box(ring.outer.x0, ring.outer.y1 + metal_space,
+                       ring.outer.x1, ring.outer.y1 + metal_space + BUS_WIDTH),
            "OUT2": Box(ring.outer.x0, ring.outer.y0 - metal_space - BUS_WIDTH,
                        ring.outer.x1, ring.outer.y0 - metal_space)}
     for box in bus.values():
         draw.rect("Metal2", box)
 
-    # strip risers and COM pads
-    com_columns = []
-    for i, strip in enumerate(array.strips):
-        net = strip_net(i, n)
-        left, right = strip.cx - metal2_width / 2, strip.cx + metal2_width / 2
-        lo = columns[i][0] - via1_size / 2 - metal_endcap
-        hi = columns[i][-1] + via1_size / 2 + metal_endcap
+    # output risers
+    # Past the COM pads a riser widens to the pair pitch less the wide-metal space. OUT1 rises
+    # over the B bar and the ring's top side, and OUT2 falls over the A bar and the bottom side.
+    riser_width = even_width(2 * array.pitch - wide_space, tech.grid)
+    above = max(pad.y1 for pad in pads) + wide_space
+    below = min(pad.y0 for pad in pads) - wide_space
+    for i, (lo, hi) in spans.items():
+        cx, net = strips[i].cx, nets[i]
+        narrow, wide = metal2_width / 2, riser_width / 2
         if net == "OUT1":
-            draw.rect("Metal2", Box(left, lo, right, bus["OUT1"].y1))
+            draw.rect("Metal2", Box(cx - narrow, lo, cx + narrow, above))
+            draw.rect("Metal2", Box(cx - wide, above, cx + wide, bus["OUT1"].y1))
         elif net == "OUT2":
-            draw.rect("Metal2", Box(left, bus["OUT2"].y0, right, hi))
-        else:
-            # A short strip grows its pad about the centre to the least Metal2 area (Mn.d).
-            grow = area_growth(draw, metal2_width, hi - lo)
-            draw.rect("Metal2", Box(left, lo - grow, right, hi + grow))
-            rows = fit_row(hi - lo - 2 * metal_endcap, via2_size, via2_space, tech.grid)
-            ys = [lo + metal_endcap + y for y in rows]
-            draw.cuts("Via2", [(strip.cx, y) for y in ys], via2_size)
-            com_columns.append((strip.cx, ys))
+            draw.rect("Metal2", Box(cx - narrow, below, cx + narrow, hi))
+            draw.rect("Metal2", Box(cx - wide, bus["OUT2"].y0, cx + wide, below))
 
     # COM bus
-    xs = [x for x, _ in com_columns]
-    ys = [y for _, column in com_columns for y in column]
-    com = draw.rect("Metal3", Box(min(xs) - metal2_width / 2,
-                                  min(ys) - via2_size / 2 - metal_endcap,
-                                  max(xs) + metal2_width / 2,
-                                  max(ys) + via2_size / 2 + metal_endcap))
+    xs = [x for x, _ in com_cuts]
+    ys = [y for _, y in com_cuts]
+    reach = via2_size / 2 + metal_endcap
+    com = draw.rect("Metal3", Box(min(xs) - reach, min(ys) - reach, max(xs) + reach, max(ys) + reach))
 
     # devices and pins
-    width = f"{params.fingers * params.finger_w:g}u"
-    device_params = (("w", width), ("l", f"{params.length:g}u"), ("ng", str(params.fingers)),
-                     ("m", "1"))
-    devices = (Device("M1", MODEL, ("OUT1", "G1", "COM", "B"), device_params),
-               Device("M2", MODEL, ("OUT2", "G2", "COM", "B"), device_params))
+    def sizes(count: int) -> tuple[tuple[str, str], ...]:
+        return (("w", f"{count * params.finger_w:g}u"), ("l", f"{params.length:g}u"),
+                ("ng", str(count)), ("m", "1"))
+
+    devices = (Device("M1", MODEL, ("OUT1", "G1", "COM", "B"), sizes(params.fingers)),
+               Device("M2", MODEL, ("OUT2", "G2", "COM", "B"), sizes(params.fingers)),
+               Device("MD", MODEL, ("COM", "B", "B", "B"), sizes(2)))
     pins = (Pin("COM",  "Metal3", com),
             Pin("OUT1", "Metal2", bus["OUT1"]),
             Pin("OUT2", "Metal2", bus["OUT2"]),
             Pin("G1",   "Metal1", gate_bus["A"]),
             Pin("G2",   "Metal1", gate_bus["B"]),
             Pin("B",    "Metal1", ring.pin, "GROUND"))
-    enclosure = "in a ptap ring" if params.ring else "with a ptap tie bar, no ring"
     about = (f"two {MODEL} switches sharing COM, {params.fingers} fingers of {params.finger_w} x "
-             f"{params.length} um each, interleaved ABBA, {enclosure}")
-    pattern = "".join(finger_switch(k) for k in range(n))
-    return Cell(name, about, tech, gds, pins=pins, devices=devices,
-                extra={"pattern": pattern}).finish()
+             f"{params.length} um each, pairs of fingers in A B B A order between two dummies, "
+             "in a ptap ring")
+    return Cell(name, about, tech, gds, pins=pins, devices=devices, extra={"pattern": roles}).finish()

@@ -189,9 +189,9 @@ def catalog_pair(folder: Path, name: str) -> Path:
 
 
 def pair_finger_moved(folder: Path, base: str = "switch_pair_typ") -> Path:
-    """The leftmost gate finger, which is switch A's in the pattern A B B A, is moved right by one
-    grid step. A finger is every GatPoly rectangle as wide as the gate length at the smallest x.
-    The gate bars span the whole array and stay."""
+    """The leftmost finger of switch A, next to the left dummy, is moved right by one grid step.
+    A finger is every GatPoly rectangle as wide as the gate length at the second smallest x, the
+    smallest being the dummy's. The gate bars stay."""
     tech = load()
     gds = catalog.build(base).gds
     length = catalog.cells()[base][1].length
@@ -203,7 +203,7 @@ def pair_finger_moved(folder: Path, base: str = "switch_pair_typ") -> Path:
 
     narrow = [polygon for polygon in gds.polygons if polygon.layer == layer
               and polygon.datatype == datatype and abs(width(polygon) - length) < 1e-6]
-    x0 = min(polygon.bounding_box()[0][0] for polygon in narrow)
+    x0 = sorted({round(polygon.bounding_box()[0][0], 6) for polygon in narrow})[1]
     for polygon in narrow:
         if abs(polygon.bounding_box()[0][0] - x0) < 1e-6:
             polygon.translate(tech.grid, 0)

@@ -109,8 +109,24 @@ def mos_in_ring(folder: Path, name: str, mos: str, ring: str, width: float | Non
 
 # Cells that fail ----------------------------------------------------------------------------------
 def pair_without_ring(folder: Path) -> Path:
-    """With ring=False the pair keeps only the ring's bottom side, a tie bar."""
-    return write(folder, "pair_without_ring", _pair("pair_without_ring", ring=False).gds)
+    """The pair with the top, left and right sides of its ring removed. The bottom side stays as a
+    tie bar."""
+    tech = load()
+    gds = _pair("pair_without_ring").gds
+    # Each side of a ptap ring has an implant box of its own, and the bottom one is lowest.
+    implants = sorted((q.bounding_box() for q in _on(tech, "pSD", gds.polygons)), key=lambda box: box[0][1])
+    if len(implants) != 4:
+        raise ValueError(f"the pair's ring has {len(implants)} pSD boxes, not one a side")
+    shapes = [q for name in ("Activ", "pSD", "Metal1", "Cont") for q in _on(tech, name, gds.polygons)]
+    removed = []
+    for (x0, y0), (x1, y1) in implants[1:]:
+        for shape in shapes:
+            (a0, b0), (a1, b1) = shape.bounding_box()
+            inside = x0 - 1e-9 <= a0 and a1 <= x1 + 1e-9 and y0 - 1e-9 <= b0 and b1 <= y1 + 1e-9
+            if inside and not any(shape is q for q in removed):
+                removed.append(shape)
+    gds.remove(*removed)
+    return write(folder, "pair_without_ring", gds)
 
 
 def pair_missing_contact(folder: Path) -> Path:
