@@ -12,6 +12,7 @@ Table 1 lists the benches of the primitives and the cells that each one measures
 | bench | deck or script | cells |
 |---|---|---|
 | `ron_pair` | `benches/switch_pair/ron_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
+| `cap_pair` | `benches/switch_pair/cap_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
 | `mirror_ratio` | `benches/mirror/ratio.sp` | `mirror_n_abba_min`, `mirror_n_abba_max`, `mirror_n_cross_min`, `mirror_n_cross_max`, `mirror_p_abba_min`, `mirror_p_abba_max`, `mirror_p_cross_min`, `mirror_p_cross_max` |
 | `cap_ratio` | `benches/cap_array/ratio.sp` | `cap_array_binary_min`, `cap_array_binary_max`, `cap_array_bank_min`, `cap_array_bank_max`, `cap_array_vga` |
 | `reach_ptap_min`, `reach_ptap_max`, `reach_ntap_min`, `reach_ntap_max` | `benches/guard_ring/reach.py` | `guard_ring_ptap_min`, `guard_ring_ptap_max`, `guard_ring_ntap_min`, `guard_ring_ntap_max`, one each |
@@ -25,12 +26,24 @@ header holds the full definition and the test conditions.
 | `ron_pair` | `ron1_SIZE_ohm` | ohm | on-resistance of switch 1 (COM to OUT1), dV/dI for a +-10 uA step at OUT1 with COM at 0 V |
 | `ron_pair` | `ron2_SIZE_ohm` | ohm | on-resistance of switch 2 (COM to OUT2), measured in the same way |
 | `ron_pair` | `mismatch_SIZE_pct` | % | \|R1 - R2\| / ((R1 + R2) / 2) |
+| `cap_pair` | `c_out1_SIZE_ff` | fF | capacitance of OUT1 to every other pin, both switches off |
+| `cap_pair` | `c_out2_SIZE_ff` | fF | capacitance of OUT2, measured in the same way |
+| `cap_pair` | `cout_mismatch_SIZE_pct` | % | \|C(OUT1) - C(OUT2)\| / ((C(OUT1) + C(OUT2)) / 2) |
+| `cap_pair` | `c_g1_out1_SIZE_ff` | fF | capacitance of G1 to OUT1 |
+| `cap_pair` | `c_g2_out2_SIZE_ff` | fF | capacitance of G2 to OUT2 |
+| `cap_pair` | `cgo_mismatch_SIZE_pct` | % | \|C(G1,OUT1) - C(G2,OUT2)\| / ((C(G1,OUT1) + C(G2,OUT2)) / 2) |
+| `cap_pair` | `c_g2_out1_SIZE_ff`, `c_g1_out2_SIZE_ff` | fF | capacitance of each gate to the other switch's output |
 | `mirror_ratio` | `ratio_err_CELL_pct` | % | I(DB) / (ratio x I(DA)) - 1, signed, with both drains at one voltage |
 | `mirror_ratio` | `ratio_abs_CELL_pct` | % | magnitude of `ratio_err_CELL_pct` |
 | `cap_ratio` | `ratio_abs_CELL_pct` | % | largest \|C_k / (2^k C_0) - 1\| over the bits (binary and vga), or \|C_k / mean - 1\| over the nets (bank) |
 | `cap_ratio` | `c_unit_CELL_ff` | fF | C_0 (binary and vga) or the mean capacitance of a net (bank) |
 | `reach_*` | `reach_um` | um | largest distance from a point inside the ring to the ring's tie diffusion |
 | `reach_*` | `lu_margin_um` | um | LU.b (ptap) or LU.a (ntap) minus `reach_um` |
+
+The `cap_pair` bench holds both switches off, with every pin at 0 V DC, and reads the capacitances
+at the LO frequency. One node of each pair is driven at a time, and each other pin is held at AC
+ground by a source of its own. A capacitance read in the wrong sense comes out negative and fails
+the run, so that a mismatch never rests on a reversed current.
 
 ## 2. Running the benches
 
