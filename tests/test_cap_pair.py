@@ -18,7 +18,7 @@ from deckrun import MODELS, DeckError, run
 from buswell import catalog
 from buswell.devices import strip_pitch
 from buswell.geometry import Drawer
-from buswell.primitives.switch_pair import MODEL
+from buswell.primitives.switch_pair import COLUMNS, MODEL
 from buswell.tech import load
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -214,7 +214,7 @@ def kit_figures(cell: str, netlist: str) -> dict[str, float]:
 
     # drawn inner drain strip, shared by two fingers of one switch
     params = catalog.cells()[cell][1]
-    pitch = strip_pitch(Drawer(load(), gdstk.Cell("pitch")), params.length)
+    pitch = strip_pitch(Drawer(load(), gdstk.Cell("pitch")), params.length, COLUMNS)
     width = (pitch - params.length) * 1e-6
     finger = params.finger_w * 1e-6
     area, sti_edge, gate_edge = finger * width, 2 * width, 2 * finger
@@ -257,19 +257,22 @@ def typ(tmp_path_factory):
     return kit_figures("switch_pair_typ", netlist), netlist, figures
 
 
-def test_output_capacitance_against_the_kit(typ):
-    """C(OUT2) against its drain strips' junction and gate edges plus the extracted wiring.
-    OUT1 owns the array's two edge strips as well and is not of this shape."""
+@pytest.mark.parametrize("output", ["OUT1", "OUT2"])
+def test_output_capacitance_against_the_kit(typ, output):
+    """C(OUT) against its drain strips' junction and gate edges plus the extracted wiring."""
     kit, netlist, figures = typ
-    hand = 1e15 * output_by_hand(kit, netlist, "OUT2")
+    hand = 1e15 * output_by_hand(kit, netlist, output)
+    measured = figures[f"c_{output.lower()}_typ_ff"]
     # The model's overlap depletes at zero bias and reads a little below the oxide's, so the
     # ratio stands near 0.98. Half or twice the junction, the smallest of the three parts, reads
-    # 0.88 or 1.16.
-    assert 0.9 < figures["c_out2_typ_ff"] / hand < 1.1, (figures["c_out2_typ_ff"], hand)
+    # 1.14 or 0.77.
+    assert 0.9 < measured / hand < 1.1, (measured, hand)
 
 
-def test_gate_to_output_capacitance_against_the_kit(typ):
+@pytest.mark.parametrize("gate,output", [("G1", "OUT1"), ("G2", "OUT2")])
+def test_gate_to_output_capacitance_against_the_kit(typ, gate, output):
     kit, netlist, figures = typ
-    hand = 1e15 * gate_to_output_by_hand(kit, netlist, "G2", "OUT2")
+    hand = 1e15 * gate_to_output_by_hand(kit, netlist, gate, output)
+    measured = figures[f"c_{gate.lower()}_{output.lower()}_typ_ff"]
     # The overlap's depletion at zero bias reads some 7 % low. Half the fringe reads about 0.75.
-    assert 0.85 < figures["c_g2_out2_typ_ff"] / hand < 1.05, (figures["c_g2_out2_typ_ff"], hand)
+    assert 0.85 < measured / hand < 1.05, (measured, hand)

@@ -26,4 +26,5 @@ def test_patch_is_marked_applies_and_is_listed(patch):
 def test_every_listed_patch_exists():
     listed = re.findall(r'^patch\s*=\s*"([^"]+)"', CONFIG.read_text(), re.M)
     assert len(listed) >= 4
-    assert sorted(ROOT / path for path in listed) == PATCHES
+    # One patch may serve two entries, each judged by another check.
+    assert sorted({ROOT / path for path in listed}) == PATCHES
