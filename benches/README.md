@@ -13,6 +13,7 @@ Table 1 lists the benches of the primitives and the cells that each one measures
 |---|---|---|
 | `ron_pair` | `benches/switch_pair/ron_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
 | `cap_pair` | `benches/switch_pair/cap_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
+| `ron_wiring_min`, `ron_wiring_typ`, `ron_wiring_max` | `benches/switch_pair/ron_wiring.py` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max`, one each |
 | `mirror_ratio` | `benches/mirror/ratio.sp` | `mirror_n_abba_min`, `mirror_n_abba_max`, `mirror_n_cross_min`, `mirror_n_cross_max`, `mirror_p_abba_min`, `mirror_p_abba_max`, `mirror_p_cross_min`, `mirror_p_cross_max` |
 | `cap_ratio` | `benches/cap_array/ratio.sp` | `cap_array_binary_min`, `cap_array_binary_max`, `cap_array_bank_min`, `cap_array_bank_max`, `cap_array_vga` |
 | `reach_ptap_min`, `reach_ptap_max`, `reach_ntap_min`, `reach_ntap_max` | `benches/guard_ring/reach.py` | `guard_ring_ptap_min`, `guard_ring_ptap_max`, `guard_ring_ntap_min`, `guard_ring_ntap_max`, one each |
@@ -33,6 +34,9 @@ header holds the full definition and the test conditions.
 | `cap_pair` | `c_g2_out2_SIZE_ff` | fF | capacitance of G2 to OUT2 |
 | `cap_pair` | `cgo_mismatch_SIZE_pct` | % | \|C(G1,OUT1) - C(G2,OUT2)\| / ((C(G1,OUT1) + C(G2,OUT2)) / 2) |
 | `cap_pair` | `c_g2_out1_SIZE_ff`, `c_g1_out2_SIZE_ff` | fF | capacitance of each gate to the other switch's output |
+| `ron_wiring_SIZE` | `ron1_bare_SIZE_ohm`, `ron2_bare_SIZE_ohm` | ohm | `ron1_SIZE_ohm` and `ron2_SIZE_ohm` of `ron_pair` on the committed schematic (bare kit devices) |
+| `ron_wiring_SIZE` | `ron1_extracted_SIZE_ohm`, `ron2_extracted_SIZE_ohm` | ohm | the same on the extracted cell |
+| `ron_wiring_SIZE` | `ron_wiring_SIZE_pct` | % | 100 x (R_extracted / R_bare - 1), the larger of the two switches |
 | `mirror_ratio` | `ratio_err_CELL_pct` | % | I(DB) / (ratio x I(DA)) - 1, signed, with both drains at one voltage |
 | `mirror_ratio` | `ratio_abs_CELL_pct` | % | magnitude of `ratio_err_CELL_pct` |
 | `cap_ratio` | `ratio_abs_CELL_pct` | % | largest \|C_k / (2^k C_0) - 1\| over the bits (binary and vga), or \|C_k / mean - 1\| over the nets (bank) |
@@ -44,6 +48,13 @@ The `cap_pair` bench holds both switches off, with every pin at 0 V DC, and read
 at the LO frequency. One node of each pair is driven at a time, and each other pin is held at AC
 ground by a source of its own. A capacitance read in the wrong sense comes out negative and fails
 the run, so that a mismatch never rests on a reversed current.
+
+The wiring benches give the share of each switch's on-resistance that comes from the layout's
+contacts, vias, strips, risers and buses. Sign-off simulates only extracted cells, so each bench
+is a script that runs `ron_pair.sp` twice in its run folder with the corner's header, once on the
+extracted cell and once on the committed schematic of the same size. The other two sizes come from
+their committed views in both runs. The script fails, printing no figure, on a missing or empty
+netlist, a missing cell, an ngspice error, an unparsed figure or a Ron that is not positive.
 
 ## 2. Running the benches
 

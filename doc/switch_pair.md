@@ -3,86 +3,133 @@
 ## 1. Description
 
 The switch pair is the commutating switch of the two-path mixer. It contains two sg13_lv_nmos
-switches that share COM, drawn as one finger array inside a ptap guard ring. Switch A is device M1
-(OUT1, G1) and switch B is device M2 (OUT2, G2). The fingers of the two switches are interleaved in
-the pattern A B B A A B B A, which gives both switches the same centroid and the same neighbours.
+switches that share COM, drawn as one finger array inside a ptap guard ring that the same call
+draws. Switch A is device M1 (OUT1, G1) and switch B is device M2 (OUT2, G2). The fingers go in
+pairs that share a drain, and the pairs are placed in the order A B B A, repeated, so that both
+switches have one centroid. A dummy finger at each end of the array gives every active finger a
+gate on both sides. The two paths are drawn alike: each output has the same number of drain
+strips of the same size, and each of its risers crosses the other switch's gate bar and one side
+of the ring once.
 
-## 2. Placement and routing
+## 2. Placement
 
-The source and drain strips alternate between an output and COM. Strip 0 is OUT1, and each output
-strip belongs to the switch of the two fingers beside it. The two edge strips serve one finger
-each and carry half the contacts and Via1 of an inner strip, so every finger sees the same strip
-resistance.
+A row of `fingers` x 2 + 2 fingers is drawn. Its source and drain strips run B, COM, OUT, COM,
+OUT and so on to COM, B. Each OUT strip is the drain of the two fingers beside it, which belong to
+one switch, so OUT1 and OUT2 each have `fingers` / 2 inner drain strips and no strip at the edge
+of the array. The COM strips lie between the pairs. The outermost strip at each end belongs to the
+dummy and is tied to B.
 
-The routing is a mirror image about the horizontal centre line of the array. The fingers of
-switch A run down to a GatPoly bar under a Metal1 bus, and those of switch B run up to a second
-bar. OUT1 strips rise on Metal2 to a bus above the ring and OUT2 strips fall to a bus below it.
-COM strips stack Via1 and Via2 to a Metal3 bus over the active area. Each pin is labelled at the
-centre of its bus, where the fingers of both switches, having one centroid, drop the same voltage
-along the bus.
+Every strip holds two columns of contacts, Via1 and Via2, which halves the contact and via
+resistance that each finger sees against a strip of one column. The strip pitch is set by the
+contacts or by keeping the Via1 pairs of neighbouring strips more than V1.b1 apart, so that the
+kit's deck does not count the Via1 of the whole array as one array. A COM strip that serves one
+finger of whichever switch is on (between A and B, or beside a dummy) holds one centred column,
+which is half the cuts. A COM strip between two pairs of one switch, and every OUT strip, serves
+two fingers and holds both columns. Every finger therefore sees the same strip resistance.
 
-With `ring` set to false, only the bottom side of the ring is drawn. This tie bar ties B to the
-substrate but is not a ring, and it is meant for a pair placed inside a ring of the block. A cell
-drawn this way fails the ring check (`make ring-check`) when it stands alone.
+The dummies have their gate and their outer strip tied to B, so each is an off device from COM
+to B. The left dummy's gate rises to a GatPoly head beside the A bar and the right dummy's beside
+the B bar. The pair turned by 180 degrees therefore keeps its dummies. A Metal1 tie joins each
+head and the dummy's outer strip to the ring.
 
-## 3. Parameters
+## 3. Routing
+
+The fingers of switch A run down to a GatPoly bar under a Metal1 bus (G1), and those of switch B
+run up to a second bar (G2). Both bars span the active fingers. OUT1 strips rise on Metal2 to a
+bus above the ring, and OUT2 strips fall to a bus below it. Over the array a riser is as wide as
+the strip pitch allows. Past the COM pads it widens to the pitch of two strips less the
+wide-metal space, so that each riser crosses the other gate bar and the ring on a wide strap.
+COM strips stack Via1 and Via2 to a Metal3 plate over the active area.
+
+Each pin is labelled at the centre of its bus. The OUT1 risers sit at the outer pairs of each
+A B B A group and the OUT2 risers at the inner ones, so along its bus OUT1 has the longer way to
+the label. This is the source of most of the extracted Ron mismatch in section 7.
+
+## 4. Parameters
 
 The parameters are the fields of `SwitchPair` and are listed in the table below. Every length must
 lie on the kit's 5 nm grid. A value of the wrong type, out of bounds or off the grid raises
 `ParamError` before anything is drawn.
 
-| Parameter  | Type | Default | Min  | Max  | Unit | Description                 |
-|------------|------|---------|------|------|------|-----------------------------|
-| `fingers`  | int  | 4       | 2    | 16   |      | fingers per switch, even    |
-| `finger_w` | real | 5.0     | 0.75 | 10.0 | um   | width of one finger         |
-| `length`   | real | 0.13    | 0.13 | 1.0  | um   | gate length                 |
-| `ring`     | bool | true    |      |      |      | full ring or bottom tie bar |
-| `ring_w`   | real | 0.5     | 0.3  | 2.0  | um   | width of the guard ring     |
+| Parameter  | Type | Default | Min  | Max  | Unit | Description                         |
+|------------|------|---------|------|------|------|-------------------------------------|
+| `fingers`  | int  | 4       | 4    | 16   |      | fingers per switch, a multiple of 4 |
+| `finger_w` | real | 5.0     | 0.75 | 10.0 | um   | width of one finger                 |
+| `length`   | real | 0.13    | 0.13 | 1.0  | um   | gate length                         |
+| `ring_w`   | real | 0.5     | 0.3  | 2.0  | um   | width of the guard ring             |
 
 The width of one switch is `fingers` x `finger_w`, 20 um at the defaults. The largest finger width
 and the shortest length are the kit's sg13_lv_nmos limits (nmos_maxW and nmos_minL). The fingers
-must be even so that the pattern closes on itself, and a finger must be wide enough for two
-contacts and two Via1 on a strip, because an edge strip takes exactly half of them.
+must be a multiple of 4, because each switch needs an even number of pairs for the A B B A order
+to give both switches one centroid. A finger must be wide enough for two contacts and two Via1 in
+a column.
 
-## 4. Pins
+The pair always draws its own ring. A block that places the pair inside a ring of its own keeps
+both rings.
+
+## 5. Pins
 
 The pins are listed below in the order shared by the `.subckt` line, the LEF macro and the GDS
 labels.
 
-| No. | Pin  | Layer  | LEF use | Description                            |
-|-----|------|--------|---------|----------------------------------------|
-| 1   | COM  | Metal3 | SIGNAL  | common node of both switches           |
-| 2   | OUT1 | Metal2 | SIGNAL  | output of switch A, bus above the ring |
-| 3   | OUT2 | Metal2 | SIGNAL  | output of switch B, bus below the ring |
-| 4   | G1   | Metal1 | SIGNAL  | gate of switch A, bar below the array  |
-| 5   | G2   | Metal1 | SIGNAL  | gate of switch B, bar above the array  |
-| 6   | B    | Metal1 | GROUND  | body, the bottom side of the ptap ring |
+| No. | Pin  | Layer  | LEF use | Description                                  |
+|-----|------|--------|---------|----------------------------------------------|
+| 1   | COM  | Metal3 | SIGNAL  | common node of both switches                 |
+| 2   | OUT1 | Metal2 | SIGNAL  | output of switch A, bus above the ring       |
+| 3   | OUT2 | Metal2 | SIGNAL  | output of switch B, bus below the ring       |
+| 4   | G1   | Metal1 | SIGNAL  | gate of switch A, bar below the array        |
+| 5   | G2   | Metal1 | SIGNAL  | gate of switch B, bar above the array        |
+| 6   | B    | Metal1 | GROUND  | body and dummies, the bottom side of the ring |
 
-## 5. Built cells
+The schematic holds three devices: M1 and M2 with `fingers` fingers each, and MD, the two dummies
+as one device of two fingers with drain COM and gate, source and body B.
+
+## 6. Built cells
 
 The library builds and signs off the three cells in the table below.
 
-| Cell              | `fingers` | `finger_w` | `length` | `ring_w` |
-|-------------------|-----------|------------|----------|----------|
-| `switch_pair_min` | 2         | 0.75 um    | 0.13 um  | 0.3 um   |
-| `switch_pair_typ` | 4         | 5.0 um     | 0.13 um  | 0.5 um   |
-| `switch_pair_max` | 16        | 10.0 um    | 1.0 um   | 2.0 um   |
+| Cell              | `fingers` | `finger_w` | `length` | `ring_w` | Size (um)      |
+|-------------------|-----------|------------|----------|----------|----------------|
+| `switch_pair_min` | 4         | 0.75       | 0.13     | 0.3      | 10.84 x 6.92   |
+| `switch_pair_typ` | 4         | 5.0        | 0.13     | 0.5      | 11.58 x 10.88  |
+| `switch_pair_max` | 16        | 10.0       | 1.0      | 2.0      | 64.08 x 18.92  |
 
-## 6. On-resistance bench
+## 7. Benches and figures
 
-The testbench `benches/switch_pair/ron_pair.sp` measures both switches of each built cell from two
-DC operating points. COM is held at 0 V, the gate of the switch under test is at vdd and the other
-gate is at 0 V. The output of the other switch is held at 0 V, and a test current of +istep and
-then -istep (istep = 10 uA) is driven into the output of the switch under test. Ron is the change
-of that output voltage divided by 2 istep. Each pair is instantiated twice, once for each switch.
+Three benches measure the pairs after extraction with wire resistance. `ron_pair` measures each
+switch's on-resistance from two DC operating points, with COM at 0 V, the gate of the switch under
+test at vdd and a test current of +-10 uA into its output. `cap_pair` holds both switches off,
+with every pin at 0 V DC, and reads capacitances from an AC run at 433 MHz in which one node is
+driven and every other pin is held at AC ground. `ron_wiring_<size>` runs `ron_pair` on the
+extracted cell and on the committed schematic, and gives how much the wiring adds to Ron.
 
-The figures are given in the table below, where `<tag>` is `min`, `typ` or `max`.
+The rows of the pair are listed below, where `<size>` is `min`, `typ` or `max`. Every row is
+judged at the six corners of the specification.
 
-| Figure               | Unit | Definition                             | Limit |
-|----------------------|------|----------------------------------------|-------|
-| `ron1_<tag>_ohm`     | ohm  | Ron of switch A, from COM to OUT1 (R1) | none  |
-| `ron2_<tag>_ohm`     | ohm  | Ron of switch B, from COM to OUT2 (R2) | none  |
-| `mismatch_<tag>_pct` | %    | \|R1 - R2\| / ((R1 + R2) / 2) x 100    | <= 1  |
+| Row                        | Figure                      | Limit          | Kind    |
+|----------------------------|-----------------------------|----------------|---------|
+| `pair_mismatch_<size>`     | \|R1 - R2\| / mean          | <= 1 %         | binding |
+| `pair_cout_mismatch_<size>`| \|C(OUT1) - C(OUT2)\| / mean | <= 5 %         | binding |
+| `pair_cgo_mismatch_<size>` | \|C(G1,OUT1) - C(G2,OUT2)\| / mean | <= 5 % | binding |
+| `pair_ron1_<size>`, `pair_ron2_<size>` | Ron of each switch | none    | stretch |
+| `pair_c_out1_<size>`, `pair_c_out2_<size>` | C of each output | none    | stretch |
+| `pair_c_g1_out1_<size>`, `pair_c_g2_out2_<size>` | C of each gate to its output | none | stretch |
+| `pair_wiring_typ`          | 100 (R_extracted / R_bare - 1), worse switch | <= 5 % | stretch |
+| `pair_wiring_min`, `pair_wiring_max` | the same           | none           | stretch |
 
-The mismatch limit must hold at every corner of the block after extraction with wire resistance.
-The Ron figures are stretch rows without a limit.
+The figures at tt in the table below are from `signoff sim signoff/primitives.toml` of the
+benches `ron_pair`, `cap_pair` and `ron_wiring_<size>` on the cells of this drawing.
+
+| Figure at tt                  | min     | typ     | max     |
+|-------------------------------|---------|---------|---------|
+| Ron of switch A (ohm)         | 247.0   | 32.53   | 18.78   |
+| Ron of switch B (ohm)         | 246.8   | 32.43   | 18.82   |
+| Ron mismatch (%)              | 0.08    | 0.29    | 0.22    |
+| Wiring share of Ron (%)       | WIRING_MIN | WIRING_TYP | WIRING_MAX |
+| C(OUT1), C(OUT2) (fF)         | 6.361, 6.286 | 28.67, 28.58 | 212.6, 212.4 |
+| OUT capacitance mismatch (%)  | 1.19    | 0.32    | 0.10    |
+| C(G1,OUT1), C(G2,OUT2) (fF)   | 1.626, 1.627 | 9.947, 9.948 | 85.74, 85.74 |
+| Gate-to-output mismatch (%)   | 0.06    | 0.01    | 0.00    |
+
+Note that the extracted wire capacitance is the same at every corner. Only the devices'
+capacitance follows the kit's cap corner.
