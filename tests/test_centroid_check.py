@@ -116,7 +116,8 @@ def test_catalog_switch_pairs_coincide(cases):
 
         # equal fingers, so the mean of all gate centres
         centre = xy(sum(x for x, _ in gates) / len(gates), sum(y for _, y in gates) / len(gates))
-        count = (len(gates) - 2) // 2
+        # The inner dummies are tied to COM alone, so the check leaves them out.
+        count = centroid_cases.catalog.cells()[cell][1].fingers
         expected += [group(cell, "B,COM", 2, centre), group(cell, "COM,G1,OUT1", count, centre),
                      group(cell, "COM,G2,OUT2", count, centre), coincide(cell, 3, centre)]
     assert run("--expect", 3, *(cases[cell] for cell in PAIRS)) == (0, expected, "")

@@ -13,8 +13,8 @@ import checkrun
 from cases import ring_cases
 
 PREFIX = "ring-check: "
-# switch_pair_min: four fingers a switch and two end dummies
-GATES  = 10
+# switch_pair_min: four fingers a switch, two end dummies and one between the B pairs
+GATES  = 11
 
 run = partial(checkrun.run, "ring")
 

@@ -42,27 +42,26 @@ class SwitchPair:
 
 # Finger pattern -----------------------------------------------------------------------------------
 def finger_roles(fingers: int) -> str:
-    """'A' or 'B' for the switch of each finger, left to right, and 'D' for the end dummies. The
-    pairs of fingers follow A B B A."""
+    """'A' or 'B' for the switch of each finger, left to right, 'D' for the dummies at the ends
+    and 'C' for the dummies between two pairs of one switch. The pairs follow A B B A."""
     pairs = "ABBA" * (fingers // 4)
-    return "D" + "".join(switch + switch for switch in pairs) + "D"
+    roles = "D"
+    for k, switch in enumerate(pairs):
+        if k and pairs[k - 1] == switch:
+            roles += "C"
+        roles += switch + switch
+    return roles + "D"
 
 
 def strip_net(i: int, roles: str) -> str:
     """Net of source/drain strip i (0 .. len(roles)). Each pair's middle strip is its drain, the
-    strips between pairs are COM, and the dummies' outer strips are tied to B."""
+    strips beside a pair are COM, and the end dummies' outer strips are tied to B."""
     if i in (0, len(roles)):
         return "B"
-    if i % 2:
-        return "COM"
-    return "OUT1" if roles[i] == "A" else "OUT2"
-
-
-def strip_load(i: int, roles: str) -> int:
-    """Most fingers of one switch that strip i serves. A COM strip between A and B serves one
-    finger of whichever switch is on, and a COM strip between two pairs of one switch serves two."""
-    beside = [role for role in roles[max(i - 1, 0):i + 1] if role != "D"]
-    return max((beside.count(switch) for switch in "AB"), default=0)
+    left, right = roles[i - 1], roles[i]
+    if left == right and left in "AB":
+        return "OUT1" if left == "A" else "OUT2"
+    return "COM"
 
 
 # Generator ----------------------------------------------------------------------------------------
@@ -85,6 +84,8 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     via1_space     = tech.rule("V1_b")
     metal_space    = tech.rule("Mn_b")
     wide_space     = tech.rule("Mn_e")
+    cont_to_activ  = tech.rule("Cnt_e")
+    metal1_space   = tech.rule("M1_e")
     metal_endcap   = tech.rule("Mn_c1")
     via2_size      = tech.rule("Vn_a")
     via2_space     = tech.rule("Vn_b")
@@ -93,22 +94,21 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     roles = finger_roles(params.fingers)
     n = len(roles)
     nets = [strip_net(i, roles) for i in range(n + 1)]
-    # A strip that serves one finger of the switch that is on takes half the cuts, so that every
-    # finger sees the same strip resistance as one of two fingers on a full strip.
-    half = {i for i in range(n + 1) if nets[i] != "B" and strip_load(i, roles) == 1}
-    array = finger_array(draw, n, params.finger_w, params.length,
-                         half_cut_strips=tuple(sorted(half)), columns=COLUMNS)
+    array = finger_array(draw, n, params.finger_w, params.length, columns=COLUMNS)
     fingers, strips = array.fingers, array.strips
 
     # gate bars
     bar_height = cont_size + 2 * poly_enclosure
     x0, x1 = fingers[1].x0, fingers[-2].x1
-    gap = array.endcap + gate_space
-    # Each bar spans the active fingers, Gat.b clear of the other switch's end caps.
+    # Each bar spans the active fingers, Gat.b clear of the other switch's end caps and clear of
+    # the inner dummies' heads, which sit Cnt.e off the diffusion.
+    head_poly = cont_to_activ + cont_size + poly_enclosure + gate_space
+    head_metal = cont_to_activ - metal1_endcap + cont_size + 2 * metal1_endcap + metal1_space
+    gap = max(array.endcap + gate_space, head_poly, head_metal)
     bars = {"A": Box(x0, -gap - bar_height, x1, -gap),
             "B": Box(x0, params.finger_w + gap, x1, params.finger_w + gap + bar_height)}
     for finger, role in zip(fingers, roles):
-        if role != "D":
+        if role in "AB":
             bar = bars[role]
             draw.rect("GatPoly", Box(finger.x0, min(finger.y0, bar.y0),
                                      finger.x1, max(finger.y1, bar.y1)))
@@ -144,6 +144,24 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
             draw.rect("Metal1", Box(finger.cx - reach, bar.y0, ring.outer.x1, bar.y1))
             draw.rect("Metal1", Box(strip.x0, strip.cy, strip.x1, bar.y1))
 
+    # inner dummy heads
+    # A dummy between two pairs of one switch is tied to COM at both ends, through a GatPoly head
+    # that sits Cnt.e off the diffusion and a Metal1 strap across the two COM strips beside it.
+    for k, role in enumerate(roles):
+        if role != "C":
+            continue
+        finger, left, right = fingers[k], strips[k], strips[k + 1]
+        for y in (-cont_to_activ - cont_size / 2, params.finger_w + cont_to_activ + cont_size / 2):
+            head = draw.rect("GatPoly", Box(finger.cx - bar_height / 2, y - bar_height / 2,
+                                            finger.cx + bar_height / 2, y + bar_height / 2))
+            draw.rect("GatPoly", Box(finger.x0, min(finger.y0, head.y0),
+                                     finger.x1, max(finger.y1, head.y1)))
+            draw.cuts("Cont", [(finger.cx, y)], cont_size)
+            reach = cont_size / 2 + metal1_endcap
+            draw.rect("Metal1", Box(left.x0, y - reach, right.x1, y + reach))
+            for strip in (left, right):
+                draw.rect("Metal1", Box(strip.x0, min(strip.cy, y), strip.x1, max(strip.cy, y)))
+
     # Via1 columns
     metal2_width = strip_metal2_width(draw, array.pitch, COLUMNS)
     via1_offsets = column_offsets(via1_size, via1_space, COLUMNS)
@@ -153,8 +171,7 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
         if nets[i] == "B":
             continue
         ys = via1_column(draw, strip)
-        offsets = [0.0] if i in half else via1_offsets
-        draw.cuts("Via1", [(strip.cx + dx, y) for dx in offsets for y in ys], via1_size)
+        draw.cuts("Via1", [(strip.cx + dx, y) for dx in via1_offsets for y in ys], via1_size)
         spans[i] = (ys[0] - via1_size / 2 - metal_endcap, ys[-1] + via1_size / 2 + metal_endcap)
 
     # COM pads
@@ -165,8 +182,7 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
         cx = strips[i].cx
         rows = fit_row(hi - lo - 2 * metal_endcap, via2_size, via2_space, tech.grid, even=True)
         ys = [lo + metal_endcap + y for y in rows]
-        offsets = [0.0] if i in half else via2_offsets
-        cuts = [(cx + dx, y) for dx in offsets for y in ys]
+        cuts = [(cx + dx, y) for dx in via2_offsets for y in ys]
         draw.cuts("Via2", cuts, via2_size)
         com_cuts += cuts
         # A short strip grows its pad about the centre to the least Metal2 area (Mn.d).
@@ -211,7 +227,8 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
 
     devices = (Device("M1", MODEL, ("OUT1", "G1", "COM", "B"), sizes(params.fingers)),
                Device("M2", MODEL, ("OUT2", "G2", "COM", "B"), sizes(params.fingers)),
-               Device("MD", MODEL, ("COM", "B", "B", "B"), sizes(2)))
+               Device("MD", MODEL, ("COM", "B", "B", "B"), sizes(2)),
+               Device("MC", MODEL, ("COM", "COM", "COM", "B"), sizes(roles.count("C"))))
     pins = (Pin("COM",  "Metal3", com),
             Pin("OUT1", "Metal2", bus["OUT1"]),
             Pin("OUT2", "Metal2", bus["OUT2"]),
@@ -219,6 +236,6 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
             Pin("G2",   "Metal1", gate_bus["B"]),
             Pin("B",    "Metal1", ring.pin, "GROUND"))
     about = (f"two {MODEL} switches sharing COM, {params.fingers} fingers of {params.finger_w} x "
-             f"{params.length} um each, pairs of fingers in A B B A order between two dummies, "
-             "in a ptap ring")
+             f"{params.length} um each, pairs of fingers in A B B A order with dummies between "
+             "pairs of one switch and at both ends, in a ptap ring")
     return Cell(name, about, tech, gds, pins=pins, devices=devices, extra={"pattern": roles}).finish()
