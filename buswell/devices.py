@@ -29,7 +29,6 @@ class FingerArray:
     strips:  tuple[Box, ...]  # Metal1 of each source/drain strip, left to right
     pitch:   float
     endcap:  float
-    columns: int = 1          # contact columns on a full strip
 
 
 def column_offsets(size: float, space: float, columns: int) -> list[float]:
@@ -105,14 +104,14 @@ def area_growth(draw: Drawer, width: float, length: float, rule: str = "Mn_d") -
 def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
                  x0: float = 0.0, y0: float = 0.0, half_cut_strips: tuple[int, ...] = (),
                  columns: int = 1) -> FingerArray:
-    """Strips in half_cut_strips get half the contacts: every other one of a single column, or
-    one centred column in place of two. Such a strip serves one finger of the switch that is on,
-    so it then has the contact resistance per finger of a full strip that serves two."""
+    """Strips in half_cut_strips get every other contact of their column. An edge strip serves
+    one finger, so it then has the contact resistance per finger of an inner strip, which serves
+    two. Strips of two columns are always fully cut."""
     tech = draw.tech
     cut, cut_space, cut_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
     cut_to_gate, endcap, metal_end = tech.rule("Cnt_f"), tech.rule("Gat_c"), tech.rule("M1_c1")
-    if columns not in (1, 2):
-        raise ValueError(f"a strip holds one or two contact columns, not {columns}")
+    if columns not in (1, 2) or (columns == 2 and half_cut_strips):
+        raise ValueError(f"a strip holds one column of contacts, half cut or not, or two, not {columns}")
     pitch = strip_pitch(draw, length, columns)
     group = columns * cut + (columns - 1) * cut_space
     if columns == 1:
@@ -131,7 +130,7 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
 
     # strips
     metal_width = strip_metal_width(draw, pitch, length, columns)
-    halved = bool(half_cut_strips) and columns == 1
+    halved = bool(half_cut_strips)
     span = fit_row(width - 2 * cut_enclosure, cut, cut_space, tech.grid, even=halved)
     ys = [y0 + cut_enclosure + y for y in span]
     if not ys or (halved and len(ys) < 2):
@@ -140,17 +139,15 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
     strips = []
     for k in range(n_fingers + 1):
         x = x0 + cut_enclosure + group / 2 + k * pitch
-        if k not in half_cut_strips:
-            centres = [(x + dx, y) for dx in offsets for y in ys]
-        elif columns == 1:
+        if k in half_cut_strips:
             centres = [(x, y) for y in ys[::2]]
         else:
-            centres = [(x, y) for y in ys]
+            centres = [(x + dx, y) for dx in offsets for y in ys]
         draw.cuts("Cont", centres, cut)
         strip = Box(x - metal_width / 2, y0 + cut_enclosure - metal_end,
                     x + metal_width / 2, y0 + width - cut_enclosure + metal_end)
         strips.append(draw.rect("Metal1", strip))
-    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap, columns)
+    return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
 
 
 # Guard ring ---------------------------------------------------------------------------------------

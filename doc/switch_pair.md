@@ -6,31 +6,33 @@ The switch pair is the commutating switch of the two-path mixer. It contains two
 switches that share COM, drawn as one finger array inside a ptap guard ring that the same call
 draws. Switch A is device M1 (OUT1, G1) and switch B is device M2 (OUT2, G2). The fingers go in
 pairs that share a drain, and the pairs are placed in the order A B B A, repeated, so that both
-switches have one centroid. A dummy finger at each end of the array gives every active finger a
-gate on both sides. The two paths are drawn alike: each output has the same number of drain
-strips of the same size, and each of its risers crosses the other switch's gate bar and one side
-of the ring once.
+switches have one centroid. Dummy fingers stand at both ends of the array and between any two
+pairs of one switch, so every active finger has a gate on both sides at the same pitch. The two
+paths are drawn alike: each output has the same number of drain strips of the same size, and
+each of its risers crosses the other switch's gate bar and one side of the ring once.
 
 ## 2. Placement
 
-A row of `fingers` x 2 + 2 fingers is drawn. Its source and drain strips run B, COM, OUT, COM,
-OUT and so on to COM, B. Each OUT strip is the drain of the two fingers beside it, which belong to
-one switch, so OUT1 and OUT2 each have `fingers` / 2 inner drain strips and no strip at the edge
-of the array. The COM strips lie between the pairs. The outermost strip at each end belongs to the
-dummy and is tied to B.
+For `fingers` = 4 the row reads, finger by finger, D A A B B C B B A A D. D is an end dummy and C
+a dummy between two pairs of one switch. Each OUT strip is the drain of the two fingers of its
+pair, so OUT1 and OUT2 each have `fingers` / 2 inner drain strips and no strip at the edge of the
+array. Every other strip between the end dummies is COM, and the outermost strip at each end
+belongs to the end dummy and is tied to B.
 
 Every strip holds two columns of contacts, Via1 and Via2, which halves the contact and via
 resistance that each finger sees against a strip of one column. The strip pitch is set by the
 contacts or by keeping the Via1 pairs of neighbouring strips more than V1.b1 apart, so that the
-kit's deck does not count the Via1 of the whole array as one array. A COM strip that serves one
-finger of whichever switch is on (between A and B, or beside a dummy) holds one centred column,
-which is half the cuts. A COM strip between two pairs of one switch, and every OUT strip, serves
-two fingers and holds both columns. Every finger therefore sees the same strip resistance.
+kit's deck does not count the Via1 of the whole array as one array. Because a C dummy separates
+any two pairs of one switch, each COM strip serves at most one finger of the switch that is on,
+and each OUT strip serves the two fingers of its pair. Every finger therefore sees the same strip
+resistance, with every strip fully cut.
 
-The dummies have their gate and their outer strip tied to B, so each is an off device from COM
-to B. The left dummy's gate rises to a GatPoly head beside the A bar and the right dummy's beside
-the B bar. The pair turned by 180 degrees therefore keeps its dummies. A Metal1 tie joins each
-head and the dummy's outer strip to the ring.
+The end dummies have their gate and their outer strip tied to B, so each is an off device from
+COM to B. The left one's gate rises to a GatPoly head beside the A bar and the right one's beside
+the B bar, so the pair turned by 180 degrees keeps them. A Metal1 tie joins each head and the
+dummy's outer strip to the ring. A C dummy has COM on both sides, and its gate is tied to COM at
+both ends through a GatPoly head Cnt.e off the diffusion and a Metal1 strap across the two COM
+strips beside it. The gate bars stand far enough off the diffusion to clear these heads.
 
 ## 3. Routing
 
@@ -81,18 +83,19 @@ labels.
 | 5   | G2   | Metal1 | SIGNAL  | gate of switch B, bar above the array        |
 | 6   | B    | Metal1 | GROUND  | body and dummies, the bottom side of the ring |
 
-The schematic holds three devices: M1 and M2 with `fingers` fingers each, and MD, the two dummies
-as one device of two fingers with drain COM and gate, source and body B.
+The schematic holds four devices. M1 and M2 have `fingers` fingers each. MD is the two end dummies
+as one device of two fingers, with drain COM and gate, source and body B. MC is the dummies between
+pairs of one switch, `fingers` / 2 - 1 fingers with drain, gate and source COM.
 
 ## 6. Built cells
 
 The library builds and signs off the three cells in the table below.
 
-| Cell              | `fingers` | `finger_w` | `length` | `ring_w` | Size (um)      |
-|-------------------|-----------|------------|----------|----------|----------------|
-| `switch_pair_min` | 4         | 0.75       | 0.13     | 0.3      | 10.84 x 6.92   |
-| `switch_pair_typ` | 4         | 5.0        | 0.13     | 0.5      | 11.58 x 10.88  |
-| `switch_pair_max` | 16        | 10.0       | 1.0      | 2.0      | 64.08 x 18.92  |
+| Cell              | `fingers` | `finger_w` | `length` | `ring_w` | Size (um)     |
+|-------------------|-----------|------------|----------|----------|---------------|
+| `switch_pair_min` | 4         | 0.75       | 0.13     | 0.3      | 12.26 x 6.46  |
+| `switch_pair_typ` | 4         | 5.0        | 0.13     | 0.5      | 12.60 x 11.22 |
+| `switch_pair_max` | 16        | 10.0       | 1.0      | 2.0      | 76.32 x 19.28 |
 
 ## 7. Benches and figures
 
@@ -106,30 +109,50 @@ extracted cell and on the committed schematic, and gives how much the wiring add
 The rows of the pair are listed below, where `<size>` is `min`, `typ` or `max`. Every row is
 judged at the six corners of the specification.
 
-| Row                        | Figure                      | Limit          | Kind    |
-|----------------------------|-----------------------------|----------------|---------|
-| `pair_mismatch_<size>`     | \|R1 - R2\| / mean          | <= 1 %         | binding |
-| `pair_cout_mismatch_<size>`| \|C(OUT1) - C(OUT2)\| / mean | <= 5 %         | binding |
-| `pair_cgo_mismatch_<size>` | \|C(G1,OUT1) - C(G2,OUT2)\| / mean | <= 5 % | binding |
-| `pair_ron1_<size>`, `pair_ron2_<size>` | Ron of each switch | none    | stretch |
-| `pair_c_out1_<size>`, `pair_c_out2_<size>` | C of each output | none    | stretch |
-| `pair_c_g1_out1_<size>`, `pair_c_g2_out2_<size>` | C of each gate to its output | none | stretch |
-| `pair_wiring_typ`          | 100 (R_extracted / R_bare - 1), worse switch | <= 5 % | stretch |
-| `pair_wiring_min`, `pair_wiring_max` | the same           | none           | stretch |
+| Row                                              | Figure                                      | Limit  | Kind    |
+|--------------------------------------------------|---------------------------------------------|--------|---------|
+| `pair_mismatch_<size>`                           | \|R1 - R2\| / mean                          | <= 1 % | binding |
+| `pair_cout_mismatch_<size>`                      | \|C(OUT1) - C(OUT2)\| / mean                | <= 5 % | binding |
+| `pair_cgo_mismatch_<size>`                       | \|C(G1,OUT1) - C(G2,OUT2)\| / mean          | <= 5 % | binding |
+| `pair_ron1_<size>`, `pair_ron2_<size>`           | Ron of each switch                          | none   | stretch |
+| `pair_c_out1_<size>`, `pair_c_out2_<size>`       | C of each output                            | none   | stretch |
+| `pair_c_g1_out1_<size>`, `pair_c_g2_out2_<size>` | C of each gate to its output                | none   | stretch |
+| `pair_wiring_typ`                                | 100 (R_extracted / R_bare - 1), worse switch | <= 5 % | stretch |
+| `pair_wiring_min`, `pair_wiring_max`             | the same                                    | none   | stretch |
 
-The figures at tt in the table below are from `signoff sim signoff/primitives.toml` of the
-benches `ron_pair`, `cap_pair` and `ron_wiring_<size>` on the cells of this drawing.
+The figures in the table below are from the sign-off run `signoff run signoff/primitives.toml` at
+commit d2c0cc7, at tt. The worst corner of the Ron and OUT capacitance rows is ff_cold, where Ron
+is lowest, and they hold there with a Ron mismatch of 0.10, 0.37 and 0.34 % and an OUT
+capacitance mismatch of 0.27, 0.09 and 0.05 % (min, typ, max). The gate-to-output mismatch is at
+most 0.06 % at every corner.
 
-| Figure at tt                  | min     | typ     | max     |
-|-------------------------------|---------|---------|---------|
-| Ron of switch A (ohm)         | 247.0   | 32.53   | 18.78   |
-| Ron of switch B (ohm)         | 246.8   | 32.43   | 18.82   |
-| Ron mismatch (%)              | 0.08    | 0.29    | 0.22    |
-| Wiring share of Ron (%)       | WIRING_MIN | WIRING_TYP | WIRING_MAX |
-| C(OUT1), C(OUT2) (fF)         | 6.361, 6.286 | 28.67, 28.58 | 212.6, 212.4 |
-| OUT capacitance mismatch (%)  | 1.19    | 0.32    | 0.10    |
-| C(G1,OUT1), C(G2,OUT2) (fF)   | 1.626, 1.627 | 9.947, 9.948 | 85.74, 85.74 |
-| Gate-to-output mismatch (%)   | 0.06    | 0.01    | 0.00    |
+| Figure at tt                  | min           | typ           | max           |
+|-------------------------------|---------------|---------------|---------------|
+| Ron of switch A (ohm)         | 244.87        | 32.215        | 18.853        |
+| Ron of switch B (ohm)         | 244.68        | 32.119        | 18.896        |
+| Ron of the bare devices (ohm) | 239.06        | 31.069        | 18.356        |
+| Ron mismatch (%)              | 0.08          | 0.30          | 0.23          |
+| Wiring share of Ron (%)       | 2.43          | 3.69          | 2.94          |
+| C(OUT1), C(OUT2) (fF)         | 6.438, 6.421  | 28.75, 28.72  | 214.69, 214.60 |
+| OUT capacitance mismatch (%)  | 0.27          | 0.09          | 0.04          |
+| C(G1,OUT1), C(G2,OUT2) (fF)   | 1.5757, 1.5766 | 9.8938, 9.8942 | 85.503, 85.504 |
+| Gate-to-output mismatch (%)   | 0.06          | 0.004         | 0.001         |
+| C(G2,OUT1), C(G1,OUT2) (fF)   | 0.280, 0.307  | 0.289, 0.318  | 2.070, 2.104  |
 
-Note that the extracted wire capacitance is the same at every corner. Only the devices'
+The wiring share at the typical size is highest at ff_cold, 4.57 %, where the bare devices are
+fastest. Note that the extracted wire capacitance is the same at every corner. Only the devices'
 capacitance follows the kit's cap corner.
+
+## 8. Crossings
+
+The benches `ron_pair` and `cap_pair` were also run once at four crossings outside the
+specification's corners, with `signoff sim` on a scratch configuration of the same cells at commit
+d2c0cc7. Every row holds at each of them, as the table below gives. The gate-to-output mismatch
+is at most 0.06 % at every crossing.
+
+| Crossing                         | Ron mismatch (%), min / typ / max | OUT C mismatch (%), min / typ / max |
+|----------------------------------|-----------------------------------|-------------------------------------|
+| ss, 1.08 V, -40 C                | 0.06 / 0.26 / 0.28 | 0.27 / 0.09 / 0.04 |
+| ff, 1.08 V, 85 C                 | 0.06 / 0.24 / 0.16 | 0.27 / 0.09 / 0.04 |
+| ff, 1.2 V, 27 C, res and cap wcs | 0.08 / 0.30 / 0.23 | 0.27 / 0.09 / 0.05 |
+| ss, 1.2 V, 27 C, res and cap bcs | 0.07 / 0.29 / 0.22 | 0.27 / 0.09 / 0.04 |
