@@ -6,8 +6,9 @@ Design review
 ===========
 
 The design of the npath_mixer block and its primitives was read in one design review (R1 to R15),
-a later review of the LO chain, the LO route and the current budget (U1 to U4), and a second
-review of the block's benches (S1, S2). Each finding has one row in the table below. A fix that
+a later review of the LO chain, the LO route and the current budget (U1 to U4), a second
+review of the block's benches (S1, S2), and a reading of the drawn switch pairs and their
+extracted netlists at tt (T1 to T4). Each finding has one row in the table below. A fix that
 is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -209,3 +210,58 @@ signoff/pending.
        gate stands at its settled high level. For a DC-coupled block the DC definition stands.
      - The study doc/studies/ac_coupled_input.sp (ngspice, tt) and the definition in
        benches/README.md. The ron bench: pending row plan:review:S2.
+   * - T1
+     - switch_pair(ring=False), offered for a pair inside the block's own ring, fails the kit's
+       DRC (Cnt.g, Cnt.h, M1.c, M1.c1, Cnt.g2) where a corner contact column stands above the
+       tie bar's top edge. No catalog cell built that mode, so sign-off never saw it.
+     - Serious
+     - The mode is removed. The pair always draws its own closed ring, and a block that places
+       it inside a ring of its own keeps both.
+     - tests/test_params.py (SwitchPair(ring=False) raises). The ring check's case of a pair
+       without its ring is now drawn from the built pair with three sides of the ring removed
+       (tests/cases/ring_cases.py), and the fault switch_pair_ring_deleted is caught by make
+       ring-check.
+   * - T2
+     - Switch A owned both ends of the finger array and there was no dummy. In switch_pair_typ
+       OUT1's drain area and perimeter were 5.3 um2 and 32.1 um against OUT2's 3.8 um2 and
+       21.5 um, so OUT1 alone carried the extra junction and the array's edge. The cap_pair bench
+       on that drawing (commit ea0070d, tt) read 11.65 % of OUT capacitance mismatch on
+       switch_pair_typ and 18.25 % on switch_pair_min.
+     - Serious
+     - The fingers go in pairs that share a drain, in the order A B B A, so each output has
+       fingers / 2 inner drain strips and COM lies at both ends of the array. Dummies stand at
+       both ends and between any two pairs of one switch, so every finger has a gate on both
+       sides.
+     - Rows pair_cout_mismatch_min, _typ and _max (at most 5 % at every corner). signoff run
+       signoff/primitives.toml at commit d2c0cc7 reads at most 0.27, 0.09 and 0.05 %. The hand
+       figure of both outputs from the kit's junction and overlap values
+       (tests/test_cap_pair.py) and the stand-in cells of that test. The fault
+       switch_pair_dummies_removed is caught by make centroid-check (its device group is gone)
+       but not by the capacitance row, because the dummies stand beside COM strips. That miss
+       is listed in signoff/pending.
+   * - T3
+     - The two paths coupled unequally: B to OUT1 2.23 fF against B to OUT2 0.98 fF, G1 to OUT1
+       0.199 fF against G2 to OUT2 0.233 fF of wiring. OUT1's edge risers missed the G2 bar,
+       both OUT2 risers crossed the G1 bar, and three OUT1 risers crossed the ring against two
+       of OUT2.
+     - Serious
+     - Each output has the same number of risers, and each riser crosses the other switch's
+       gate bar and one side of the ring once on a strap of the same width. The end dummies'
+       ties and the inner dummies' heads are placed so that the pair turned by 180 degrees
+       keeps them.
+     - Rows pair_cgo_mismatch_min, _typ and _max (at most 5 % at every corner), at most 0.06 %
+       in the same run. The cross couplings C(G2,OUT1) and C(G1,OUT2) are printed by the
+       cap_pair bench.
+   * - T4
+     - The 0.27 um Metal2 risers (about 29 squares, 3.1 to 5.3 ohm each) and one column of cuts
+       a strip added 7 % to Ron at the typical size (31.07 ohm bare, 33.20 extracted) and 14 %
+       for 16 fingers of 10 um.
+     - Lesser
+     - Every strip holds two columns of contacts, Via1 and Via2, the risers are as wide as the
+       strip pitch allows and widen past the COM pads, and every strip is fully cut. The
+       inner dummies keep the strip resistance of every finger equal.
+     - Stretch row pair_wiring_typ (at most 5 %) and the benches ron_wiring_min, _typ and _max.
+       The same run reads 3.69 % at tt and at most 4.57 % (ff_cold) at the typical size, and
+       2.94 % at tt for the largest pair. tests/test_ron_wiring.py holds the bench to known
+       series resistors. The fault switch_pair_inner_dummies_removed moves the smallest pair's
+       mismatch to 0.37 %, under the row's 1 %, and is listed in signoff/pending.
