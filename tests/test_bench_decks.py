@@ -16,7 +16,7 @@ def test_the_decks_are_found():
     assert len(DECKS) >= 3
 
 
-@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.parent.name)
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: f"{deck.parent.name}/{deck.stem}")
 def test_missing_cell_fails(tmp_path, deck):
     with pytest.raises(DeckError):
         run(deck, ".subckt other A\n.ends\n", tmp_path)

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -24,7 +25,8 @@ PAIRS  = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
 TYP    = "switch_pair_typ"
 
 
-def wiring(cell: str, netlist: str | None, folder: Path) -> tuple[int, str, dict[str, float]]:
+def wiring(cell: str, netlist: str | None, folder: Path,
+           script: Path = SCRIPT) -> tuple[int, str, dict[str, float]]:
     """Runs the bench as sign-off runs a command, at tt. netlist None leaves the file out."""
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / "spice"
@@ -39,7 +41,7 @@ def wiring(cell: str, netlist: str | None, folder: Path) -> tuple[int, str, dict
                        SPICE_USERINIT_DIR=str(spice), SIGNOFF_DIR=str(folder),
                        SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"))
-    done = subprocess.run([sys.executable, str(SCRIPT), cell], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, str(script), cell], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=600)
     figures = {}
     for line in done.stdout.splitlines():
@@ -101,6 +103,23 @@ def test_just_past_and_just_below_the_limit(tmp_path, bare_typ, share, past):
 def test_bad_netlist_fails_without_a_figure(tmp_path, netlist):
     code, log, figures = wiring(TYP, netlist, tmp_path)
     assert code != 0, log
+    assert figures == {}, log
+
+
+def test_bare_ron_not_positive_fails(tmp_path):
+    """The bench reads the bare devices from the views beside it, so a copy of its folder is
+    given views whose typical pair reads a negative Ron."""
+    tree = tmp_path / "tree"
+    bench = tree / "benches" / "switch_pair"
+    bench.mkdir(parents=True)
+    for path in (SCRIPT, DECK):
+        shutil.copy(path, bench / path.name)
+    (tree / "views").mkdir()
+    for cell in PAIRS:
+        text = cases.with_wires(cell, -1e6, 1) if cell == TYP else cases.view(cell)
+        (tree / "views" / f"{cell}.spice").write_text(text)
+    code, log, figures = wiring(TYP, cases.view(TYP), tmp_path / "run", bench / SCRIPT.name)
+    assert code != 0 and "bare" in log, log
     assert figures == {}, log
 
 
