@@ -28,7 +28,7 @@ class SwitchPair:
     # the A B B A order to give both switches one centroid. The mixer's switch is about 4 to 8
     # fingers of 3 to 5 um (20 to 30 um).
     fingers:  int   = bounded(4, 4, 16, even=True, about="fingers per switch, a multiple of 4")
-    # At least two contacts and two Via1 on a strip, so that a strip can take exactly half.
+    # The narrowest finger that holds two contacts and two Via1 in a column.
     finger_w: float = bounded(5.0, 0.75, 10.0, unit="um", about="width of one finger")
     length:   float = bounded(0.13, 0.13, 1.0, unit="um", about="gate length")
     ring_w:   float = ring_width()
