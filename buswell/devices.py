@@ -110,8 +110,10 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
     tech = draw.tech
     cut, cut_space, cut_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_b"), tech.rule("Cnt_c")
     cut_to_gate, endcap, metal_end = tech.rule("Cnt_f"), tech.rule("Gat_c"), tech.rule("M1_c1")
-    if columns not in (1, 2) or (columns == 2 and half_cut_strips):
-        raise ValueError(f"a strip holds one column of contacts, half cut or not, or two, not {columns}")
+    if columns not in (1, 2):
+        raise ValueError(f"a strip holds one or two columns of contacts, not {columns}")
+    if columns == 2 and half_cut_strips:
+        raise ValueError("only strips of one column of contacts can be half cut")
     pitch = strip_pitch(draw, length, columns)
     group = columns * cut + (columns - 1) * cut_space
     if columns == 1:
