@@ -103,7 +103,7 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     # Each bar spans the active fingers, Gat.b clear of the other switch's end caps and clear of
     # the inner dummies' heads, which sit Cnt.e off the diffusion.
     head_poly = cont_to_activ + cont_size + poly_enclosure + gate_space
-    head_metal = cont_to_activ - metal1_endcap + cont_size + 2 * metal1_endcap + metal1_space
+    head_metal = cont_to_activ + cont_size + metal1_endcap + metal1_space
     gap = max(array.endcap + gate_space, head_poly, head_metal)
     bars = {"A": Box(x0, -gap - bar_height, x1, -gap),
             "B": Box(x0, params.finger_w + gap, x1, params.finger_w + gap + bar_height)}
@@ -124,6 +124,14 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     core = array.activ.union(bars["A"]).union(bars["B"])
     ring = draw_ring(draw, "ptap", core.grow(clearance(tech)), params.ring_w)
 
+    def dummy_head(finger: Box, box: Box) -> None:
+        head = draw.rect("GatPoly", box)
+        draw.rect("GatPoly", Box(finger.x0, min(finger.y0, head.y0),
+                                 finger.x1, max(finger.y1, head.y1)))
+        draw.cuts("Cont", [(finger.cx, head.cy)], cont_size)
+
+    reach = cont_size / 2 + metal1_endcap
+
     # dummy ties
     # The left dummy's gate rises to a head beside the A bar and the right dummy's beside the B
     # bar, so that the pair turned by 180 degrees keeps its dummies. One Metal1 tie joins each
@@ -131,12 +139,8 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     for k, bar, outer in ((0, bars["A"], 0), (n - 1, bars["B"], n)):
         finger, strip = fingers[k], strips[outer]
         head_width = max(finger.w, bar_height)
-        head = draw.rect("GatPoly", Box(finger.cx - head_width / 2, bar.y0,
-                                        finger.cx + head_width / 2, bar.y1))
-        draw.rect("GatPoly", Box(finger.x0, min(finger.y0, head.y0),
-                                 finger.x1, max(finger.y1, head.y1)))
-        draw.cuts("Cont", [(finger.cx, head.cy)], cont_size)
-        reach = cont_size / 2 + metal1_endcap
+        dummy_head(finger, Box(finger.cx - head_width / 2, bar.y0,
+                               finger.cx + head_width / 2, bar.y1))
         if k == 0:
             draw.rect("Metal1", Box(ring.outer.x0, bar.y0, finger.cx + reach, bar.y1))
             draw.rect("Metal1", Box(strip.x0, bar.y0, strip.x1, strip.cy))
@@ -152,12 +156,8 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
             continue
         finger, left, right = fingers[k], strips[k], strips[k + 1]
         for y in (-cont_to_activ - cont_size / 2, params.finger_w + cont_to_activ + cont_size / 2):
-            head = draw.rect("GatPoly", Box(finger.cx - bar_height / 2, y - bar_height / 2,
-                                            finger.cx + bar_height / 2, y + bar_height / 2))
-            draw.rect("GatPoly", Box(finger.x0, min(finger.y0, head.y0),
-                                     finger.x1, max(finger.y1, head.y1)))
-            draw.cuts("Cont", [(finger.cx, y)], cont_size)
-            reach = cont_size / 2 + metal1_endcap
+            dummy_head(finger, Box(finger.cx - bar_height / 2, y - bar_height / 2,
+                                   finger.cx + bar_height / 2, y + bar_height / 2))
             draw.rect("Metal1", Box(left.x0, y - reach, right.x1, y + reach))
             for strip in (left, right):
                 draw.rect("Metal1", Box(strip.x0, min(strip.cy, y), strip.x1, max(strip.cy, y)))
@@ -217,8 +217,8 @@ def switch_pair(params: SwitchPair, tech: Tech | None = None, name: str | None =
     # COM bus
     xs = [x for x, _ in com_cuts]
     ys = [y for _, y in com_cuts]
-    reach = via2_size / 2 + metal_endcap
-    com = draw.rect("Metal3", Box(min(xs) - reach, min(ys) - reach, max(xs) + reach, max(ys) + reach))
+    edge = via2_size / 2 + metal_endcap
+    com = draw.rect("Metal3", Box(min(xs) - edge, min(ys) - edge, max(xs) + edge, max(ys) + edge))
 
     # devices and pins
     def sizes(count: int) -> tuple[tuple[str, str], ...]:
