@@ -172,6 +172,9 @@ def test_just_past_each_bound(change, match):
     (CapArray(unit_w=4.005), {"unit_w": 4.01}, "two steps"),
     (CapArray(mode="bank", dummies=False, unit_w=LEAST_SIDE_BARE - 0.01, unit_l=LEAST_SIDE_BARE),
      {"unit_w": LEAST_SIDE_BARE}, "LEAST_SIDE_BARE"),
+    # eight lanes of 0.70 um (two cuts) and Mn.e need 0.94 um each across a unit
+    (CapArray(mode="bank", units=16, unit_w=7.50, unit_l=7.52), {"unit_w": 7.52}, "two cuts"),
+    (CapArray(mode="bank", units=16, unit_w=7.52, unit_l=7.50), {"unit_l": 7.52}, "two cuts"),
 ])
 def test_just_past_each_limit_in_the_drawer(tmp_path, params, fixed, match):
     with pytest.raises(ParamError, match=match):

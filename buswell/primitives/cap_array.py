@@ -12,7 +12,7 @@ import gdstk
 
 from ..cell import Cell, Device, Pin
 from ..devices import mim_unit
-from ..geometry import Box, Drawer, fit_row
+from ..geometry import Box, Drawer, even_width, fit_row
 from ..params import ParamError, bounded, check
 from ..tech import Tech, TechError, load
 
@@ -260,7 +260,8 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
     # Routes ---------------------------------------------------------------------------------------
     # nets on more than one plate
     contact = {}
-    lanes = _lanes(tech, n_nets)
+    across = _lanes(tech, n_nets, width)   # Metal4, offsets in x
+    along  = _lanes(tech, n_nets, length)  # Metal3 spine, offsets in y
     centre_col, centre_row = (n_cols - 1) / 2, (n_rows - 1) / 2
     for net, by_plate in plates.items():
         k = int(net[1:])
@@ -269,11 +270,12 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
         points.sort(key=lambda cr: (abs(cr[0] - centre_col) + abs(cr[1] - centre_row), *cr))
         contact[net] = points[0]
         if len(points) > 1:
-            offset = lanes[k]
             # The Metal3 spine runs under the middle row (the upper middle one in an even grid),
             # where the plates shield it from TOP.
-            _route(draw, [(to_um(x_centres[c] + offset), to_um(y_centres[r] + offset)) for c, r in points],
-                   to_um(y_centres[n_rows // 2] + offset))
+            spine_y = to_um(y_centres[n_rows // 2]) + along.offsets[k]
+            spine = (spine_y - along.width / 2, spine_y + along.width / 2)
+            lanes = [(mim_box(c, r), to_um(x_centres[c]) + across.offsets[k]) for c, r in points]
+            _route(draw, lanes, across.width, spine)
 
     # Pins and devices -----------------------------------------------------------------------------
     net_names = [f"B{k}" for k in range(n_nets)]
@@ -329,49 +331,81 @@ def _spice_um(value: float) -> str:
 
 
 # Route lanes and wires ----------------------------------------------------------------------------
-def _route_width(tech: Tech) -> float:
-    return max(tech.rule("Mn_a"), tech.rule("Vn_a") + 2 * tech.rule("Vn_c1"))
+@dataclass(frozen=True)
+class Lanes:
+    offsets: dict[int, float]  # um from a unit's centre, one a net
+    width:   float             # um
 
 
-def _lanes(tech: Tech, count: int) -> dict[int, int]:
-    """Offset in grid steps of each net's route lane from a unit's centre, in x for Metal4 and in
-    y for Metal3. The lanes are one wire and one Mn.b apart, centred on the unit."""
-    pitch = round((_route_width(tech) + tech.rule("Mn_b")) / tech.grid)
-    # even, so that half a pitch is whole
-    pitch += pitch % 2
-    return {k: (2 * k - (count - 1)) * pitch // 2 for k in range(count)}
+def _metal_space(tech: Tech, width: float) -> float:
+    """Least space beside a Metal3 or Metal4 line of this width along the whole of a unit."""
+    if width >= tech.rule("Mn_f_w"):
+        return tech.rule("Mn_f")
+    if width > tech.rule("Mn_e_w"):
+        return tech.rule("Mn_e")
+    return tech.rule("Mn_b")
 
 
-def _route(draw: Drawer, points: list[tuple[float, float]], spine_y: float) -> None:
-    """Joins the plates at points (x on each one's Metal4 lane, y on the unit's lane) with Via4 to
-    Metal4, Metal4 to the spine row and Via3 to a Metal3 spine. Points in one column need only one
-    Metal4 line."""
+def _lanes(tech: Tech, count: int, span: float) -> Lanes:
+    """count lanes side by side across a unit's span, centred on the unit, each as wide as its
+    share of the span and the metal space allow."""
+    grid = tech.grid
+    steps = int(span / grid + 1e-6) // count
+    steps -= steps % 2
+    pitch = round(steps * grid, 6)
+
+    # widest line whose own space still fits the pitch
+    widths = [round(pitch - space, 6) for space in (tech.rule("Mn_b"), tech.rule("Mn_e"), tech.rule("Mn_f"))]
+    fitting = [w for w in widths if w + _metal_space(tech, w) <= pitch + 1e-9]
+    width = even_width(max(fitting, default=0.0), grid)
+    least = _via_least_side(tech)
+    if width < least - 1e-9:
+        raise ParamError(f"CapArray: {count} route lanes across a {span:g} um unit are {width:g} um wide, "
+                         f"under the {least:g} um that two cuts need; take a larger unit or fewer nets")
+    return Lanes({k: round((2 * k - (count - 1)) * steps // 2 * grid, 6) for k in range(count)}, width)
+
+
+def _via_least_side(tech: Tech) -> float:
+    """Width of a line that holds two Via3 or Via4 cuts side by side."""
+    return 2 * tech.rule("Vn_a") + tech.rule("Vn_b") + 2 * tech.rule("Vn_c1")
+
+
+def _via_array(draw: Drawer, layer: str, overlap: Box) -> int:
+    """Fills the overlap of two metals with cuts, each enclosed by Vn.c1 on every side. Arrays of
+    more than Vn_b1_nr cuts each way keep the wider space Vn.b1."""
     tech = draw.tech
-    via_size     = tech.rule("Vn_a")
-    via_end      = tech.rule("Vn_c1")
-    least_area   = tech.rule("Mn_d")
-    wire         = _route_width(tech)
-    end          = via_size / 2 + via_end  # wire end past a via centre
-    least_length = tech.snap(least_area / wire, up=True)
-    xs = {x for x, _ in points}
+    size, region = tech.rule("Vn_a"), overlap.grow(-tech.rule("Vn_c1"))
+    least_wide = int(tech.rule("Vn_b1_nr"))
+    for space in (tech.rule("Vn_b"), tech.rule("Vn_b1")):
+        xs = fit_row(region.w, size, space, tech.grid)
+        ys = fit_row(region.h, size, space, tech.grid)
+        if min(len(xs), len(ys)) <= least_wide:
+            break
+    count = len(xs) * len(ys)
+    if count < 2:
+        raise ValueError(f"{layer} over {overlap} holds {count} cut; two are needed")
+    draw.cuts(layer, [(region.x0 + x, region.y0 + y) for x in xs for y in ys], size)
+    return count
 
-    def metal4(x, y0, y1):
-        y0, y1 = min(y0, y1) - end, max(y0, y1) + end
-        grow = max(0.0, tech.snap((least_length - (y1 - y0)) / 2, up=True))
-        draw.rect("Metal4", Box(x - wire / 2, y0 - grow, x + wire / 2, y1 + grow))
 
-    for x, y in points:
-        draw.cuts("Via4", [(x, y)], via_size)
-    if len(xs) == 1:
-        ys = [y for _, y in points]
-        metal4(points[0][0], min(ys), max(ys))
-        return
-
-    for x, y in points:
-        metal4(x, y, spine_y)
-        draw.cuts("Via3", [(x, spine_y)], via_size)
-    x0, x1 = min(xs) - end, max(xs) + end
-    draw.rect("Metal3", Box(x0, spine_y - wire / 2, x1, spine_y + wire / 2))
+def _route(draw: Drawer, lanes: list[tuple[Box, float]], width: float, spine: tuple[float, float]) -> None:
+    """Joins the plates of one net. Each (unit, x) has a Metal4 lane centred on x that takes the
+    whole unit's length in Via4 and runs to the Metal3 spine, where a Via3 array joins them.
+    Units in one column share one lane and need no spine."""
+    spine_y0, spine_y1 = spine
+    xs = sorted({x for _, x in lanes})
+    spans = {x: [unit for unit, x2 in lanes if x2 == x] for x in xs}
+    for x, units in spans.items():
+        y0, y1 = min(u.y0 for u in units), max(u.y1 for u in units)
+        if len(xs) > 1:
+            y0, y1 = min(y0, spine_y0), max(y1, spine_y1)
+        draw.rect("Metal4", Box(x - width / 2, y0, x + width / 2, y1))
+        for unit in units:
+            _via_array(draw, "Via4", Box(x - width / 2, unit.y0, x + width / 2, unit.y1))
+        if len(xs) > 1:
+            _via_array(draw, "Via3", Box(x - width / 2, spine_y0, x + width / 2, spine_y1))
+    if len(xs) > 1:
+        draw.rect("Metal3", Box(xs[0] - width / 2, spine_y0, xs[-1] + width / 2, spine_y1))
 
 
 # Dummies ------------------------------------------------------------------------------------------
