@@ -45,11 +45,38 @@ centroid.
 With `shared` set, neighbouring units of one net sit on one Metal5 plate. Units on separate plates
 are two MIM.c enclosures and one Mn.f apart (1.8 um), and units on one plate are MIM.b apart
 (0.6 um). A gap is narrowed only where every row (or column) shares it, so that the columns keep
-one pitch in every row and the centroids stay exact. Plates of one net that lie apart are joined
-by Metal4 and a Metal3 spine under the middle row, where the plates shield the spine from TOP.
-In a bank the two units of a net meet only at the centre, so sharing seldom applies there.
+one pitch in every row and the centroids stay exact. In a bank the two units of a net meet only
+at the centre, so sharing seldom applies there.
 
-### 1.5 Dummies
+### 1.5 Bottom-plate wiring
+
+A bank sits in series with the source and switch resistance of the N-path filter, so the wiring
+that joins the plates of one net must add almost nothing. Plates of one net that lie apart are
+joined under the array. Each net owns one Metal4 lane across the width of every unit and one
+Metal3 lane across its length, so the lanes of all nets fit side by side under any unit. A lane
+takes its share of the unit side less the metal space that its own width calls for (Mn.b, Mn.e,
+or Mn.f from 10 um up).
+
+Under each of the net's units a Via4 array fills the Metal4 lane over the unit's whole length.
+The lane runs to the net's Metal3 spine under the middle row (the upper middle row in an even
+grid), where the plates shield the spine from TOP, and a Via3 array fills the crossing. Units of
+one net in one column share one lane and need no spine. Every cut keeps Vn.c1 of both metals on
+each side, and an array of more than three cuts each way keeps Vn.b1 between cuts.
+
+A lane must hold two cuts side by side (0.70 um), so a unit must be at least 0.94 um wide for
+each net. A bank of 16 units therefore needs units of at least 7.52 um a side, and a smaller
+unit raises `ParamError`. The lane widths of the signed-off cells follow from these rules and are
+listed below.
+
+| cell | nets | unit side (um) | lane width (um) | space (um) |
+|---|---|---|---|---|
+| cap_array_binary_min | 2 | 4.0 | 1.76 | 0.24 (Mn.e) |
+| cap_array_binary_max | 4 | 72.97 | 17.64 | 0.60 (Mn.f) |
+| cap_array_bank_min | 2 | 4.0 | 1.76 | 0.24 (Mn.e) |
+| cap_array_bank_max | 8 | 72.97 | 8.88 | 0.24 (Mn.e) |
+| cap_array_vga | 3 | 16.88 | 5.38 | 0.24 (Mn.e) |
+
+### 1.6 Dummies
 
 With `dummies` set, a ring of narrow dummy MIM strips surrounds the array, and a full dummy unit
 fills each grid cell that no bit uses (the two corners of the 3-bit pattern). Every dummy plate is
