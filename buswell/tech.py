@@ -15,6 +15,8 @@ from pathlib import Path
 KIT       = "ihp-sg13g2"
 LAYERS    = "libs.tech/klayout/tech/sg13g2.lyp"
 RULES     = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+EXTRACT   = "libs.tech/magic/ihp-sg13g2-extract.tech"
+CIF       = "libs.tech/magic/ihp-sg13g2-cifout.tech"
 SI_PREFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -97,6 +99,67 @@ def read_rules(path: Path) -> dict:
             return json.load(table)["techParams"]
     except (OSError, ValueError, KeyError) as err:
         raise TechError(f"cannot read the kit's rule table {path}: {err}") from None
+
+
+def _statements(path: Path, what: str) -> list[list[str]]:
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise TechError(f"cannot read Magic's {what} {path}: {err}") from None
+    return [line.split("#")[0].split() for line in text.splitlines() if line.split("#")[0].strip()]
+
+
+def _gds_types(tech: Tech, name: str) -> set[str]:
+    """Magic types that the GDS output style writes to the kit layer name."""
+    target = tech.layer(name)
+    types, block, in_style = set(), [], False
+    for words in _statements(tech.root / CIF, "GDS output table"):
+        if words[0] in ("style", "end"):
+            in_style = words[1:2] == ["gdsii"]
+        elif in_style and words[0] in ("layer", "templayer"):
+            block = words[2].split(",") if len(words) > 2 else []
+        elif in_style and words[0] == "calma" and len(words) >= 3:
+            if (words[1], words[2]) == tuple(map(str, target)):
+                types.update(block)
+    if not types:
+        raise TechError(f"no Magic type is written to {name} {target} in {tech.root / CIF}")
+    return types
+
+
+def read_resistances(tech: Tech, sheets: tuple[str, ...], cuts: tuple[str, ...],
+                     variant: str = "hrhc") -> dict[str, float]:
+    """Ohms of a square of each metal in sheets and of one cut of each via in cuts, from the
+    resist and contact lines of Magic's extraction variant. A kit layer is matched to its line
+    through the Magic types that the GDS output style writes to it."""
+    found: dict[tuple[str, str], list[float]] = {}
+    active = True
+    for words in _statements(tech.root / EXTRACT, "extraction table"):
+        # lines of a variants block apply to the variants it names, or to all with *
+        if words[0] == "variants":
+            names = " ".join(words[1:])
+            active = names == "*" or f"({variant})" in names.replace(" ", "").split(",")
+            continue
+        if not active or words[0] not in ("resist", "contact") or len(words) < 3:
+            continue
+        try:
+            value = float(words[2]) / 1000  # milliohms
+        except ValueError:
+            continue
+        types = words[1].split("/")[0].strip("()").split(",")
+        for magic_type in types:
+            found.setdefault((words[0], magic_type), []).append(value)
+
+    values = {}
+    for kind, names in (("resist", sheets), ("contact", cuts)):
+        for name in names:
+            matches = {value for magic_type in _gds_types(tech, name)
+                       for value in found.get((kind, magic_type), [])}
+            if len(matches) != 1 or not (math.isfinite(min(matches)) and min(matches) > 0):
+                listed = " ".join(f"{value:g}" for value in sorted(matches)) or "none"
+                raise TechError(f"{name}: Magic's extraction variant {variant} gives no single positive "
+                                f"{kind} value in {tech.root / EXTRACT} (found {listed})")
+            values[name] = matches.pop()
+    return values
 
 
 @lru_cache(maxsize=None)

@@ -70,3 +70,34 @@ def test_a_garbled_or_unsuffixed_value_fails(text):
     bad = replace(tech, rules=dict(tech.rules, cmim_caspec=text))
     with pytest.raises(TechError, match="cmim_caspec"):
         bad.value("cmim_caspec")
+
+
+# Magic's extraction values ------------------------------------------------------------------------
+def test_resistances_of_the_high_end_and_typical_variants():
+    from buswell.tech import read_resistances
+
+    sheets, cuts = ("Metal2", "Metal3", "Metal4", "Metal5"), ("Via2", "Via3", "Via4")
+    high = read_resistances(load(), sheets, cuts)
+    assert high == pytest.approx({**dict.fromkeys(sheets, 0.103), **dict.fromkeys(cuts, 20.0)})
+    typical = read_resistances(load(), sheets, cuts, variant="")
+    assert typical == pytest.approx({**dict.fromkeys(sheets, 0.088), **dict.fromkeys(cuts, 9.0)})
+
+
+@pytest.mark.parametrize("drop, missing", [("contact via4", "Via4"), ("resist (allm3)", "Metal3")])
+def test_a_missing_resistance_fails(tmp_path, drop, missing):
+    from buswell.tech import CIF, EXTRACT, read_resistances
+
+    tech = load()
+    for name in (CIF, EXTRACT):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        lines = (tech.root / name).read_text().splitlines(keepends=True)
+        (tmp_path / name).write_text("".join(line for line in lines if not line.strip().startswith(drop)))
+    with pytest.raises(TechError, match=missing):
+        read_resistances(replace(tech, root=tmp_path), ("Metal3",), ("Via4",))
+
+
+def test_a_missing_extraction_table_fails(tmp_path):
+    from buswell.tech import read_resistances
+
+    with pytest.raises(TechError, match="extraction table"):
+        read_resistances(replace(load(), root=tmp_path), ("Metal3",), ())
