@@ -12,7 +12,7 @@ CONFIGS := signoff/primitives.toml signoff/npath_mixer.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views update-views ring-check centroid-check signoff pytest test pending clean
+.PHONY: all venv views update-views ring-check centroid-check series-check signoff pytest test pending clean
 
 all: signoff
 
@@ -35,11 +35,12 @@ update-views: views
 
 include mk/ring-check.mk
 include mk/centroid-check.mk
+include mk/series-check.mk
 
-ring-check centroid-check: $(STAMP)
+ring-check centroid-check series-check: $(STAMP)
 
 # Sign-off -----------------------------------------------------------------------------------------
-signoff: views ring-check centroid-check
+signoff: views ring-check centroid-check series-check
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 pending:
@@ -54,6 +55,7 @@ test: $(STAMP)
 	@$(STAGE) views $(MAKE) -s views
 	@$(STAGE) ring-check $(MAKE) -s ring-check
 	@$(STAGE) centroid-check $(MAKE) -s centroid-check
+	@$(STAGE) series-check $(MAKE) -s series-check
 	@$(STAGE) pytest $(MAKE) -s pytest
 	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
 	@$(STAGE) signoff-npath_mixer signoff run signoff/npath_mixer.toml
