@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
-PROGRAMS = {"ring": "ring-check", "centroid": "centroid-check"}
+PROGRAMS = {"ring": "ring-check", "centroid": "centroid-check", "series": "series-check"}
 
 
 def run(check: str, *args, env=None, cwd=ROOT) -> tuple[int, list[str], str]:

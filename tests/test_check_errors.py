@@ -1,6 +1,6 @@
 # ==================================================================================================
 # test_check_errors.py
-# Both layout checks on inputs they cannot decide
+# The layout checks on inputs they cannot decide
 # ==================================================================================================
 from __future__ import annotations
 
