@@ -1,11 +1,12 @@
 # Layout checks
 
-buswell has two layout checks of its own, which run on the built GDS ahead of sign-off. The ring
+buswell has three layout checks of its own, which run on the built GDS ahead of sign-off. The ring
 check requires every MOS gate to lie inside a closed guard ring of its kind. The centroid check
 requires the matched device groups of every switch pair, mirror and capacitor array to share one
-centroid. Both are written in KLayout Python (`klayout.db`) and take their layers and rules from
-the kit under `$PDK_ROOT`. Each GDS must hold exactly one top cell, which is flattened and read on
-the kit's layers, and every line a check prints names that cell.
+centroid. The series check holds the resistance of the wiring of every capacitor bottom net
+under a limit. All three are written in KLayout Python (`klayout.db`) and take their layers and rules
+from the kit under `$PDK_ROOT`. Each GDS must hold exactly one top cell, which is flattened and
+read on the kit's layers, and every line a check prints names that cell.
 
 ## 1. Ring check
 
@@ -53,13 +54,99 @@ their centroids are equal. There is no tolerance, because every layout is drawn 
 grid and one device moved by one grid step must fail. Coordinates are printed in um with six
 decimals, or with as many more as it takes to print two unequal centroids of the cell differently.
 
-## 3. Running the checks
+## 3. Series check
 
-`make ring-check` and `make centroid-check` read the GDS that `make views` writes into
-`build/gds` (`GDS_DIR` selects another folder). The checks can also be started directly.
+A capacitor array's bottom plates sit in series with the source and switch resistance of the
+N-path filter, so the wiring that joins the plates of one bottom net must add almost nothing. The
+series check counts that wiring from the GDS alone, in squares of metal and cuts of via, and
+solves it as a resistor network.
+
+A bottom net is the net under a text B0, B1 and so on, on the Metal5 text layer, where the cell
+writes its bottom-net pins. Nets are extracted as in the centroid check, through the metal stack
+from Metal1 to TopMetal2 and from MIM to TopMetal1 through Vmim, with the Metal5 under a MIM not
+joined to it. TOP, VSS and every other text name no bottom net.
+
+### 3.1 Network
+
+The resistor network of a bottom net is built from its shapes as follows.
+- Each merged Metal5 polygon of the net is one node, a plate or a group of plates joined by
+  Metal5 bridges. It is taken as an equipotential, because a plate's own resistance is under a
+  square and is spread over the MIM it feeds.
+- Each merged polygon of the net on Metal2, Metal3 or Metal4 must be a rectangle. A T, an L or a
+  jog cannot be counted in squares and stops the check.
+- A via group is the set of cuts of one via layer (Via2, Via3 or Via4) inside one connected piece
+  of the lower metal AND the upper metal. Its resistance is the cut resistance divided by the
+  number of cuts. It attaches to both metals at the centre of its cuts' bounding box.
+- Between two neighbouring attachments on a rectangle, the resistance is their distance along the
+  rectangle's long axis divided by its width, times the layer's sheet resistance. Attachments at
+  one position are joined, and metal beyond the last attachment carries no current.
+
+The network is solved by nodal analysis with the plate under the net's text grounded. The
+effective resistance to each other plate is the diagonal entry of the inverse of the remaining
+conductance matrix, and the net's series resistance is the largest of them. A net on one plate
+reads 0 ohm. The squares printed for a net are summed over every segment of every rectangle.
+
+### 3.2 Values and limits
+
+The sheet and cut resistances are read from the resist and contact lines of the high-end variant
+(hrhc) in the extract section of the kit's Magic technology file. A kit layer is matched to
+its line through the Magic types that the file's GDS output style writes to that layer's GDS
+number, which makes Magic's metalN the kit's MetalN and viaN the kit's ViaN. A value that is
+missing, given twice with different numbers or not positive stops the check. The values read
+today are given in the following table.
+
+| Layer                  | Resistance      |
+|------------------------|-----------------|
+| Metal2, Metal3, Metal4 | 103 mohm/square |
+| Via2, Via3, Via4       | 20 ohm a cut    |
+
+A cell passes when every bottom net meets both limits below. `--max OHM` lowers the resistance
+limit and cannot raise it.
+
+| Limit                                  | Value          |
+|----------------------------------------|----------------|
+| Series resistance of each bottom net   | at most 10 ohm |
+| Cuts in each via group of a bottom net | at least 2     |
+
+### 3.3 Layouts that cannot be counted
+
+A bottom net is counted only when all of its current paths are modelled. The check therefore
+stops, with no verdict, on any of the following:
+- no bottom-net text in the cell, or a bottom-net text with no Metal5 under its origin;
+- one name on two nets that are not joined, or a bottom net that also carries another name (B1,
+  TOP or VSS);
+- a Metal5 plate under a MIM on a net with no text, which is where an open route leaves a plate;
+- a bottom net on any layer other than Metal2 to Metal5 and Via2 to Via4;
+- Metal5 of a bottom net more than MIM.c plus MIM.b beyond the bounding box of a MIM, which would
+  be a Metal5 route taken as an equipotential;
+- a route that is not a rectangle, a cut not covered by both of its metals, or a plate that the
+  counted layers do not reach.
+
+### 3.4 What is left out
+
+The count is the DC resistance of the drawn routes at the high-end corner. It leaves out the
+following:
+- the resistance of the plates and of their Metal5 bridges;
+- current crowding at a via array, where the outer cuts carry more than the inner ones, and the
+  spreading of current between a via group and a wider strap or a corner;
+- the typical and low-end corners, which read lower (88 and 73 mohm/square, 9 and 5 ohm a cut);
+- the resistance of the TOP plate and its TopMetal1 sheet.
+
+Note that a route is counted from the centre of each via group, so the metal under half of the
+group is counted as well. This adds, at each via group, half the group's length along the route
+divided by the route's width.
+
+## 4. Running the checks
+
+`make ring-check`, `make centroid-check` and `make series-check` read the GDS that `make views`
+writes into `build/gds` (`GDS_DIR` selects another folder). The ring check reads every cell, the
+centroid check the cells with groups, and the series check every capacitor array
+(`cap_array_*.gds`). All three run ahead of `signoff run` in `make` and in `make test`. The checks
+can also be started directly.
 
     python -m buswell.checks.ring GDS [GDS ...]
     python -m buswell.checks.centroid [--expect N] GDS [GDS ...] [--expect N GDS ...]
+    python -m buswell.checks.series [--max OHM] GDS [GDS ...]
 
 An `--expect N` applies to every GDS after it, up to the next `--expect`, and fails a cell with
 fewer than N groups. `make centroid-check` gives each cell the count from the catalog. This is two
@@ -67,36 +154,42 @@ for a switch pair (its two switches) and for a mirror (A and B), and one for eac
 B1 and so on) of a capacitor array. A cell that has lost a whole group therefore fails even when
 the groups left still coincide.
 
-## 4. Output
+## 5. Output
 
 The verdict lines below are printed on stdout, one file after the other.
 
-| Check    | Line                                                                                           | Printed                                                    |
-|----------|------------------------------------------------------------------------------------------------|------------------------------------------------------------|
-| ring     | `ring-check: <cell>: <n> gates, each inside a closed ring`                                     | when every gate is ringed                                  |
-| ring     | `ring-check: <cell>: <kind> gate at (<x>, <y>) is not inside a closed <tie> ring`              | for each NMOS (ptap) or PMOS (ntap) gate not ringed        |
-| ring     | `ring-check: <cell>: mos gate at (<x>, <y>) is neither nmos nor pmos, so no ring kind applies` | for each gate of no kind                                   |
-| centroid | `centroid-check: <cell>: group <name> (<n> devices) at (<x>, <y>)`                             | for each group, MOS before MIM, in name order              |
-| centroid | `centroid-check: <cell>: <k> groups coincide at (<x>, <y>)`                                    | for each kind whose two or more groups coincide            |
-| centroid | `centroid-check: <cell>: groups <a> and <b> do not coincide: (<xa>, <ya>) vs (<xb>, <yb>) um`  | for each group b apart from a, the first group of its kind |
-| centroid | `centroid-check: <cell>: no two groups to compare`                                             | when no kind has two groups                                |
-| centroid | `centroid-check: <cell>: <k> groups found, <N> expected`                                       | last, when there are fewer groups than `--expect`          |
+| Check    | Line                                                                                                                          | Printed                                                    |
+|----------|-------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------|
+| ring     | `ring-check: <cell>: <n> gates, each inside a closed ring`                                                                    | when every gate is ringed                                  |
+| ring     | `ring-check: <cell>: <kind> gate at (<x>, <y>) is not inside a closed <tie> ring`                                             | for each NMOS (ptap) or PMOS (ntap) gate not ringed        |
+| ring     | `ring-check: <cell>: mos gate at (<x>, <y>) is neither nmos nor pmos, so no ring kind applies`                                | for each gate of no kind                                   |
+| centroid | `centroid-check: <cell>: group <name> (<n> devices) at (<x>, <y>)`                                                            | for each group, MOS before MIM, in name order              |
+| centroid | `centroid-check: <cell>: <k> groups coincide at (<x>, <y>)`                                                                   | for each kind whose two or more groups coincide            |
+| centroid | `centroid-check: <cell>: groups <a> and <b> do not coincide: (<xa>, <ya>) vs (<xb>, <yb>) um`                                 | for each group b apart from a, the first group of its kind |
+| centroid | `centroid-check: <cell>: no two groups to compare`                                                                            | when no kind has two groups                                |
+| centroid | `centroid-check: <cell>: <k> groups found, <N> expected`                                                                      | last, when there are fewer groups than `--expect`          |
+| series   | `series-check: <cell>: <net> on <p> plates: <r> ohm, <s> squares, <g> via groups, least <c> cuts`                             | for each bottom net, in number order                       |
+| series   | `series-check: <cell>: passes, <k> bottom nets, worst <net> at <r> ohm (limit <m> ohm), every via group of 2 or more cuts`    | last, when the cell passes                                 |
+| series   | `series-check: <cell>: fails, worst <net> at <r> ohm (limit <m> ohm); over the limit: <nets>; a via group of one cut: <nets>` | last, when the cell fails                                  |
 
 The ring check orders its failing gates by the centre (x, y) of their bounding boxes and prints
 coordinates in um with three decimals. The centroid check prints its pass lines (coincide, no two
-groups) only when the cell passes.
+groups) only when the cell passes. The series check prints ohms with three decimals and squares
+with one. A net on one plate is printed as `on one plate`, and a net with no via group ends after
+its ohms. The worst net is the first in number order among nets equal to a micro-ohm, and each
+list of the fail line is printed only when it holds a net.
 
-An error is printed on stderr as `ring-check: error: <message>` or `centroid-check: error:
-<message>`, and the file it concerns gets no verdict line.
+An error is printed on stderr as `<check>-check: error: <message>` (`series-check: error: ...`),
+and the file it concerns gets no verdict line.
 
-## 5. Exit status
+## 6. Exit status
 
-Both checks exit with the status given in the following table.
+Every check exits with the status given in the following table.
 
-| Status | Meaning                                                                                                                                                                                                                                                                                                                                                                                          |
-|--------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| 0      | Every cell passes.                                                                                                                                                                                                                                                                                                                                                                               |
-| 1      | A cell fails. A gate is not ringed, the groups of a kind do not coincide, or there are fewer groups than `--expect`.                                                                                                                                                                                                                                                                             |
-| 2      | The check could not run, and the file concerned has no verdict line. Causes include no argument, a bad option, a missing, garbled or truncated GDS, a GDS without exactly one top cell, a layer that the kit's layer table does not hold, no kit under `$PDK_ROOT`, no `klayout.db`, a gate with no source/drain or more than two, a MIM not wholly over one Metal5 net, and any internal error. |
+| Status | Meaning                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
+|--------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| 0      | Every cell passes.                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                     |
+| 1      | A cell fails. A gate is not ringed, the groups of a kind do not coincide, there are fewer groups than `--expect`, or a bottom net is over its resistance limit or has a via group of one cut.                                                                                                                                                                                                                                                                                                                          |
+| 2      | The check could not run, and the file concerned has no verdict line. Causes include no argument, a bad option, a missing, garbled or truncated GDS, a GDS without exactly one top cell, a layer that the kit's layer table does not hold, no kit under `$PDK_ROOT`, no `klayout.db`, a gate with no source/drain or more than two, a MIM not wholly over one Metal5 net, a resistance missing from the kit's Magic technology file, a layout that the series check cannot count (section 3.3), and any internal error. |
 
 With several files the worst status is returned (2 over 1 over 0).
