@@ -194,3 +194,36 @@ def test_no_kit_and_no_klayout_are_errors(cases, tmp_path):
 def test_runs_as_a_file(cases):
     code, out = checkrun.run_as_file("series", cases["two_plates"])
     assert code == 0 and out.splitlines()[-1].startswith(f"{PREFIX}two_plates: passes")
+
+
+# Built cells --------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def built_arrays(tmp_path_factory):
+    from buswell import catalog
+    out = tmp_path_factory.mktemp("series_built")
+    return {name: catalog.build(name).write(out / "gds", out / "views")["gds"]
+            for name in catalog.cells() if name.startswith("cap_array_")}
+
+
+def test_every_built_array_passes(built_arrays):
+    code, out, err = run(*built_arrays.values())
+    assert (code, err) == (0, ""), out
+    assert sum(1 for line in out if ": passes, " in line) == len(built_arrays)
+
+
+def test_bank_max_b0_reads_as_counted_by_hand(built_arrays):
+    # Units of 72.97 um on a pitch of 72.97 + 2 MIM.c + Mn.f = 74.77 um. Eight lanes of 9.12 um,
+    # 8.88 um wide after Mn.e, and B0 takes the first at -31.92 um from a unit's centre, in x on
+    # Metal4 and in y on the Metal3 spine under row 2. B0 joins the top left unit (row 3) and the
+    # bottom right one (row 0): Metal4 from row 3 down to the spine, the spine across three
+    # columns, Metal4 from the spine down to row 0.
+    pitch, width, offset = 74.77, 8.88, 31.92
+    squares = (pitch + offset) / width + 3 * pitch / width + (2 * pitch - offset) / width
+
+    # 18 cuts across a lane (8.78 um inside Vn.c1 at 0.48 um), 152 along a unit, 18 x 18 at a crossing
+    via4, via3 = 18 * 152, 18 * 18
+    expected = squares * SHEET + 2 * CUT / via4 + 2 * CUT / via3
+    code, out, _ = run(built_arrays["cap_array_bank_max"])
+    assert code == 0
+    assert ohms(out, "B0") == pytest.approx(expected, rel=1e-3)
+    assert f"{squares:.1f} squares" in next(line for line in out if ": B0 on " in line)
