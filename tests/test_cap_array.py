@@ -212,6 +212,20 @@ def expected(name: str, big_net: str, r: float) -> float:
     return 100 * max(abs((r if n == big_net else 1.0) / c0 - 1) for n in nets)
 
 
+def signed(name: str, big_net: str, r: float) -> float:
+    """The bench's signed error (top bit against its weight, or B0 against the bank's mean) when
+    every unit of big_net is r times the others."""
+    nets = NETS[name]
+    caps = {n: r if n == big_net else 1.0 for n in nets}
+    if "bank" in name:
+        return 100 * (caps["B0"] / (sum(caps.values()) / len(nets)) - 1)
+    return 100 * (caps[nets[-1]] / caps["B0"] - 1)
+
+
+def signed_name(name: str) -> str:
+    return f"err_b0_{tag(name)}_pct" if "bank" in name else f"err_top_{tag(name)}_pct"
+
+
 @pytest.mark.parametrize("where", ["first", "last"])
 def test_bench_reads_a_known_difference_in_either_place(tmp_path, where):
     tech = load()
@@ -223,11 +237,18 @@ def test_bench_reads_a_known_difference_in_either_place(tmp_path, where):
         assert figures[f"ratio_abs_{tag(name)}_pct"] == pytest.approx(want, abs=1e-3), name
         assert 1.4 < want < 3.1
 
+        # B0 larger reads negative for the top bit and positive for B0 of a bank, and the last
+        # net larger the other way round
+        want = signed(name, net, r)
+        assert figures[signed_name(name)] == pytest.approx(want, abs=1e-3), name
+        assert (want > 0) == ((where == "last") != ("bank" in name)), name
+
 
 def test_equal_units_read_no_error_and_the_unit(tmp_path):
     figures = run(DECK, stand_in(), tmp_path)
     for name in CELLS:
         assert figures[f"ratio_abs_{tag(name)}_pct"] < 1e-6
+        assert abs(figures[signed_name(name)]) < 1e-6
     per_net = CELLS["cap_array_bank_max"].units // len(NETS["cap_array_bank_max"])
     assert figures["c_unit_vga_ff"] == pytest.approx(1e15 * unit_capacitance(10, 10), rel=1e-6)
     assert figures["c_unit_bank_max_ff"] == pytest.approx(per_net * 1e15 * unit_capacitance(10, 10), rel=1e-6)

@@ -228,6 +228,36 @@ def test_ratio_error_reads_a_known_width_difference_in_both_orders(tmp_path, wid
         assert figures[f"ratio_abs_{tag(name)}_pct"] == pytest.approx(abs(expect), abs=0.05), name
 
 
+def exponential(slope_v: float, pinned: str = "") -> str:
+    """Every mirror cell as two behavioural devices with I = I0 exp(Vgs / slope_v), so that gm/Id
+    is exactly 1 / slope_v. The cell named pinned holds G at a fixed voltage instead."""
+    out = []
+    for name in CELLS:
+        params = catalog.cells()[name][1]
+        ratio = params.ratio
+        vgs = "V(G,S)" if params.type == "n" else "V(S,G)"
+        a, b = ("DA S", "DB S") if params.type == "n" else ("S DA", "S DB")
+        out += [f".subckt {name} DA DB G S B",
+                f"BA {a} I = 10u * exp({vgs} / {slope_v})",
+                f"BB {b} I = {ratio} * 10u * exp({vgs} / {slope_v})"]
+        if name == pinned:
+            out.append("VG G S dc 0.5" if params.type == "n" else "VG S G dc 0.5")
+        out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def test_gm_id_reads_an_exponential_law(tmp_path):
+    figures = run(DECK, exponential(0.08), tmp_path)
+    for name in CELLS:
+        assert figures[f"gm_id_{tag(name)}_per_v"] == pytest.approx(12.5, rel=1e-4), name
+        assert abs(figures[f"ratio_err_{tag(name)}_pct"]) < 1e-6, name
+
+
+def test_a_gate_that_does_not_move_fails(tmp_path):
+    with pytest.raises(deckrun.DeckError):
+        run(DECK, exponential(0.08, pinned="mirror_p_cross_max"), tmp_path)
+
+
 # Extracted layout ---------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def netlists():

@@ -38,10 +38,16 @@ def test_mismatch_reads_a_known_width_difference_in_both_orders(tmp_path, width1
         assert 2.4 < figures[f"mismatch_{tag}_pct"] < 3.6
         assert (figures[f"ron1_{tag}_ohm"] > figures[f"ron2_{tag}_ohm"]) == narrow_is_1
 
+        # the signed figure is R1 - R2 over the mean
+        signed = figures[f"mismatch_signed_{tag}_pct"]
+        assert signed == pytest.approx(figures[f"mismatch_{tag}_pct"] * (1 if narrow_is_1 else -1), rel=1e-5)
+
 
 def test_equal_switches_read_no_mismatch(tmp_path):
     figures = run(DECK, stand_in("10u", "10u"), tmp_path)
     assert figures["mismatch_min_pct"] < 0.01
+    for tag in TAGS:
+        assert abs(figures[f"mismatch_signed_{tag}_pct"]) < 0.01
     # a 10 um sg13_lv_nmos at Vgs = 1.2 V
     assert 50 < figures["ron1_min_ohm"] < 200
 

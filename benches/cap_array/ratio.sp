@@ -5,6 +5,8 @@ ratio: each bottom net of the cap_array cells against its binary weight, or agai
 * ==================================================================================================
 * Each bottom net is held at 0 V by its own source, whose current gives C = Im(I) / (2 pi f V).
 * A missing bottom plate makes C_0 or the mean zero, and the division by zero fails the run.
+* The signed errors (top bit against its weight, B0 against the bank's mean) are for mismatch
+* samples, whose spread the worst magnitude would hide.
 
 * top plate drive
 Vtop top 0 dc 0 ac 1
@@ -63,7 +65,8 @@ let r_binary_min[0] = abs(c0_binary_min / (1 * c0_binary_min) - 1)
 let r_binary_min[1] = abs(c1_binary_min / (2 * c0_binary_min) - 1)
 let c_unit_binary_min_ff = 1e15 * c0_binary_min
 let ratio_abs_binary_min_pct = 100 * vecmax(r_binary_min)
-print ratio_abs_binary_min_pct c_unit_binary_min_ff
+let err_top_binary_min_pct = 100 * (c1_binary_min / (2 * c0_binary_min) - 1)
+print ratio_abs_binary_min_pct c_unit_binary_min_ff err_top_binary_min_pct
 
 * cap_array_binary_max
 let c0_binary_max = imag(i(vb0_binary_max)) / w
@@ -77,7 +80,8 @@ let r_binary_max[2] = abs(c2_binary_max / (4 * c0_binary_max) - 1)
 let r_binary_max[3] = abs(c3_binary_max / (8 * c0_binary_max) - 1)
 let c_unit_binary_max_ff = 1e15 * c0_binary_max
 let ratio_abs_binary_max_pct = 100 * vecmax(r_binary_max)
-print ratio_abs_binary_max_pct c_unit_binary_max_ff
+let err_top_binary_max_pct = 100 * (c3_binary_max / (8 * c0_binary_max) - 1)
+print ratio_abs_binary_max_pct c_unit_binary_max_ff err_top_binary_max_pct
 
 * cap_array_bank_min
 let c0_bank_min = imag(i(vb0_bank_min)) / w
@@ -88,7 +92,8 @@ let r_bank_min[0] = abs(c0_bank_min / mean_bank_min - 1)
 let r_bank_min[1] = abs(c1_bank_min / mean_bank_min - 1)
 let c_unit_bank_min_ff = 1e15 * mean_bank_min
 let ratio_abs_bank_min_pct = 100 * vecmax(r_bank_min)
-print ratio_abs_bank_min_pct c_unit_bank_min_ff
+let err_b0_bank_min_pct = 100 * (c0_bank_min / mean_bank_min - 1)
+print ratio_abs_bank_min_pct c_unit_bank_min_ff err_b0_bank_min_pct
 
 * cap_array_bank_max
 let c0_bank_max = imag(i(vb0_bank_max)) / w
@@ -111,7 +116,8 @@ let r_bank_max[6] = abs(c6_bank_max / mean_bank_max - 1)
 let r_bank_max[7] = abs(c7_bank_max / mean_bank_max - 1)
 let c_unit_bank_max_ff = 1e15 * mean_bank_max
 let ratio_abs_bank_max_pct = 100 * vecmax(r_bank_max)
-print ratio_abs_bank_max_pct c_unit_bank_max_ff
+let err_b0_bank_max_pct = 100 * (c0_bank_max / mean_bank_max - 1)
+print ratio_abs_bank_max_pct c_unit_bank_max_ff err_b0_bank_max_pct
 
 * cap_array_vga
 let c0_vga = imag(i(vb0_vga)) / w
@@ -123,6 +129,7 @@ let r_vga[1] = abs(c1_vga / (2 * c0_vga) - 1)
 let r_vga[2] = abs(c2_vga / (4 * c0_vga) - 1)
 let c_unit_vga_ff = 1e15 * c0_vga
 let ratio_abs_vga_pct = 100 * vecmax(r_vga)
-print ratio_abs_vga_pct c_unit_vga_ff
+let err_top_vga_pct = 100 * (c2_vga / (4 * c0_vga) - 1)
+print ratio_abs_vga_pct c_unit_vga_ff err_top_vga_pct
 .endc
 .end

@@ -7,7 +7,8 @@ ratio: current-ratio error of each mirror cell at equal drain voltages
 * voltage and the error is the layout's (source-wire drops) and not the output conductance's.
 * Iref is unit fingers x jsq x W/L. At jsq = 2 uA a square both sg13_lv_nmos and sg13_lv_pmos
 * sit in moderate inversion at tt (gm/Id of about 9 to 15 /V over L = 0.13 um to 2 um), where a
-* bias or charge-pump mirror on the 1.2 V supply sits.
+* bias or charge-pump mirror on the 1.2 V supply sits. A second operating point with jsq 1 % higher
+* gives gm/Id of A as ln(1.01) over the change of V(G), for the hand figure of random mismatch.
 
 * Sizes --------------------------------------------------------------------------------------------
 * u, r, w and l must be the sizes of the min and max cells, the bounds of Mirror. They are
@@ -80,6 +81,7 @@ Vbpc2 dpbc2 epc2  0
 * Figures ------------------------------------------------------------------------------------------
 .save i(vana1) i(vbna1) i(vana2) i(vbna2) i(vanc1) i(vbnc1) i(vanc2) i(vbnc2)
 .save i(vapa1) i(vbpa1) i(vapa2) i(vbpa2) i(vapc1) i(vbpc1) i(vapc2) i(vbpc2)
+.save v(gna1) v(gna2) v(gnc1) v(gnc2) v(gpa1) v(gpa2) v(gpc1) v(gpc2)
 .control
 op
 let ratio_err_n_abba_min_pct  = 100 * (i(vbna1) / (r_min * i(vana1)) - 1)
@@ -106,5 +108,21 @@ print ratio_err_p_abba_min_pct  ratio_abs_p_abba_min_pct
 print ratio_err_p_abba_max_pct  ratio_abs_p_abba_max_pct
 print ratio_err_p_cross_min_pct ratio_abs_p_cross_min_pct
 print ratio_err_p_cross_max_pct ratio_abs_p_cross_max_pct
+
+* gm/Id of A
+alterparam jsq = 2.02u
+reset
+op
+let dln = ln(1.01)
+let gm_id_n_abba_min_per_v  = dln / abs(op2.v(gna1) - op1.v(gna1))
+let gm_id_n_abba_max_per_v  = dln / abs(op2.v(gna2) - op1.v(gna2))
+let gm_id_n_cross_min_per_v = dln / abs(op2.v(gnc1) - op1.v(gnc1))
+let gm_id_n_cross_max_per_v = dln / abs(op2.v(gnc2) - op1.v(gnc2))
+let gm_id_p_abba_min_per_v  = dln / abs(op2.v(gpa1) - op1.v(gpa1))
+let gm_id_p_abba_max_per_v  = dln / abs(op2.v(gpa2) - op1.v(gpa2))
+let gm_id_p_cross_min_per_v = dln / abs(op2.v(gpc1) - op1.v(gpc1))
+let gm_id_p_cross_max_per_v = dln / abs(op2.v(gpc2) - op1.v(gpc2))
+print gm_id_n_abba_min_per_v gm_id_n_abba_max_per_v gm_id_n_cross_min_per_v gm_id_n_cross_max_per_v
+print gm_id_p_abba_min_per_v gm_id_p_abba_max_per_v gm_id_p_cross_min_per_v gm_id_p_cross_max_per_v
 .endc
 .end

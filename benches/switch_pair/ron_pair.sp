@@ -5,7 +5,8 @@ ron_pair: on-resistance of each switch of switch_pair_min, _typ and _max, and th
 * ==================================================================================================
 * Each pair is placed twice, with G1 high (x..1) and with G2 high (x..2), so that each operating
 * point serves both switches. The second operating point reverses the test current with isign, and
-* R is the change of V(OUT) over 2 istep.
+* R is the change of V(OUT) over 2 istep. Under mismatch the two switches are read on two
+* instances, and every device draws its own values, so the spread is that of one pair.
 .param istep = 10u
 .param isign = 1
 .csparam istep = {istep}
@@ -54,8 +55,11 @@ let ron2_max_ohm     = (op1.v(o2max2) - op2.v(o2max2)) / di
 let mismatch_min_pct = 200 * abs(ron1_min_ohm - ron2_min_ohm) / (ron1_min_ohm + ron2_min_ohm)
 let mismatch_typ_pct = 200 * abs(ron1_typ_ohm - ron2_typ_ohm) / (ron1_typ_ohm + ron2_typ_ohm)
 let mismatch_max_pct = 200 * abs(ron1_max_ohm - ron2_max_ohm) / (ron1_max_ohm + ron2_max_ohm)
-print ron1_min_ohm ron2_min_ohm mismatch_min_pct
-print ron1_typ_ohm ron2_typ_ohm mismatch_typ_pct
-print ron1_max_ohm ron2_max_ohm mismatch_max_pct
+let mismatch_signed_min_pct = 200 * (ron1_min_ohm - ron2_min_ohm) / (ron1_min_ohm + ron2_min_ohm)
+let mismatch_signed_typ_pct = 200 * (ron1_typ_ohm - ron2_typ_ohm) / (ron1_typ_ohm + ron2_typ_ohm)
+let mismatch_signed_max_pct = 200 * (ron1_max_ohm - ron2_max_ohm) / (ron1_max_ohm + ron2_max_ohm)
+print ron1_min_ohm ron2_min_ohm mismatch_min_pct mismatch_signed_min_pct
+print ron1_typ_ohm ron2_typ_ohm mismatch_typ_pct mismatch_signed_typ_pct
+print ron1_max_ohm ron2_max_ohm mismatch_max_pct mismatch_signed_max_pct
 .endc
 .end
