@@ -32,19 +32,21 @@ def test_cmim_spread_is_read_from_the_kit():
     assert cmim_coefficient() == 0.01
 
 
+# as the cap array's datasheet prints them
 @pytest.mark.parametrize("name,sigma_pct", [
-    ("cap_array_binary_min", 0.306),
-    ("cap_array_binary_max", 0.01454),
-    ("cap_array_bank_min",   0.125),
-    ("cap_array_bank_max",   0.00906),
-    ("cap_array_vga",        0.0662),
+    ("cap_array_binary_min", "0.306"),
+    ("cap_array_binary_max", "0.0145"),
+    ("cap_array_bank_min",   "0.125"),
+    ("cap_array_bank_max",   "0.0091"),
+    ("cap_array_vga",        "0.066"),
 ])
 def test_cap_hand_sigma(name, sigma_pct):
-    assert cap_error_sigma(params(name), cmim_coefficient()) == pytest.approx(sigma_pct, rel=2e-3)
+    sigma = cap_error_sigma(params(name), cmim_coefficient())
+    assert f"{sigma:.{len(sigma_pct.split('.')[1])}f}" == sigma_pct
 
 
 def test_cap_hand_sigma_of_the_smallest_binary_array_by_hand():
-    # one 4 x 4 um unit against two: 1 % / 4 um, times sqrt(1 + 1/2)
+    # the top bit's two 4 x 4 um units against one: 1 % / 4 um, times sqrt(1 + 1/2)
     assert cap_error_sigma(params("cap_array_binary_min"), 0.01) == pytest.approx(0.25 * 1.5 ** 0.5)
 
 
@@ -76,6 +78,25 @@ def test_pelgrom_sigma_of_the_smallest_n_mirror():
     assert vth == pytest.approx(100 * GM_ID_N_MIN * 0.0039 / 0.39 ** 0.5 * 2 ** 0.5)
     assert vth == pytest.approx(10.12, abs=0.01)
     assert total == pytest.approx(10.25, abs=0.01)
+
+
+# gm_id_<tag>_per_v of mirror_ratio at tt on the extracted layouts, and the two hand figures as
+# the mirror's datasheet prints them
+@pytest.mark.parametrize("name,gm_id,pelgrom_pct,all_pct", [
+    ("mirror_n_abba_min",  11.458, "10.12", "10.25"),
+    ("mirror_n_cross_min", 11.458, "10.12", "10.25"),
+    ("mirror_n_abba_max",  15.140, "0.495", "0.499"),
+    ("mirror_n_cross_max", 15.154, "0.496", "0.499"),
+    ("mirror_p_abba_min",  9.015,  "4.49",  "4.70"),
+    ("mirror_p_cross_min", 9.015,  "4.49",  "4.70"),
+    ("mirror_p_abba_max",  8.4245, "0.155", "0.163"),
+    ("mirror_p_cross_max", 8.429,  "0.155", "0.163"),
+])
+def test_mirror_hand_sigma(name, gm_id, pelgrom_pct, all_pct):
+    cell = params(name)
+    vth, total = mirror_ratio_sigma(cell, gm_id, mos_coefficients(cell.type))
+    assert f"{vth:.{len(pelgrom_pct.split('.')[1])}f}" == pelgrom_pct
+    assert f"{total:.{len(all_pct.split('.')[1])}f}" == all_pct
 
 
 def test_a_ratio_of_eight_weighs_b_less():

@@ -27,6 +27,7 @@ header holds the full definition and the test conditions.
 | `ron_pair` | `ron1_SIZE_ohm` | ohm | on-resistance of switch 1 (COM to OUT1), dV/dI for a +-10 uA step at OUT1 with COM at 0 V |
 | `ron_pair` | `ron2_SIZE_ohm` | ohm | on-resistance of switch 2 (COM to OUT2), measured in the same way |
 | `ron_pair` | `mismatch_SIZE_pct` | % | \|R1 - R2\| / ((R1 + R2) / 2) |
+| `ron_pair` | `mismatch_signed_SIZE_pct` | % | (R1 - R2) / ((R1 + R2) / 2), signed |
 | `cap_pair` | `c_out1_SIZE_ff` | fF | capacitance of OUT1 to every other pin, both switches off |
 | `cap_pair` | `c_out2_SIZE_ff` | fF | capacitance of OUT2, measured in the same way |
 | `cap_pair` | `cout_mismatch_SIZE_pct` | % | \|C(OUT1) - C(OUT2)\| / ((C(OUT1) + C(OUT2)) / 2) |
@@ -39,8 +40,11 @@ header holds the full definition and the test conditions.
 | `ron_wiring_SIZE` | `ron_wiring_SIZE_pct` | % | 100 x (R_extracted / R_bare - 1), the larger of the two switches |
 | `mirror_ratio` | `ratio_err_CELL_pct` | % | I(DB) / (ratio x I(DA)) - 1, signed, with both drains at one voltage |
 | `mirror_ratio` | `ratio_abs_CELL_pct` | % | magnitude of `ratio_err_CELL_pct` |
+| `mirror_ratio` | `gm_id_CELL_per_v` | 1/V | gm/Id of A, ln(1.01) over the change of V(G) when Iref rises by 1 % |
 | `cap_ratio` | `ratio_abs_CELL_pct` | % | largest \|C_k / (2^k C_0) - 1\| over the bits (binary and vga), or \|C_k / mean - 1\| over the nets (bank) |
 | `cap_ratio` | `c_unit_CELL_ff` | fF | C_0 (binary and vga) or the mean capacitance of a net (bank) |
+| `cap_ratio` | `err_top_CELL_pct` | % | C_top / (2^(n-1) C_0) - 1, signed, the top bit of an n-bit array against its weight (binary and vga) |
+| `cap_ratio` | `err_b0_CELL_pct` | % | C_0 / mean - 1, signed (bank) |
 | `reach_*` | `reach_um` | um | largest distance from a point inside the ring to the ring's tie diffusion |
 | `reach_*` | `lu_margin_um` | um | LU.b (ptap) or LU.a (ntap) minus `reach_um` |
 
@@ -65,8 +69,18 @@ the parameter `vdd`, and the cells as extracted from their layouts. The switch p
 are extracted with wire resistance (`rc`) and the cap arrays with capacitance alone (`c`), as
 `signoff/primitives.toml` sets. Every run has its own folder, and an ngspice error fails the run.
 
+The signed figures serve the rows with `samples`, whose statistic is the sigma over mismatch
+samples, because the spread of a magnitude is not the spread of the quantity. For such a row,
+signoff runs the deck once for each sample at tt, with the kit's mismatch sections of the corner
+libraries (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`) in place of the plain ones
+and `.option seed=1` to `seed=20`, so that every device instance of the extracted cells (each MOS
+finger and each MIM unit) draws its own threshold, mobility, width and length or capacitance from
+the kit's agauss terms, which act while the instance's `mm_ok` keeps its default of 1. Note that
+the extracted wire resistors are plain resistors and do not vary.
+
 While designing, one bench can be run at chosen corners with
-`signoff sim signoff/primitives.toml ron_pair --corner tt`. The tests run the decks through
+`signoff sim signoff/primitives.toml ron_pair --corner tt`, and a sigma row can be given more
+samples with `--samples 200`. The tests run the decks through
 `tests/deckrun.py`, which builds the same header and includes either the committed schematics or
 the extracted layouts.
 

@@ -107,5 +107,41 @@ The figures are listed below, one of each for every cell (`binary_min`, `binary_
 |---|---|---|---|---|
 | ratio_abs_CELL_pct | % | max over k of \|C_k / (2^k C_0) - 1\| x 100 | max over k of \|C_k / mean - 1\| x 100 | under 1 |
 | c_unit_CELL_ff | fF | C_0 | mean of C_k (two units) | 421 to 439 for `vga` at tt |
+| err_top_CELL_pct | % | (C_top / (2^(n-1) C_0) - 1) x 100, signed | | none |
+| err_b0_CELL_pct | % | | (C_0 / mean - 1) x 100, signed | none |
 
 A missing bottom plate makes C_0 or the mean zero, and the division by zero fails the run.
+
+## 5. Random mismatch
+
+The ratio rows of section 4 are systematic. They come from one netlist with no random variation,
+so they hold the layout's wiring alone. The stretch rows `cap_ratio_sigma_CELL` give the spread
+that the kit's mismatch model adds, as the standard deviation of the signed error over 20
+mismatch samples at tt. A binary array is judged by its top bit against its weight
+(`err_top_CELL_pct`) and a bank by B0 against the mean (`err_b0_CELL_pct`).
+
+Each unit of the extracted layout is one cap_cmim with a draw of its own. The kit scales a unit of
+w by l um by 1 + d / sqrt(w l), where d has a sigma of 1 %, so a unit has a relative sigma s of
+1 % / sqrt(w l). The top bit of n bits holds 2^(n-1) units against one, which gives a sigma of
+s sqrt(1 + 2^-(n-1)). B0 of a bank of N units holds two units against the mean of N/2 nets, which
+gives s sqrt((1 - 2/N) / 2). The function `cap_error_sigma` of `buswell.mismatch` computes both
+and reads the 1 % from the kit's model. The extracted wiring adds capacitance that does not vary,
+about 3 % of the smallest unit, so the simulated sigma can read slightly below the hand figure.
+
+The table below gives, for each cell, the systematic signed error and the sigma of 20 samples
+from the sign-off run `signoff run signoff/primitives.toml --only spec` at commit 6b682ac, the
+sigma of 200 samples from `signoff sim signoff/primitives.toml cap_ratio --samples 200` at the
+same commit, and the hand figure. A sigma from 20 samples is itself uncertain by about 16 %, and
+one from 200 samples by about 5 %.
+
+| cell | unit (um) | systematic (%) | sigma, 20 (%) | sigma, 200 (%) | hand (%) |
+|---|---|---|---|---|---|
+| `binary_min` | 4 x 4 | 0.104 | 0.218 | 0.303 | 0.306 |
+| `binary_max` | 72.97 x 72.97 | 0.0029 | 0.0157 | 0.0148 | 0.0145 |
+| `bank_min` | 4 x 4 | 0.0026 | 0.105 | 0.119 | 0.125 |
+| `bank_max` | 72.97 x 72.97 | 0.0003 | 0.0097 | 0.0084 | 0.0091 |
+| `vga` | 16.88 x 16.88 | 0.0139 | 0.058 | 0.070 | 0.066 |
+
+Random mismatch exceeds the systematic error in every cell, and the largest sigma, 0.31 % for the
+smallest binary array, is a third of the 1 % limit.
+

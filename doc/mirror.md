@@ -95,15 +95,59 @@ reference current Iref feeds A, which is diode-connected through a 0 V source. A
 voltage-controlled source holds DB at V(DA), so that both drains stand at one voltage and the
 error comes from the layout (source-wire drops) and not from the output conductance. S is at 0 V
 for NMOS and at vdd for PMOS, and B is on S. Iref is `unit_fingers` x jsq x W/L with a density
-jsq of 2 uA a square, which puts both device types in moderate inversion at tt.
+jsq of 2 uA a square, which puts both device types in moderate inversion at tt. A second
+operating point with jsq 1 % higher gives gm/Id of A for the hand figure of section 8.
 
 The bench prints the figures below for each cell tag `<type>_<pattern>_<min|max>`.
 
-| Figure                | Definition                              | Unit | Limit     |
-|-----------------------|-----------------------------------------|------|-----------|
-| `ratio_err_<tag>_pct` | 100 (I(DB) / (ratio I(DA)) - 1), signed | %    | none      |
-| `ratio_abs_<tag>_pct` | absolute value of `ratio_err_<tag>_pct` | %    | at most 1 |
+| Figure                | Definition                                                     | Unit | Limit     |
+|-----------------------|----------------------------------------------------------------|------|-----------|
+| `ratio_err_<tag>_pct` | 100 (I(DB) / (ratio I(DA)) - 1), signed                        | %    | none      |
+| `ratio_abs_<tag>_pct` | absolute value of `ratio_err_<tag>_pct`                        | %    | at most 1 |
+| `gm_id_<tag>_per_v`   | gm/Id of A, ln(1.01) over the change of V(G) for 1 % more Iref | 1/V  | none      |
 
 The limit applies at every corner of the sign-off, on the layout extracted with wire
 resistance. The tests also require the bare devices and the extracted layout to agree within
 1 % at tt.
+
+## 8. Random mismatch
+
+The ratio row of section 7 is systematic. It comes from one netlist with no random variation, so
+it holds the layout's source-wire drops alone. The stretch rows `mirror_ratio_sigma_<tag>` give
+the spread that the kit's mismatch models add, as the standard deviation of the signed
+`ratio_err_<tag>_pct` over 20 mismatch samples at tt. Every finger of the extracted layout is a
+device instance with draws of its own.
+
+The hand figure takes the kit's spreads for one instance, A_vt of 3.9 mV um (sg13_lv_nmos) or
+2.2 mV um (sg13_lv_pmos) for the threshold and 0.5 or 0.33 % um for the mobility, both over
+sqrt(W L), and 4 nm of width and 2 nm of length whatever the size. With A of u fingers and B of
+r u fingers, each W_f by L, the sigma of the ratio error is
+
+    sqrt(1/u + 1/(r u)) x sqrt((gm/Id x A_vt)^2 / (W_f L) + A_u^2 / (W_f L) + (dW / W_f)^2 + (dL / L)^2)
+
+where gm/Id is the bench's `gm_id_<tag>_per_v` at tt and the current is taken as proportional to
+the mobility, W and 1 / L. The threshold term alone is Pelgrom's figure. The function
+`mirror_ratio_sigma` of `buswell.mismatch` computes both from the kit's model files.
+
+The table below gives, for each cell, the systematic error and gm/Id from the sign-off run
+`signoff run signoff/primitives.toml --only spec` at commit 6b682ac, the sigma of its 20 samples,
+the sigma of 200 samples from `signoff sim signoff/primitives.toml mirror_ratio --samples 200` at
+the same commit, and the hand figures. A sigma from 20 samples is itself uncertain by about 16 %,
+and one from 200 samples by about 5 %.
+
+| Cell tag      | Systematic (%) | gm/Id (1/V) | Sigma, 20 (%) | Sigma, 200 (%) | Pelgrom (%) | Hand, all terms (%) |
+|---------------|----------------|-------------|---------------|----------------|-------------|---------------------|
+| `n_abba_min`  | -0.041         | 11.46       | 7.23          | 9.30           | 10.12       | 10.25               |
+| `n_cross_min` | -0.002         | 11.46       | 10.35         | 10.68          | 10.12       | 10.25               |
+| `n_abba_max`  | -0.030         | 15.14       | 0.537         | 0.497          | 0.495       | 0.499               |
+| `n_cross_max` | -0.059         | 15.15       | 0.423         | 0.463          | 0.496       | 0.499               |
+| `p_abba_min`  | -0.033         | 9.02        | 3.55          | 4.20           | 4.49        | 4.70                |
+| `p_cross_min` | -0.002         | 9.02        | 4.31          | 4.32           | 4.49        | 4.70                |
+| `p_abba_max`  | -0.0006        | 8.42        | 0.126         | 0.153          | 0.155       | 0.163               |
+| `p_cross_max` | -0.003         | 8.43        | 0.161         | 0.152          | 0.155       | 0.163               |
+
+The smallest mirrors spread by 4 to 11 % against a systematic error under 0.05 %, so their ratio
+is set by random mismatch and not by the layout. The smallest n mirror is the worst, because its
+threshold spread of 6.2 mV a device meets a gm/Id of 11.5 /V. The largest mirrors stay near
+0.5 % (NMOS) and 0.16 % (PMOS).
+

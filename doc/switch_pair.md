@@ -107,7 +107,7 @@ driven and every other pin is held at AC ground. `ron_wiring_<size>` runs `ron_p
 extracted cell and on the committed schematic, and gives how much the wiring adds to Ron.
 
 The rows of the pair are listed below, where `<size>` is `min`, `typ` or `max`. Every row is
-judged at the six corners of the specification.
+judged at the six corners of the specification, except the sigma rows of section 9.
 
 | Row                                              | Figure                                      | Limit  | Kind    |
 |--------------------------------------------------|---------------------------------------------|--------|---------|
@@ -119,6 +119,7 @@ judged at the six corners of the specification.
 | `pair_c_g1_out1_<size>`, `pair_c_g2_out2_<size>` | C of each gate to its output                | none   | stretch |
 | `pair_wiring_typ`                                | 100 (R_extracted / R_bare - 1), worse switch | <= 5 % | stretch |
 | `pair_wiring_min`, `pair_wiring_max`             | the same                                    | none   | stretch |
+| `pair_mismatch_sigma_<size>`                     | sigma of (R1 - R2) / mean, 20 samples at tt | none   | stretch |
 
 The figures in the table below are from the sign-off run `signoff run signoff/primitives.toml` at
 commit d2c0cc7, at tt. The worst corner of the Ron and OUT capacitance rows is ff_cold, where Ron
@@ -156,3 +157,32 @@ is at most 0.06 % at every crossing.
 | ff, 1.08 V, 85 C                 | 0.06 / 0.24 / 0.16 | 0.27 / 0.09 / 0.04 |
 | ff, 1.2 V, 27 C, res and cap wcs | 0.08 / 0.30 / 0.23 | 0.27 / 0.09 / 0.05 |
 | ss, 1.2 V, 27 C, res and cap bcs | 0.07 / 0.29 / 0.22 | 0.27 / 0.09 / 0.04 |
+
+## 9. Random mismatch
+
+The Ron mismatch of section 7 is systematic. It comes from one netlist with no random variation,
+so it holds the layout's asymmetry alone. The stretch rows `pair_mismatch_sigma_<size>` give the
+spread that the kit's mismatch models add, as the standard deviation of the signed figure
+100 (R1 - R2) / mean over 20 mismatch samples at tt. The signed figure is used because the spread
+of \|R1 - R2\| is not the spread of R1 - R2. Each switch is read on its own instance of the pair,
+and every finger draws its own values, so the spread is that of the two switches of one pair.
+
+The table below gives the systematic figure and the sigma from the sign-off run
+`signoff run signoff/primitives.toml --only spec` at commit 6b682ac (20 samples), and the sigma
+from `signoff sim signoff/primitives.toml ron_pair --samples 200` at the same commit. A sigma from
+20 samples is itself uncertain by about 16 %.
+
+| Figure at tt                                   | min  | typ  | max   |
+|------------------------------------------------|------|------|-------|
+| Ron mismatch (R1 - R2) / mean, one netlist (%) | 0.08 | 0.30 | -0.23 |
+| Sigma of the same, 20 samples (%)              | 1.24 | 0.85 | 0.084 |
+| Sigma of the same, 200 samples (%)             | 1.40 | 0.77 | 0.088 |
+
+At the two smaller sizes the random part dominates. The smallest pair's sigma lies above the 1 %
+limit of `pair_mismatch_min`, and with a normal spread about half of the smallest pairs and one
+typical pair in four or five would read more than 1 %. The largest pair, with 410 times the gate
+area of the smallest, stays within 0.5 % at three sigma.
+
+No hand figure is given for the pair. In the triode region the share of Ron that follows the
+threshold depends on the overdrive, which no bench prints.
+
