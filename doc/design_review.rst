@@ -7,8 +7,9 @@ Design review
 
 The design of the npath_mixer block and its primitives was read in one design review (R1 to R15),
 a later review of the LO chain, the LO route and the current budget (U1 to U4), a second
-review of the block's benches (S1, S2), and a reading of the drawn switch pairs and their
-extracted netlists at tt (T1 to T4). Each finding has one row in the table below. A fix that
+review of the block's benches (S1, S2), a reading of the drawn switch pairs and their
+extracted netlists at tt (T1 to T4), and a reading of the extracted cap arrays with a random
+fault draw against the built cells (T5 to T8). Each finding has one row in the table below. A fix that
 is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -265,3 +266,66 @@ signoff/pending.
        2.94 % at tt for the largest pair. tests/test_ron_wiring.py holds the bench to known
        series resistors. The fault switch_pair_inner_dummies_removed moves the smallest pair's
        mismatch to 0.37 %, under the row's 1 %, and is listed in signoff/pending.
+   * - T5
+     - cap_array_bank_max joined the two units of each bottom net through about 1550 squares of
+       0.29 um Metal3 and Metal4 and single Via3 and Via4 cuts, eight such lines side by side at
+       0.5 um pitch. The series count reads 239 ohm for B0 at the kit's high-end values, and
+       Magic's extraction at the typical values 81 to 172 ohm a net. The configuration extracted
+       the cap arrays with capacitance alone (parasitics "c"), so no netlist held that
+       resistance, although a bank sits in series with the source and switch resistance.
+     - Serious
+     - Every net owns a Metal4 lane across each unit and a Metal3 lane along it, each as wide as
+       its share of the unit side allows after the metal space its width calls for. A Via4 array
+       fills the lane under each of the net's units over the unit's whole length, and a Via3
+       array fills the crossing with the spine, with Vn.c1 of both metals and at least two cuts
+       in every via. A unit too small for lanes of two cuts raises ParamError. The cap arrays are
+       extracted with "rc", and Magic gives each bottom net a resistor network.
+     - make series-check on every cap array cell (at most 10 ohm a net and at least two cuts a
+       via) reads at most 5.342 ohm, for B0 of cap_array_bank_max. tests/test_series_check.py
+       counts that net by hand from the drawing rules and holds the check to hand-counted
+       cases. Magic's extraction of the same net at tt (signoff extract at commit f0defff, the
+       effective resistance from the pin to the far unit) reads 3.92 ohm, against 4.51 ohm for
+       the same squares and cuts at the typical values (88 mohm a square, 9 ohm a cut). The
+       ratio rows hold at every corner in signoff run
+       signoff/primitives.toml at commit df72dd5.
+   * - T6
+     - The smallest n mirror's ratio error has a sigma of about 7 to 10 % under the kit's
+       mismatch models, against a systematic figure of 0.04 %, and nothing printed it. The
+       same holds, less strongly, for every cell: the smallest switch pair reads a sigma of
+       1.24 % (20 samples) and 1.40 % (200 samples) of Ron mismatch, above the 1 % that its
+       systematic row holds.
+     - Lesser
+     - Signed figures are printed by the pair and cap array benches, and stretch rows with
+       samples = 20 and statistic = "sigma" at tt print the spread of every pair, mirror and cap
+       array cell. The datasheets state the sigma beside the systematic figure, with a hand
+       figure from the kit's mismatch parameters for the mirrors and the cap arrays. No limit
+       is set: a block that needs a pair or mirror to hold 1 % with random mismatch must size
+       it, and the block's own ron_mc row judges its switch.
+     - Rows pair_mismatch_sigma_*, mirror_ratio_sigma_* and cap_ratio_sigma_* (signoff run at
+       commit 6b682ac, and 200 samples with signoff sim at the same commit).
+       tests/test_sigma_hand.py computes the hand figures from the kit's model files and holds
+       them to the numbers in the datasheets.
+   * - T7
+     - The planted short-unit fault drew each B0 unit 50 nm short on each side and missed
+       cap_ratio_vga by 0.19 points (1.19 % against 1 %), so a small change of the wiring could
+       have let it pass unseen.
+     - Lesser
+     - The patch now draws each B0 unit one Vmim pitch (1.26 um) short on each side.
+     - Fault cap_array_short_bit0 fails cap_ratio_vga at 37.6 to 37.7 % over the six corners
+       (signoff run at commit df72dd5).
+   * - T8
+     - A random fault draw (seed 20261221, 12 faults over four cells, 10 caught, the 2
+       survivors harmless) shrank one B0 unit of cap_array_bank_min by 0.365 um on one side,
+       inside its Vmim array's enclosure. Magic extracted it as cap_cmim w=3.995u l=4u, so lvs
+       passed within its 1 % and the ratio row passed, while the drawn unit is 9.0 % small. The
+       kit's DRC did not flag the Vmim cuts 5 nm outside the MIM. Only the centroid check
+       caught it, and only because one unit of the net moved.
+     - Serious
+     - make mim-check compares every drawn MIM rectangle with the w and l of the schematic's
+       cap_cmim, exactly on the grid, and requires every Vmim inside MIM, on every built cell.
+       Two 'tool:' rows in signoff/pending record what lvs and the kit's DRC did with the
+       shrunk units.
+     - The fault cap_array_units_shrunk shrinks both B0 units of cap_array_bank_min on
+       point-mirrored sides, so that the centroid check, lvs and DRC pass, and make mim-check
+       catches it. tests/test_mim_check.py holds the check to cases one grid step off in each
+       direction, turned units, extra and missing units and bad inputs.

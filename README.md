@@ -42,8 +42,9 @@ A new user sees `SIGNOFF OPEN` as the last line of both sign-off runs. OPEN mean
 failure is listed in `signoff/pending`, one row each with its reason. The primitives stay open on
 two rows whose reason starts with 'tool:', because signoff refuses a bench for a guard ring, whose
 extracted netlist holds no device. They also stay open on two planted faults of the switch pair
-that their rows do not catch, which are listed as misses with the figures that they read. The
-block stays open on every row of its specification,
+that their rows do not catch, which are listed as misses with the figures that they read. Two
+more 'tool:' rows record that lvs and the kit's DRC pass a MIM drawn smaller than its cap_cmim,
+which `make mim-check` catches instead. The block stays open on every row of its specification,
 because it is not built yet. CI (`.ci/run`) installs the system packages and then calls
 `make test` as written here.
 
