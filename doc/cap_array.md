@@ -156,19 +156,61 @@ and reads the 1 % from the kit's model. The extracted wiring adds capacitance th
 about 3 % of the smallest unit, so the simulated sigma can read slightly below the hand figure.
 
 The table below gives, for each cell, the systematic signed error and the sigma of 20 samples
-from the sign-off run `signoff run signoff/primitives.toml --only spec` at commit 6b682ac, the
-sigma of 200 samples from `signoff sim signoff/primitives.toml cap_ratio --samples 200` at the
-same commit, and the hand figure. A sigma from 20 samples is itself uncertain by about 16 %, and
-one from 200 samples by about 5 %.
+from the sign-off run `signoff run signoff/primitives.toml` at commit df72dd5, the sigma of 200
+samples from `signoff sim signoff/primitives.toml cap_ratio --samples 200` at the same commit, and
+the hand figure. A sigma from 20 samples is itself uncertain by about 16 %, and one from 200
+samples by about 5 %.
 
 | cell | unit (um) | systematic (%) | sigma, 20 (%) | sigma, 200 (%) | hand (%) |
 |---|---|---|---|---|---|
-| `binary_min` | 4 x 4 | 0.104 | 0.218 | 0.303 | 0.306 |
-| `binary_max` | 72.97 x 72.97 | 0.0029 | 0.0157 | 0.0148 | 0.0145 |
-| `bank_min` | 4 x 4 | 0.0026 | 0.105 | 0.119 | 0.125 |
-| `bank_max` | 72.97 x 72.97 | 0.0003 | 0.0097 | 0.0084 | 0.0091 |
-| `vga` | 16.88 x 16.88 | 0.0139 | 0.058 | 0.070 | 0.066 |
+| `binary_min` | 4 x 4 | 0.275 | 0.218 | 0.303 | 0.306 |
+| `binary_max` | 72.97 x 72.97 | 0.0040 | 0.0157 | 0.0148 | 0.0145 |
+| `bank_min` | 4 x 4 | -0.0095 | 0.105 | 0.119 | 0.125 |
+| `bank_max` | 72.97 x 72.97 | 0.0073 | 0.0097 | 0.0084 | 0.0091 |
+| `vga` | 16.88 x 16.88 | 0.029 | 0.058 | 0.070 | 0.066 |
 
-Random mismatch exceeds the systematic error in every cell, and the largest sigma, 0.31 % for the
-smallest binary array, is a third of the 1 % limit.
+Random mismatch exceeds the systematic error in every cell but the smallest binary array. There
+the two add to about 1.2 % at three sigma, and one of the 200 samples read 1.09 % against the
+1 % limit. The other cells stay under 0.3 % at three sigma.
 
+## 6. Results
+
+The ratio rows hold at all six corners of the specification in `signoff run
+signoff/primitives.toml` at commit df72dd5. The worst corner of each cell, read with `signoff sim
+signoff/primitives.toml cap_ratio` at the same commit, is listed below. The cap
+arrays are extracted with wire resistance (`parasitics = "rc"`), and each bottom net holds a
+resistor network in the extracted netlist.
+
+| cell | worst ratio error (%) | corner | C_0 or mean at tt (fF) |
+|---|---|---|---|
+| `binary_min` | 0.304 | ff_cold | 25.34 |
+| `binary_max` | 0.0059 | ff_cold | 8009 |
+| `bank_min` | 0.0105 | ff_cold | 50.82 |
+| `bank_max` | 0.0081 | ff_cold | 16020 |
+| `vga` | 0.032 | ff_cold | 432.7 |
+
+The series resistance of each cell's worst bottom net, from `make series-check` at the kit's
+high-end values (103 mohm a square, 20 ohm a cut) at commit df72dd5, is listed below with
+Magic's extraction of the same net at tt (`signoff extract` at commit f0defff, the effective
+resistance of the extracted network from the pin to the far unit). Magic reads 13 % under the
+count at its own typical values (4.51 ohm for B0 of `bank_max`), because the count takes each via
+group at its centre.
+
+| cell | worst net | squares | series-check (ohm) | Magic at tt (ohm) |
+|---|---|---|---|---|
+| `binary_min` | B1 | 7.7 | 4.55 | 2.33 |
+| `binary_max` | B1 | 25.4 | 2.66 | 1.90 |
+| `bank_min` | B1 | 7.7 | 4.55 | 2.31 |
+| `bank_max` | B0 | 50.5 | 5.34 | 3.92 |
+| `vga` | B1 | 6.9 | 1.15 | 0.81 |
+
+The bench was also run once at four crossings outside the specification's corners, with `signoff
+sim` on a scratch configuration of the same cells at commit df72dd5. Every ratio error stays
+under 1 %, as the table below gives.
+
+| crossing | binary_min | binary_max | bank_min | bank_max | vga |
+|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 0.275 | 0.0053 | 0.0095 | 0.0073 | 0.029 |
+| ff, 1.08 V, 85 C | 0.275 | 0.0053 | 0.0095 | 0.0073 | 0.029 |
+| ff, 1.2 V, 27 C, res and cap wcs | 0.251 | 0.0048 | 0.0087 | 0.0066 | 0.026 |
+| ss, 1.2 V, 27 C, res and cap bcs | 0.303 | 0.0059 | 0.0105 | 0.0081 | 0.032 |
