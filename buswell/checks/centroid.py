@@ -13,7 +13,7 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, read_options, run_files  # noqa: E402
 
 PROGRAM = "centroid-check"
 USAGE   = "usage: python -m buswell.checks.centroid [--expect N] GDS [GDS ...] [--expect N GDS ...]"
@@ -72,6 +72,18 @@ def _digits(points: list[tuple[Fraction, Fraction]]) -> int:
 
 
 # Connectivity -------------------------------------------------------------------------------------
+def metal_texts(kdb, tech, layout, top):
+    """(metal, text, origin) of every non-empty text on a metal's text layer of the top cell."""
+    for metal, _ in STACK:
+        layer_index = layout.find_layer(*tech.layer(metal, "text"))
+        if layer_index is None:
+            continue
+        for shape in top.shapes(layer_index).each():
+            if shape.is_text() and shape.text_string:
+                origin = shape.text.trans.disp
+                yield metal, shape.text_string, kdb.Point(origin.x, origin.y)
+
+
 class _Nets:
     def __init__(self, kdb, tech, layout, top):
         self.kdb = kdb
@@ -113,17 +125,10 @@ class _Nets:
 
         # net names from the texts
         self.labels: dict[int, set[str]] = {}
-        for metal, _ in STACK:
-            layer_index = layout.find_layer(*tech.layer(metal, "text"))
-            if layer_index is None:
-                continue
-            for shape in top.shapes(layer_index).each():
-                if not shape.is_text() or not shape.text_string:
-                    continue
-                origin = shape.text.trans.disp
-                net = extractor.probe_net(layers[metal], kdb.Point(origin.x, origin.y))
-                if net is not None:
-                    self.labels.setdefault(net.cluster_id, set()).add(shape.text_string)
+        for metal, text, point in metal_texts(kdb, tech, layout, top):
+            net = extractor.probe_net(layers[metal], point)
+            if net is not None:
+                self.labels.setdefault(net.cluster_id, set()).add(text)
 
     def name(self, net) -> str:
         labels = self.labels.get(net.cluster_id)
@@ -249,35 +254,15 @@ def check_cell(kdb, tech, layout, top, expect: int = 0) -> tuple[int, list[str]]
 
 
 # Command line -------------------------------------------------------------------------------------
-def _options(argv: list[str]) -> list[tuple[int, str]]:
-    """(expected groups or 0, GDS path) for each path."""
-    expect, paths, i = 0, [], 0
-    while i < len(argv):
-        arg = argv[i]
-        if arg == "--expect" or arg.startswith("--expect="):
-            if arg == "--expect":
-                if i + 1 == len(argv):
-                    raise CheckError(f"--expect needs a number; {USAGE}")
-                i += 1
-                value = argv[i]
-            else:
-                value = arg.partition("=")[2]
-            if not value.isdigit() or int(value) < 1:
-                raise CheckError(f"--expect takes a whole number of groups, at least 1, not {value!r}")
-            expect = int(value)
-        elif arg.startswith("-"):
-            raise CheckError(f"unknown option {arg}; {USAGE}")
-        else:
-            paths.append((expect, arg))
-        i += 1
-    if not paths:
-        raise CheckError(f"no GDS given; {USAGE}")
-    return paths
+def _expect(value: str) -> int:
+    if not value.isdigit() or int(value) < 1:
+        raise CheckError(f"--expect takes a whole number of groups, at least 1, not {value!r}")
+    return int(value)
 
 
 def run(argv: list[str]) -> int:
     try:
-        paths = _options(argv)
+        paths, _ = read_options(argv, "--expect", _expect, 0, "a number", USAGE)
     except CheckError as err:
         error(PROGRAM, str(err))
         return ERROR

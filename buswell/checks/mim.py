@@ -14,7 +14,7 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, read_options, run_files  # noqa: E402
 
 PROGRAM = "mim-check"
 USAGE   = "usage: python -m buswell.checks.mim [--views DIR] GDS [GDS ...]"
@@ -213,38 +213,19 @@ def check_cell(kdb, tech, layout, top, views: Path = Path(VIEWS)) -> tuple[int, 
 
 
 # Command line -------------------------------------------------------------------------------------
-def _options(argv: list[str]) -> tuple[Path, list[str]]:
-    views, paths, i = Path(VIEWS), [], 0
-    while i < len(argv):
-        arg = argv[i]
-        if arg == "--views" or arg.startswith("--views="):
-            if arg == "--views":
-                if i + 1 == len(argv):
-                    raise CheckError(f"--views needs a folder; {USAGE}")
-                i += 1
-                value = argv[i]
-            else:
-                value = arg.partition("=")[2]
-            if not value:
-                raise CheckError(f"--views needs a folder; {USAGE}")
-            views = Path(value)
-        elif arg.startswith("-"):
-            raise CheckError(f"unknown option {arg}; {USAGE}")
-        else:
-            paths.append(arg)
-        i += 1
-    if not paths:
-        raise CheckError(f"no GDS given; {USAGE}")
-    return views, paths
+def _views(value: str) -> Path:
+    if not value:
+        raise CheckError(f"--views needs a folder; {USAGE}")
+    return Path(value)
 
 
 def run(argv: list[str]) -> int:
     try:
-        views, paths = _options(argv)
+        paths, views = read_options(argv, "--views", _views, Path(VIEWS), "a folder", USAGE)
     except CheckError as err:
         error(PROGRAM, str(err))
         return ERROR
-    return run_files(PROGRAM, paths, partial(check_cell, views=views))
+    return run_files(PROGRAM, [path for _, path in paths], partial(check_cell, views=views))
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -54,6 +54,32 @@ def read_top(kdb, tech, path: Path):
     return layout, tops[0]
 
 
+# Command line -------------------------------------------------------------------------------------
+def read_options(argv: list[str], option: str, read, default, need: str, usage: str):
+    """GDS paths, each with the value of the option given last before it, and the value given
+    last of all. read turns the option's text into its value and raises CheckError."""
+    value, paths, i = default, [], 0
+    while i < len(argv):
+        arg = argv[i]
+        if arg == option or arg.startswith(option + "="):
+            if arg == option:
+                if i + 1 == len(argv):
+                    raise CheckError(f"{option} needs {need}; {usage}")
+                i += 1
+                text = argv[i]
+            else:
+                text = arg.partition("=")[2]
+            value = read(text)
+        elif arg.startswith("-"):
+            raise CheckError(f"unknown option {arg}; {usage}")
+        else:
+            paths.append((value, arg))
+        i += 1
+    if not paths:
+        raise CheckError(f"no GDS given; {usage}")
+    return paths, value
+
+
 # Running ------------------------------------------------------------------------------------------
 def run_files(program: str, paths: list[str], check) -> int:
     """check(kdb, tech, layout, top) returns (status, stdout lines). The worst status is returned."""

@@ -15,8 +15,8 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from buswell.checks.centroid import STACK  # noqa: E402
-from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+from buswell.checks.centroid import STACK, metal_texts  # noqa: E402
+from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, read_options, run_files  # noqa: E402
 
 PROGRAM    = "series-check"
 USAGE      = "usage: python -m buswell.checks.series [--max OHM] GDS [GDS ...]"
@@ -79,20 +79,12 @@ class _Nets:
         # texts of every metal, and the bottom-net texts of Metal5 apart
         self.labels: dict[int, set[str]] = {}
         self.bottom: list[tuple[str, object, object]] = []  # (text, origin, net or None)
-        for metal, _ in STACK:
-            layer_index = layout.find_layer(*tech.layer(metal, "text"))
-            if layer_index is None:
-                continue
-            for shape in top.shapes(layer_index).each():
-                if not shape.is_text() or not shape.text_string:
-                    continue
-                origin = shape.text.trans.disp
-                point = kdb.Point(origin.x, origin.y)
-                net = extractor.probe_net(self.layer[metal], point)
-                if net is not None:
-                    self.labels.setdefault(net.cluster_id, set()).add(shape.text_string)
-                if metal == PLATE and BOTTOM.fullmatch(shape.text_string):
-                    self.bottom.append((shape.text_string, point, net))
+        for metal, text, point in metal_texts(kdb, tech, layout, top):
+            net = extractor.probe_net(self.layer[metal], point)
+            if net is not None:
+                self.labels.setdefault(net.cluster_id, set()).add(text)
+            if metal == PLATE and BOTTOM.fullmatch(text):
+                self.bottom.append((text, point, net))
 
     def shapes(self, net, layer: str):
         return self.extractor.shapes_of_net(net, self.layer[layer], True).merged()
@@ -328,42 +320,24 @@ def _some(count: int, noun: str) -> str:
 
 
 # Command line -------------------------------------------------------------------------------------
-def _options(argv: list[str]) -> tuple[float, list[str]]:
-    limit, paths, i = LIMIT, [], 0
-    while i < len(argv):
-        arg = argv[i]
-        if arg == "--max" or arg.startswith("--max="):
-            if arg == "--max":
-                if i + 1 == len(argv):
-                    raise CheckError(f"--max needs a value in ohm; {USAGE}")
-                i += 1
-                value = argv[i]
-            else:
-                value = arg.partition("=")[2]
-            try:
-                limit = float(value)
-            except ValueError:
-                raise CheckError(f"--max takes a value in ohm, not {value!r}") from None
-            if not (math.isfinite(limit) and 0 < limit <= LIMIT):
-                raise CheckError(f"--max may only tighten the limit, to a value above 0 and at most "
-                                 f"{LIMIT:g} ohm, not {value}")
-        elif arg.startswith("-"):
-            raise CheckError(f"unknown option {arg}; {USAGE}")
-        else:
-            paths.append(arg)
-        i += 1
-    if not paths:
-        raise CheckError(f"no GDS given; {USAGE}")
-    return limit, paths
+def _limit(value: str) -> float:
+    try:
+        limit = float(value)
+    except ValueError:
+        raise CheckError(f"--max takes a value in ohm, not {value!r}") from None
+    if not (math.isfinite(limit) and 0 < limit <= LIMIT):
+        raise CheckError(f"--max may only tighten the limit, to a value above 0 and at most "
+                         f"{LIMIT:g} ohm, not {value}")
+    return limit
 
 
 def run(argv: list[str]) -> int:
     try:
-        limit, paths = _options(argv)
+        paths, limit = read_options(argv, "--max", _limit, LIMIT, "a value in ohm", USAGE)
     except CheckError as err:
         error(PROGRAM, str(err))
         return ERROR
-    return run_files(PROGRAM, paths, partial(check_cell, limit=limit))
+    return run_files(PROGRAM, [path for _, path in paths], partial(check_cell, limit=limit))
 
 
 def main(argv: list[str] | None = None) -> int:
