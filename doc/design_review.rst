@@ -282,8 +282,8 @@ signoff/pending.
        extracted with "rc", and Magic gives each bottom net a resistor network.
      - make series-check on every cap array cell (at most 10 ohm a net and at least two cuts a
        via) reads at most 5.342 ohm, for B0 of cap_array_bank_max. tests/test_series_check.py
-       counts that net by hand from the drawing rules and holds the check to hand-counted
-       cases. Magic's extraction of the same net at tt (signoff extract at commit f0defff, the
+       holds that net to its squares and cuts written out from the drawing rules, and the
+       check to written-out counts of drawn cases. Magic's extraction of the same net at tt (signoff extract at commit f0defff, the
        effective resistance from the pin to the far unit) reads 3.92 ohm, against 4.51 ohm for
        the same squares and cuts at the typical values (88 mohm a square, 9 ohm a cut). The
        ratio rows hold at every corner in signoff run

@@ -33,13 +33,13 @@ def verdict(out: list[str]) -> str:
     return out[-1].split(": ", 2)[2]
 
 
-# Counted by hand ----------------------------------------------------------------------------------
+# Counts written out ------------------------------------------------------------------------------
 # The kit's high-end values: 103 mohm a square of Metal3 and Metal4, 20 ohm a cut of Via3 and Via4.
 SHEET = 0.103
 CUT   = 20.0
 
 
-def test_two_plates_read_as_counted_by_hand(cases):
+def test_two_plates_read_as_their_written_out_count(cases):
     # Via4 4x4, strap 30 x 2 um, Via3 4x4, spine 40 x 4 um, Via3 4x4, strap 30 x 2 um, Via4 4x4
     squares = 30 / 2 + 40 / 4 + 30 / 2
     cuts = 4 * CUT / 16
@@ -211,7 +211,7 @@ def test_every_built_array_passes(built_arrays):
     assert sum(1 for line in out if ": passes, " in line) == len(built_arrays)
 
 
-def test_bank_max_b0_reads_as_counted_by_hand(built_arrays):
+def test_bank_max_b0_reads_as_its_written_out_count(built_arrays):
     # Units of 72.97 um on a pitch of 72.97 + 2 MIM.c + Mn.f = 74.77 um. Eight lanes of 9.12 um,
     # 8.88 um wide after Mn.e, and B0 takes the first at -31.92 um from a unit's centre, in x on
     # Metal4 and in y on the Metal3 spine under row 2. B0 joins the top left unit (row 3) and the
