@@ -65,9 +65,9 @@ netlist, a missing cell, an ngspice error, an unparsed figure or a Ron that is n
 `signoff run signoff/primitives.toml` runs every deck of Table 1 at each corner of
 `signoff/primitives.limits.toml`. The decks hold no models, temperature, supply or cell netlists
 of their own. For each run, signoff supplies the corner's models and temperature, the supply as
-the parameter `vdd`, and the cells as extracted from their layouts. The switch pairs and mirrors
-are extracted with wire resistance (`rc`) and the cap arrays with capacitance alone (`c`), as
-`signoff/primitives.toml` sets. Every run has its own folder, and an ngspice error fails the run.
+the parameter `vdd`, and the cells as extracted from their layouts. Every cell is extracted with
+wire resistance (`rc`), as `signoff/primitives.toml` sets. Every run has its own folder, and an
+ngspice error fails the run.
 
 The signed figures serve the rows with `samples`, whose statistic is the sigma over mismatch
 samples, because the spread of a magnitude is not the spread of the quantity. For such a row,
