@@ -125,7 +125,8 @@ The testbench `benches/cap_array/ratio.sp` drives TOP with an AC source of 1 V a
 each bottom net at 0 V through its own source. The capacitance of net k is C_k = Im(I_k) / (2 pi f
 V). VSS and the substrate also sit at 0 V, so only the capacitance between TOP and Bk carries I_k.
 At 1 MHz the cap_cmim model, a capacitor behind 55 mOhm, gives an omega R C of about 3e-6 for the
-largest unit, so Im(I) / (omega V) is C to within (omega R C)^2.
+largest unit. The extracted wiring adds at most a few ohm to a net (section 6), which keeps omega R
+C under 1e-3 for the largest net of two units, so Im(I) / (omega V) is C to within (omega R C)^2.
 
 The figures are listed below, one of each for every cell (`binary_min`, `binary_max`, `bank_min`,
 `bank_max` and `vga`).
