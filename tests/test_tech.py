@@ -101,3 +101,19 @@ def test_a_missing_extraction_table_fails(tmp_path):
 
     with pytest.raises(TechError, match="extraction table"):
         read_resistances(replace(load(), root=tmp_path), ("Metal3",), ())
+
+
+def test_a_garbled_resistance_fails(tmp_path):
+    from buswell.tech import CIF, EXTRACT, read_resistances
+
+    # Lines whose value is not a number, such as the kit's own "resist blocktypes None", are
+    # passed over, so a garbled metal3 value leaves Metal3 with none.
+    tech = load()
+    for name in (CIF, EXTRACT):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        text = (tech.root / name).read_text()
+        if name == EXTRACT:
+            text = text.replace("resist (allm3)/metal3           103", "resist (allm3)/metal3           1o3")
+        (tmp_path / name).write_text(text)
+    with pytest.raises(TechError, match="Metal3"):
+        read_resistances(replace(tech, root=tmp_path), ("Metal3",), ("Via4",))
