@@ -32,8 +32,8 @@ PATTERNS = {
 # (the kit's least MIM on two grid steps), 0.74 % at 3 um and 0.44 % at 4 um with dummies, and
 # 1.9 % at 4 um, 0.80 % at 6.99 um and 0.46 % at 10 um without them, on single 0.29 um routes.
 # The lanes drawn now read 0.37 % at 4 um with dummies and 0.09 % at 10 um without (signoff sim
-# on scratch cells at tt, commit df72dd5). Each side
-# below keeps the worst net under half of the bench's 1 % limit.
+# on scratch cells at tt, commit df72dd5). Each side below keeps the worst net under half of the
+# bench's 1 % limit.
 LEAST_SIDE      = 4.0   # um, with dummies
 LEAST_SIDE_BARE = 10.0  # um, without dummies
 
