@@ -8,8 +8,9 @@ Design review
 The design of the npath_mixer block and its primitives was read in one design review (R1 to R15),
 a later review of the LO chain, the LO route and the current budget (U1 to U4), a second
 review of the block's benches (S1, S2), a reading of the drawn switch pairs and their
-extracted netlists at tt (T1 to T4), and a reading of the extracted cap arrays with a random
-fault draw against the built cells (T5 to T8). Each finding has one row in the table below. A fix that
+extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with a random
+fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
+offer against the cells that sign-off builds (T9). Each finding has one row in the table below. A fix that
 is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -233,8 +234,8 @@ signoff/pending.
        fingers / 2 inner drain strips and COM lies at both ends of the array. Dummies stand at
        both ends and between any two pairs of one switch, so every finger has a gate on both
        sides.
-     - Rows pair_cout_mismatch_min, _typ and _max (at most 5 % at every corner). signoff run
-       signoff/primitives.toml at commit d2c0cc7 reads at most 0.27, 0.09 and 0.05 %. The hand
+     - Rows pair_cout_mismatch_min, _typ and _max of the specification (at most 5 % at every
+       corner). signoff run signoff/primitives.toml at commit d2c0cc7 reads at most 0.27, 0.09 and 0.05 %. The hand
        figure of both outputs from the kit's junction and overlap values
        (tests/test_cap_pair.py) and the stand-in cells of that test. The fault
        switch_pair_dummies_removed is caught by make centroid-check (its device group is gone)
@@ -250,7 +251,8 @@ signoff/pending.
        gate bar and one side of the ring once on a strap of the same width. The end dummies'
        ties and the inner dummies' heads are placed so that the pair turned by 180 degrees
        keeps them.
-     - Rows pair_cgo_mismatch_min, _typ and _max (at most 5 % at every corner), at most 0.06 %
+     - Rows pair_cgo_mismatch_min, _typ and _max of the specification (at most 5 % at every
+       corner), at most 0.06 %
        in the same run. The cross couplings C(G2,OUT1) and C(G1,OUT2) are printed by the
        cap_pair bench.
    * - T4
@@ -329,3 +331,16 @@ signoff/pending.
        point-mirrored sides, so that the centroid check, lvs and DRC pass, and make mim-check
        catches it. tests/test_mim_check.py holds the check to cases one grid step off in each
        direction, turned units, extra and missing units and bad inputs.
+   * - T9
+     - cap_array(shared=False), which drew each unit on a plate of its own, and
+       cap_array(dummies=False), which drew no dummy ring, were offered, and no cell built
+       either mode, so sign-off never saw them. The block's baseband banks are drawn on shared
+       bottom plates, and the dummy ring adds MIM strips 2.24 um wide round a bank
+       (cap_array_bank_max is 308.24 um a side with them).
+     - Lesser
+     - Both modes are removed. Plates are always shared and the dummies always drawn, and
+       either field, if given, raises ParamError naming it. The GDS and views of every built
+       cell are unchanged.
+     - tests/test_params.py (each field, True or False, raises ParamError naming it). The
+       committed views are held to a rebuild by signoff's rebuilt check, and the cap array
+       rows by signoff run signoff/primitives.toml (CI).

@@ -18,8 +18,8 @@ import deckrun
 from deckrun import DeckError, run
 
 from buswell.params import ParamError, bounds
-from buswell.primitives.cap_array import (LEAST_SIDE, LEAST_SIDE_BARE, PATTERNS, CapArray, cap_array,
-                                          square_side, unit_capacitance)
+from buswell.primitives.cap_array import (LEAST_SIDE, PATTERNS, CapArray, cap_array, square_side,
+                                          unit_capacitance)
 from buswell.tech import load
 from buswell import catalog
 from buswell.catalog import VGA_UNIT_F
@@ -170,8 +170,6 @@ def test_just_past_each_bound(change, match):
 
 @pytest.mark.parametrize("params,fixed,match", [
     (CapArray(unit_w=4.005), {"unit_w": 4.01}, "two steps"),
-    (CapArray(mode="bank", dummies=False, unit_w=LEAST_SIDE_BARE - 0.01, unit_l=LEAST_SIDE_BARE),
-     {"unit_w": LEAST_SIDE_BARE}, "LEAST_SIDE_BARE"),
     # eight lanes of 0.70 um (two cuts) and Mn.e need 0.94 um each across a unit
     (CapArray(mode="bank", units=16, unit_w=7.50, unit_l=7.52), {"unit_w": 7.52}, "two cuts"),
     (CapArray(mode="bank", units=16, unit_w=7.52, unit_l=7.50), {"unit_l": 7.52}, "two cuts"),

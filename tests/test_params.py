@@ -47,12 +47,18 @@ def test_types_and_choices():
     # The pair always draws its own ring.
     with pytest.raises(TypeError, match="ring"):
         SwitchPair(ring=False)
-    with pytest.raises(ParamError, match="True or False"):
-        CapArray(shared=1)
     with pytest.raises(ParamError, match="one of"):
         GuardRing(kind="nwell")
     with pytest.raises(ParamError, match="number"):
         GuardRing(width="1")
+
+
+# Shared plates and dummies are the array's only modes, so either field is refused by name
+@pytest.mark.parametrize("field", ["shared", "dummies"])
+@pytest.mark.parametrize("value", [False, True])
+def test_removed_cap_array_modes_are_refused_by_name(field, value):
+    with pytest.raises(ParamError, match=rf"^CapArray\.{field} = {value}: the field was removed"):
+        CapArray(mode="bank", **{field: value})
 
 
 def test_off_grid_values_raise_and_write_nothing(tmp_path):

@@ -27,15 +27,20 @@ PATTERNS = {
 
 # The smallest unit is set by the wiring that the TOP sheet cannot even out, which matters more
 # as the unit shrinks. The Metal4/Metal3 routes that join a net's plates add tens of aF to that
-# net alone, and without dummies an edge unit has no Metal5 Mn.f beyond its plate as an inner unit
-# has. The worst bit of 4 bits, from the bench on Magic's extraction at tt, read 3.3 % at 1.15 um
-# (the kit's least MIM on two grid steps), 0.74 % at 3 um and 0.44 % at 4 um with dummies, and
-# 1.9 % at 4 um, 0.80 % at 6.99 um and 0.46 % at 10 um without them, on single 0.29 um routes.
-# The lanes drawn now read 0.37 % at 4 um with dummies and 0.09 % at 10 um without (signoff sim
-# on scratch cells at tt, commit df72dd5). Each side below keeps the worst net under half of the
-# bench's 1 % limit.
-LEAST_SIDE      = 4.0   # um, with dummies
-LEAST_SIDE_BARE = 10.0  # um, without dummies
+# net alone. The worst bit of 4 bits, from the bench on Magic's extraction at tt, read 3.3 % at
+# 1.15 um (the kit's least MIM on two grid steps), 0.74 % at 3 um and 0.44 % at 4 um, on single
+# 0.29 um routes. The lanes drawn now read 0.37 % at 4 um (signoff sim on scratch cells at tt,
+# commit df72dd5). This side keeps the worst net under half of the bench's 1 % limit.
+LEAST_SIDE = 4.0  # um
+
+# The dummy ring is always drawn, because without it an edge unit has no Metal5 Mn.f beyond its
+# plate as an inner unit has. On single 0.29 um routes at tt, 4 bits of 4 um units then read
+# 1.9 % against 0.44 % with the ring. Plates are always shared, as the block's baseband banks
+# need. Either field, if given, is refused by name.
+REMOVED = {
+    "shared":  "neighbouring units of one net always share a bottom plate",
+    "dummies": "the dummy ring and the grid dummies are always drawn",
+}
 
 
 # Unit size ----------------------------------------------------------------------------------------
@@ -76,19 +81,23 @@ class CapArray:
     # At most 16, so that 16 of the largest units (85,200 um2 of MIM) stay under half of MIM.gR's
     # recommended 174,800 um2 a chip, which is the share the block may use.
     units:   int   = bounded(12, 4, 16, even=True, about="bank mode: number of units")
-    shared:  bool  = True  # one plate for neighbours of a net
-    dummies: bool  = True  # dummy ring and grid dummies
+
+    def __new__(cls, *args, **kwargs):
+        for key in sorted(REMOVED.keys() & kwargs.keys()):
+            raise ParamError(f"CapArray.{key} = {kwargs[key]!r}: the field was removed, because "
+                             f"{REMOVED[key]}")
+        return super().__new__(cls)
 
     def __post_init__(self):
         check(self)
 
 
 # Grid ---------------------------------------------------------------------------------------------
-def _grid_cells(params: CapArray) -> tuple[list[list[str | None]], int]:
-    """Rows from the bottom up, each cell a net name ("B0" ..), "D" for a dummy or None for an
-    empty cell, and the number of bottom nets."""
+def _grid_cells(params: CapArray) -> tuple[list[list[str]], int]:
+    """Rows from the bottom up, each cell a net name ("B0" ..) or "D" for a dummy, and the number
+    of bottom nets."""
     if params.mode == "binary":
-        rows = [[("D" if params.dummies else None) if symbol == "D" else f"B{symbol}" for symbol in row]
+        rows = [["D" if symbol == "D" else f"B{symbol}" for symbol in row]
                 for row in reversed(PATTERNS[params.bits])]
         return rows, params.bits
 
@@ -101,8 +110,8 @@ def _grid_cells(params: CapArray) -> tuple[list[list[str | None]], int]:
     return list(reversed(rows)), count // 2
 
 
-def _is_unit(cell: str | None) -> bool:
-    return cell not in (None, "D")
+def _is_unit(cell: str) -> bool:
+    return cell != "D"
 
 
 # Array --------------------------------------------------------------------------------------------
@@ -139,9 +148,6 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
         raise ParamError(f"CapArray: a unit of {c_unit * 1e12:.4f} pF is over the kit's cmim_maxC")
 
     rows, n_nets = _grid_cells(params)
-    if not params.dummies and min(width, length) < LEAST_SIDE_BARE - 1e-9:
-        raise ParamError(f"CapArray: without dummies a unit needs at least {LEAST_SIDE_BARE} um a side "
-                         f"(LEAST_SIDE_BARE), not {width} x {length} um")
 
     # Units on two plates keep two MIM.c enclosures and the wide-metal space Mn.f apart, because
     # the plates of large units are wider than Mn_f_w. Units on one plate need only MIM.b.
@@ -153,7 +159,7 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
     n_rows, n_cols = len(rows), len(rows[0])
 
     def same_plate(a, b):
-        return params.shared and _is_unit(a) and a == b
+        return _is_unit(a) and a == b
 
     # A gap is narrowed to one plate's only where every row (column) has one plate across it, so
     # that the columns keep one pitch in every row and the centroids stay exact.
@@ -254,10 +260,7 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
                                  layer=top_layer, datatype=top_datatype):
         gds.add(polygon)
 
-    dummies = []  # Box of each dummy MIM
-    vss_pin = None
-    if params.dummies:
-        dummies, vss_pin = _dummies(draw, rows, mim_box, extent)
+    dummies, vss_pin = _dummies(draw, rows, mim_box, extent)
 
     # Routes ---------------------------------------------------------------------------------------
     # nets on more than one plate
@@ -283,8 +286,7 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
     net_names = [f"B{k}" for k in range(n_nets)]
     pins = [Pin("TOP", "TopMetal1", mim_box(*contact["B0"]))]
     pins += [Pin(n, "Metal5", mim_box(*contact[n]).grow(mim_enclosure)) for n in net_names]
-    if vss_pin is not None:
-        pins.append(Pin("VSS", "Metal5", vss_pin, "GROUND"))
+    pins.append(Pin("VSS", "Metal5", vss_pin, "GROUND"))
 
     devices = []
     for n in net_names:
@@ -298,13 +300,10 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
     per_net = {n: sum(1 for u in units if u[0] == n) for n in net_names}
     if params.mode == "binary":
         about = (f"{params.bits}-bit binary {MODEL} array, unit {width:g} x {length:g} um "
-                 f"({c_unit * 1e15:.1f} fF), common centroid, "
-                 f"{'shared' if params.shared else 'separate'} bottom plates"
-                 f"{', dummies to VSS' if params.dummies else ''}")
+                 f"({c_unit * 1e15:.1f} fF), common centroid, shared bottom plates, dummies to VSS")
     else:
         about = (f"bank of {params.units} {MODEL} units of {width:g} x {length:g} um "
-                 f"({c_unit * 1e15:.1f} fF), a unit and its point mirror a bottom net"
-                 f"{', dummies to VSS' if params.dummies else ''}")
+                 f"({c_unit * 1e15:.1f} fF), a unit and its point mirror a bottom net, dummies to VSS")
 
     # MIMs as finish() places them
     (x0, y0), _ = gds.bounding_box()
@@ -315,7 +314,7 @@ def cap_array(params: CapArray, tech: Tech | None = None, name: str | None = Non
 
     extra = {"units": tuple((net, moved(box)) for net, _, _, box in units),
              "dummies": tuple(moved(box) for box in dummies), "per_net": per_net, "c_unit_f": c_unit,
-             "pattern": tuple(tuple(cell or "." for cell in row) for row in reversed(rows))}
+             "pattern": tuple(tuple(row) for row in reversed(rows))}
     return Cell(name, about, tech, gds, pins=tuple(pins), devices=tuple(devices), extra=extra).finish()
 
 
@@ -497,8 +496,8 @@ def _dummies(draw: Drawer, rows, mim_box, extent: Box):
                 inward = 1 if side < 2 else -1
                 c2, r2 = col + dc, row + dr
                 if 0 <= c2 < n_cols and 0 <= r2 < n_rows:
-                    if rows[r2][c2] in (None, "D"):
-                        raise ValueError("CapArray: a grid dummy next to another dummy or a hole")
+                    if rows[r2][c2] == "D":
+                        raise ValueError("CapArray: a grid dummy next to another dummy")
                     tm[side] = mim[side] + inward * inset
                     region[side] = mim[side] + inward * max(vmim_enclosure, inset + topvia_tm1_enclosure)
                 else:

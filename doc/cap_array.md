@@ -42,7 +42,8 @@ centroid.
 
 ### 1.4 Shared bottom plates
 
-With `shared` set, neighbouring units of one net sit on one Metal5 plate. Units on separate plates
+Neighbouring units of one net sit on one Metal5 plate, as the block's baseband banks need. Units
+on separate plates
 are two MIM.c enclosures and one Mn.f apart (1.8 um), and units on one plate are MIM.b apart
 (0.6 um). A gap is narrowed only where every row (or column) shares it, so that the columns keep
 one pitch in every row and the centroids stay exact. In a bank the two units of a net meet only
@@ -78,11 +79,12 @@ listed below.
 
 ### 1.6 Dummies
 
-With `dummies` set, a ring of narrow dummy MIM strips surrounds the array, and a full dummy unit
-fills each grid cell that no bit uses (the two corners of the 3-bit pattern). Every dummy plate is
-tied to VSS. The ring's Metal5 begins Mn.f past the TOP sheet, so an edge unit sees a plate beyond
-its edge as an inner unit does. The strips are kept narrow so that a large array stays under the
-kit's recommended total MIM area (MIM.gR).
+A ring of narrow dummy MIM strips surrounds the array, and a full dummy unit fills each grid cell
+that no bit uses (the two corners of the 3-bit pattern). Every dummy plate is tied to VSS. The
+ring's Metal5 begins Mn.f past the TOP sheet, so an edge unit sees a plate beyond its edge as an
+inner unit does. Without the ring, 4 bits of 4 um units read 1.9 % of ratio error against 0.44 %
+with it (single 0.29 um routes, Magic's extraction at tt). The strips are kept narrow so that a
+large array stays under the kit's recommended total MIM area (MIM.gR).
 
 ## 2. Parameters
 
@@ -96,14 +98,15 @@ anything is drawn.
 | unit_l | 16.88 | 4.0 | 72.97 | um | length of a unit's MIM, on two grid steps |
 | bits | 3 | 2 | 4 | | number of bits in binary mode |
 | units | 12 | 4 | 16 | | number of units in bank mode, even |
-| shared | True | | | | neighbours of one net share a bottom plate |
-| dummies | True | | | | dummy ring and grid dummies, plates on VSS |
 
 The default unit is the VGA's 0.43 pF unit (`square_side(0.43e-12)`). The upper bound on a side
 keeps a unit within the kit's cmim_maxC of 8 pF and under MIM.g, and 16 of the largest units use
-under half of MIM.gR. Without dummies a unit must be at least 10 um on each side
-(`LEAST_SIDE_BARE`), because an edge unit then lacks the Metal5 beyond its plate. The lower bound
-of 4 um (`LEAST_SIDE`) and this 10 um keep the worst ratio error under half of the 1 % limit.
+under half of MIM.gR. The lower bound of 4 um (`LEAST_SIDE`) keeps the worst ratio error under
+half of the 1 % limit.
+
+Plates are always shared and the dummies always drawn. The fields `shared` and `dummies`, which
+once offered separate plates and no dummies, were removed because no cell of the block builds
+either mode. Either field, if given, raises `ParamError` naming it.
 
 The capacitance of a unit is area x cmim_caspec plus perimeter x cmim_cpspec, as in the cap_cmim
 model (`unit_capacitance`).
@@ -117,7 +120,7 @@ is the first (PLUS) terminal of every cap_cmim.
 |---|---|---|
 | TOP | TopMetal1 | common top plate, over the B0 unit nearest the centre |
 | B0 .. Bn-1 | Metal5 | bottom plate of each net, at its unit nearest the centre |
-| VSS | Metal5 | dummy plates, on the ring's bottom side (only with dummies) |
+| VSS | Metal5 | dummy plates, on the ring's bottom side |
 
 ## 4. Testbench
 
