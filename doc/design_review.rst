@@ -10,8 +10,8 @@ a later review of the LO chain, the LO route and the current budget (U1 to U4), 
 review of the block's benches (S1, S2), a reading of the drawn switch pairs and their
 extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with a random
 fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
-offer against the cells that sign-off builds (T9). Each finding has one row in the table below. A fix that
-is written but not yet built is named with the pending row that keeps it open in
+offer against the cells that sign-off builds (T9). Each finding has one row in the table below.
+A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
 .. list-table:: Findings, fixes and coverage
@@ -235,8 +235,8 @@ signoff/pending.
        both ends and between any two pairs of one switch, so every finger has a gate on both
        sides.
      - Rows pair_cout_mismatch_min, _typ and _max of the specification (at most 5 % at every
-       corner). signoff run signoff/primitives.toml at commit d2c0cc7 reads at most 0.27, 0.09 and 0.05 %. The hand
-       figure of both outputs from the kit's junction and overlap values
+       corner). signoff run signoff/primitives.toml at commit d2c0cc7 reads at most 0.27, 0.09
+       and 0.05 %. The hand figure of both outputs from the kit's junction and overlap values
        (tests/test_cap_pair.py) and the stand-in cells of that test. The fault
        switch_pair_dummies_removed is caught by make centroid-check (its device group is gone)
        but not by the capacitance row, because the dummies stand beside COM strips. That miss
@@ -252,9 +252,8 @@ signoff/pending.
        ties and the inner dummies' heads are placed so that the pair turned by 180 degrees
        keeps them.
      - Rows pair_cgo_mismatch_min, _typ and _max of the specification (at most 5 % at every
-       corner), at most 0.06 %
-       in the same run. The cross couplings C(G2,OUT1) and C(G1,OUT2) are printed by the
-       cap_pair bench.
+       corner), at most 0.06 % in the same run. The cross couplings C(G2,OUT1) and C(G1,OUT2)
+       are printed by the cap_pair bench.
    * - T4
      - The 0.27 um Metal2 risers (about 29 squares, 3.1 to 5.3 ohm each) and one column of cuts
        a strip added 7 % to Ron at the typical size (31.07 ohm bare, 33.20 extracted) and 14 %

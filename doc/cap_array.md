@@ -43,11 +43,10 @@ centroid.
 ### 1.4 Shared bottom plates
 
 Neighbouring units of one net sit on one Metal5 plate, as the block's baseband banks need. Units
-on separate plates
-are two MIM.c enclosures and one Mn.f apart (1.8 um), and units on one plate are MIM.b apart
-(0.6 um). A gap is narrowed only where every row (or column) shares it, so that the columns keep
-one pitch in every row and the centroids stay exact. In a bank the two units of a net meet only
-at the centre, so sharing seldom applies there.
+on separate plates are two MIM.c enclosures and one Mn.f apart (1.8 um), and units on one plate
+are MIM.b apart (0.6 um). A gap is narrowed only where every row (or column) shares it, so that
+the columns keep one pitch in every row and the centroids stay exact. In a bank the two units of
+a net meet only at the centre, so sharing seldom applies there.
 
 ### 1.5 Bottom-plate wiring
 
@@ -82,9 +81,9 @@ listed below.
 A ring of narrow dummy MIM strips surrounds the array, and a full dummy unit fills each grid cell
 that no bit uses (the two corners of the 3-bit pattern). Every dummy plate is tied to VSS. The
 ring's Metal5 begins Mn.f past the TOP sheet, so an edge unit sees a plate beyond its edge as an
-inner unit does. Without the ring, 4 bits of 4 um units read 1.9 % of ratio error against 0.44 %
-with it (single 0.29 um routes, Magic's extraction at tt). The strips are kept narrow so that a
-large array stays under the kit's recommended total MIM area (MIM.gR).
+inner unit does. Without the ring an edge unit would lack that plate, and its capacitance would
+differ from an inner unit's. The strips are kept narrow so that a large array stays under the
+kit's recommended total MIM area (MIM.gR).
 
 ## 2. Parameters
 
