@@ -12,7 +12,8 @@ CONFIGS := signoff/primitives.toml signoff/npath_mixer.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views update-views ring-check centroid-check mim-check series-check signoff pytest test pending clean
+.PHONY: all venv views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
+.PHONY: pending clean
 
 all: signoff
 
@@ -37,11 +38,12 @@ include mk/ring-check.mk
 include mk/centroid-check.mk
 include mk/mim-check.mk
 include mk/series-check.mk
+include mk/route-check.mk
 
-ring-check centroid-check mim-check series-check: $(STAMP)
+ring-check centroid-check mim-check series-check route-check: $(STAMP)
 
 # Sign-off -----------------------------------------------------------------------------------------
-signoff: views ring-check centroid-check mim-check series-check
+signoff: views ring-check centroid-check mim-check series-check route-check
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 pending:
@@ -58,6 +60,7 @@ test: $(STAMP)
 	@$(STAGE) centroid-check $(MAKE) -s centroid-check
 	@$(STAGE) mim-check $(MAKE) -s mim-check
 	@$(STAGE) series-check $(MAKE) -s series-check
+	@$(STAGE) route-check $(MAKE) -s route-check
 	@$(STAGE) pytest $(MAKE) -s pytest
 	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
 	@$(STAGE) signoff-npath_mixer signoff run signoff/npath_mixer.toml

@@ -8,7 +8,8 @@ import sys
 from dataclasses import fields
 
 from .params import bounds
-from .primitives import CapArray, GuardRing, Mirror, SwitchPair, cap_array, guard_ring, mirror, switch_pair
+from .primitives import (CapArray, GuardRing, LoRoute, Mirror, SwitchPair, cap_array, guard_ring, lo_route,
+                         mirror, switch_pair)
 from .primitives.cap_array import square_side
 
 # The VGA's least capacitor, the unit of its 1:2:4 set ("A 0.8V, 152 uW, 433 MHz Mixer-First
@@ -50,6 +51,10 @@ def cells() -> dict:
             catalog[f"cap_array_{mode}_{tag}"] = (cap_array, at_bound(CapArray, end, mode=mode))
     side = square_side(VGA_UNIT_F)
     catalog["cap_array_vga"] = (cap_array, CapArray(mode="binary", bits=3, unit_w=side, unit_l=side))
+
+    # LO routes, a short straight pair and a long shielded hairpin
+    catalog["lo_route_min"] = (lo_route, at_bound(LoRoute, 0, shield=False))
+    catalog["lo_route_max"] = (lo_route, at_bound(LoRoute, 1, shield=True))
     return catalog
 
 

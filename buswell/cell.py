@@ -31,6 +31,11 @@ class Pin:
     layer: str  # one of METALS
     box:   Box
     use:   str = "SIGNAL"  # SIGNAL, POWER or GROUND
+    more:  tuple[Box, ...] = ()  # further shapes of the pin, without a label
+
+    @property
+    def boxes(self) -> tuple[Box, ...]:
+        return (self.box,) + self.more
 
 
 @dataclass(frozen=True)
@@ -68,12 +73,14 @@ class Cell:
         for pin in self.pins:
             if pin.layer not in METALS:
                 raise ValueError(f"pin {pin.name} of {self.name} is on {pin.layer}, not on a metal")
-            box = Box(tech.snap(pin.box.x0 + dx), tech.snap(pin.box.y0 + dy),
-                      tech.snap(pin.box.x1 + dx), tech.snap(pin.box.y1 + dy))
-            moved.append(Pin(pin.name, pin.layer, box, pin.use))
+            boxes = [Box(tech.snap(b.x0 + dx), tech.snap(b.y0 + dy), tech.snap(b.x1 + dx), tech.snap(b.y1 + dy))
+                     for b in pin.boxes]
+            box = boxes[0]
+            moved.append(Pin(pin.name, pin.layer, box, pin.use, tuple(boxes[1:])))
 
             number, datatype = tech.layer(pin.layer, "pin")
-            self.gds.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=number, datatype=datatype))
+            for b in boxes:
+                self.gds.add(gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1), layer=number, datatype=datatype))
             number, texttype = tech.layer(pin.layer, "text")
             self.gds.add(gdstk.Label(pin.name, (tech.snap(box.cx), tech.snap(box.cy)), layer=number,
                                      texttype=texttype))
@@ -117,7 +124,9 @@ class Cell:
                 f"    USE {pin.use} ;",
                 "    PORT",
                 f"      LAYER {pin.layer} ;",
-                f"        RECT {pin.box.x0:.3f} {pin.box.y0:.3f} {pin.box.x1:.3f} {pin.box.y1:.3f} ;",
+            ]
+            lines += [f"        RECT {b.x0:.3f} {b.y0:.3f} {b.x1:.3f} {b.y1:.3f} ;" for b in pin.boxes]
+            lines += [
                 "    END",
                 f"  END {pin.name}",
             ]

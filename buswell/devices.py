@@ -152,6 +152,39 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
     return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
 
 
+# Metal lines and via arrays ----------------------------------------------------------------------
+def metal_space(tech: Tech, width: float) -> float:
+    """Least space beside a Metal2 to Metal5 line of this width over a long parallel run."""
+    if width >= tech.rule("Mn_f_w"):
+        return tech.rule("Mn_f")
+    if width > tech.rule("Mn_e_w"):
+        return tech.rule("Mn_e")
+    return tech.rule("Mn_b")
+
+
+def via_least_side(tech: Tech) -> float:
+    """Width of a line that holds two Via2 to Via4 cuts side by side."""
+    return 2 * tech.rule("Vn_a") + tech.rule("Vn_b") + 2 * tech.rule("Vn_c1")
+
+
+def via_array(draw: Drawer, layer: str, overlap: Box) -> int:
+    """Fills the overlap of two metals with cuts, each enclosed by Vn.c1 on every side. Arrays of
+    more than Vn_b1_nr cuts each way keep the wider space Vn.b1."""
+    tech = draw.tech
+    size, region = tech.rule("Vn_a"), overlap.grow(-tech.rule("Vn_c1"))
+    least_wide = int(tech.rule("Vn_b1_nr"))
+    for space in (tech.rule("Vn_b"), tech.rule("Vn_b1")):
+        xs = fit_row(region.w, size, space, tech.grid)
+        ys = fit_row(region.h, size, space, tech.grid)
+        if min(len(xs), len(ys)) <= least_wide:
+            break
+    count = len(xs) * len(ys)
+    if count < 2:
+        raise ValueError(f"{layer} over {overlap} holds {count} cut; two are needed")
+    draw.cuts(layer, [(region.x0 + x, region.y0 + y) for x in xs for y in ys], size)
+    return count
+
+
 # Guard ring ---------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class RingShape:

@@ -4,7 +4,8 @@
 # ==================================================================================================
 from .cap_array import CapArray, cap_array
 from .guard_ring import GuardRing, guard_ring
+from .lo_route import LoRoute, lo_route
 from .mirror import Mirror, mirror
 from .switch_pair import SwitchPair, switch_pair
 
-__all__ = ["CapArray", "cap_array", "GuardRing", "guard_ring", "Mirror", "mirror", "SwitchPair", "switch_pair"]
+__all__ = ["CapArray", "cap_array", "GuardRing", "guard_ring", "LoRoute", "lo_route", "Mirror", "mirror", "SwitchPair", "switch_pair"]

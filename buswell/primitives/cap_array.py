@@ -11,7 +11,7 @@ from typing import Literal
 import gdstk
 
 from ..cell import Cell, Device, Pin
-from ..devices import mim_unit
+from ..devices import metal_space, mim_unit, via_array, via_least_side
 from ..geometry import Box, Drawer, even_width, fit_row
 from ..params import ParamError, bounded, check
 from ..tech import Tech, TechError, load
@@ -338,15 +338,6 @@ class Lanes:
     width:   float             # um
 
 
-def _metal_space(tech: Tech, width: float) -> float:
-    """Least space beside a Metal3 or Metal4 line of this width along the whole of a unit."""
-    if width >= tech.rule("Mn_f_w"):
-        return tech.rule("Mn_f")
-    if width > tech.rule("Mn_e_w"):
-        return tech.rule("Mn_e")
-    return tech.rule("Mn_b")
-
-
 def _lanes(tech: Tech, count: int, span: float) -> Lanes:
     """count lanes side by side across a unit's span, centred on the unit, each as wide as its
     share of the span and the metal space allow."""
@@ -357,36 +348,13 @@ def _lanes(tech: Tech, count: int, span: float) -> Lanes:
 
     # widest line whose own space still fits the pitch
     widths = [round(pitch - space, 6) for space in (tech.rule("Mn_b"), tech.rule("Mn_e"), tech.rule("Mn_f"))]
-    fitting = [w for w in widths if w + _metal_space(tech, w) <= pitch + 1e-9]
+    fitting = [w for w in widths if w + metal_space(tech, w) <= pitch + 1e-9]
     width = even_width(max(fitting, default=0.0), grid)
-    least = _via_least_side(tech)
+    least = via_least_side(tech)
     if width < least - 1e-9:
         raise ParamError(f"CapArray: {count} route lanes across a {span:g} um unit are {width:g} um wide, "
                          f"under the {least:g} um that two cuts need; take a larger unit or fewer nets")
     return Lanes({k: round((2 * k - (count - 1)) * steps // 2 * grid, 6) for k in range(count)}, width)
-
-
-def _via_least_side(tech: Tech) -> float:
-    """Width of a line that holds two Via3 or Via4 cuts side by side."""
-    return 2 * tech.rule("Vn_a") + tech.rule("Vn_b") + 2 * tech.rule("Vn_c1")
-
-
-def _via_array(draw: Drawer, layer: str, overlap: Box) -> int:
-    """Fills the overlap of two metals with cuts, each enclosed by Vn.c1 on every side. Arrays of
-    more than Vn_b1_nr cuts each way keep the wider space Vn.b1."""
-    tech = draw.tech
-    size, region = tech.rule("Vn_a"), overlap.grow(-tech.rule("Vn_c1"))
-    least_wide = int(tech.rule("Vn_b1_nr"))
-    for space in (tech.rule("Vn_b"), tech.rule("Vn_b1")):
-        xs = fit_row(region.w, size, space, tech.grid)
-        ys = fit_row(region.h, size, space, tech.grid)
-        if min(len(xs), len(ys)) <= least_wide:
-            break
-    count = len(xs) * len(ys)
-    if count < 2:
-        raise ValueError(f"{layer} over {overlap} holds {count} cut; two are needed")
-    draw.cuts(layer, [(region.x0 + x, region.y0 + y) for x in xs for y in ys], size)
-    return count
 
 
 def _route(draw: Drawer, lanes: list[tuple[Box, float]], width: float, spine: tuple[float, float]) -> None:
@@ -402,9 +370,9 @@ def _route(draw: Drawer, lanes: list[tuple[Box, float]], width: float, spine: tu
             y0, y1 = min(y0, spine_y0), max(y1, spine_y1)
         draw.rect("Metal4", Box(x - width / 2, y0, x + width / 2, y1))
         for unit in units:
-            _via_array(draw, "Via4", Box(x - width / 2, unit.y0, x + width / 2, unit.y1))
+            via_array(draw, "Via4", Box(x - width / 2, unit.y0, x + width / 2, unit.y1))
         if len(xs) > 1:
-            _via_array(draw, "Via3", Box(x - width / 2, spine_y0, x + width / 2, spine_y1))
+            via_array(draw, "Via3", Box(x - width / 2, spine_y0, x + width / 2, spine_y1))
     if len(xs) > 1:
         draw.rect("Metal3", Box(xs[0] - width / 2, spine_y0, xs[-1] + width / 2, spine_y1))
 
