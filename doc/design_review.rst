@@ -96,10 +96,10 @@ signoff/pending.
      - Serious
      - signoff/primitives.toml is kind cells with row = false. Each primitive at its smallest
        and largest parameters is a cell with a LEF and a bench with binding rows.
-     - signoff run signoff/primitives.toml (every CI run) for switch_pair, guard_ring, mirror and
-       cap_array. The rings' bench is refused by signoff, so two 'tool:' rows stand in
-       signoff/pending and tests/test_guard_ring_reach.py stands in. lo_route and lo_buffer:
-       pending rows plan:primitive:lo_route_min to plan:primitive:lo_buffer_max.
+     - signoff run signoff/primitives.toml (every CI run) for switch_pair, guard_ring, mirror,
+       cap_array and lo_route. The rings' bench is refused by signoff, so two 'tool:' rows stand
+       in signoff/pending and tests/test_guard_ring_reach.py stands in. lo_buffer: pending rows
+       plan:primitive:lo_buffer_min and plan:primitive:lo_buffer_max.
    * - R9
      - 51 transient and 32 DC runs, about 165 us of 433 MHz transient, would take 119 to 159
        minutes a CI run on two cores.
@@ -160,8 +160,10 @@ signoff/pending.
      - Serious
      - The equal-length routes carry LOP and LON before the buffers, the output stages sit beside
        the switch pair, and sizes.toml holds the 350 fF budget.
-     - Not yet covered. Pending rows plan:npath_mixer:sizes, plan:primitive:lo_route_min and
-       npath_mixer:spec:idd.
+     - The routes' own capacitance: the lo_cap bench prints C(LO) and C(LOB) of lo_route_min
+       and lo_route_max at every corner (39.5 fF a lane on the 400 um shielded Metal4 hairpin at
+       tt, signoff run signoff/primitives.toml). The budget and the block: not yet covered,
+       pending rows plan:npath_mixer:sizes and npath_mixer:spec:idd.
    * - U1
      - A 40 % duty row on the LO chain cannot be met with the supply row. The probe reads 39 %
        at ss_hot before extraction, and widening the chain to 40.9 % costs 230 uA.
@@ -183,7 +185,12 @@ signoff/pending.
      - Serious
      - A drawn-length check of the project's own (make route-check) reads each lane from the GDS
        and carries the fault. The 5 % row stays as the invariant.
-     - Not yet covered. Pending rows plan:primitive:lo_route_min and
+     - make route-check (every CI run) reads LO and LOB from the GDS of both routes and
+       requires one width and lengths within one grid step. The fault
+       lo_route_crossover_dropped in signoff/primitives.toml must make it print 386.500 against
+       404.500 um for lo_route_max, while the balance row reads 3.8 % on that fault's
+       extraction at tt (a run of signoff's pex on the patched cell outside CI). The check's own
+       cases: tests/test_route_check.py. The block's LO nets: pending row
        plan:invariant:lo_balance.
    * - U4
      - A 200 uA row on the LO chain leaves nothing for the block's gate stubs. 10 fF of stub a

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 PROGRAMS = {"ring": "ring-check", "centroid": "centroid-check", "mim": "mim-check",
-            "series": "series-check"}
+            "series": "series-check", "route": "route-check"}
 
 
 def run(check: str, *args, env=None, cwd=ROOT) -> tuple[int, list[str], str]:

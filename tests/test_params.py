@@ -6,11 +6,11 @@ import pytest
 
 from buswell.devices import contact_pitch
 from buswell.params import ParamError, bounds
-from buswell.primitives import CapArray, GuardRing, Mirror, SwitchPair, guard_ring, switch_pair
+from buswell.primitives import CapArray, GuardRing, LoRoute, Mirror, SwitchPair, guard_ring, lo_route, switch_pair
 from buswell.tech import load
 
 STEP    = 0.005  # one grid step of the kit
-CLASSES = [SwitchPair, GuardRing, Mirror, CapArray]
+CLASSES = [SwitchPair, GuardRing, Mirror, CapArray, LoRoute]
 
 
 def test_step_is_the_kits_grid():
@@ -66,7 +66,42 @@ def test_off_grid_values_raise_and_write_nothing(tmp_path):
         switch_pair(SwitchPair(finger_w=5.002)).write(tmp_path, tmp_path)
     with pytest.raises(ParamError, match="grid"):
         guard_ring(GuardRing(inner_w=5.001)).write(tmp_path, tmp_path)
+    with pytest.raises(ParamError, match="grid"):
+        lo_route(LoRoute(width=0.502)).write(tmp_path, tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+# LO route -----------------------------------------------------------------------------------------
+# A lane is centred on the grid half a pitch off the route's centre, so each size is a whole
+# number of two grid steps. One step more is refused, two steps more draw.
+@pytest.mark.parametrize("field, value", [("length", 100.005), ("width", 0.505), ("spacing", 0.505)])
+def test_lo_route_sizes_of_an_odd_number_of_steps_raise_and_write_nothing(tmp_path, field, value):
+    with pytest.raises(ParamError, match=rf"^LoRoute\.{field} = .*two grid steps"):
+        lo_route(LoRoute(**{field: value})).write(tmp_path, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+    lo_route(LoRoute(**{field: round(value + STEP, 6)}))
+
+
+def test_lo_route_spacing_follows_the_lane_width():
+    tech = load()
+    wide = round(tech.rule("Mn_e_w") + 2 * STEP, 6)
+    with pytest.raises(ParamError, match="spacing"):
+        lo_route(LoRoute(width=wide, spacing=0.22))
+    lo_route(LoRoute(width=wide, spacing=tech.rule("Mn_e")))
+    # a lane at Mn_e_w itself keeps the narrow space
+    lo_route(LoRoute(width=0.38, spacing=tech.rule("Mn_b")))
+
+
+def test_lo_route_bends_and_length():
+    with pytest.raises(ParamError, match="even"):
+        LoRoute(bends=1)
+    # the legs must be at least as long as the rung, five lane pitches (22.5 um at 4.5 um)
+    shortest = 3 * 5 * 4.5 + 4.5
+    lo_route(LoRoute(length=shortest, width=2.0, spacing=2.5, bends=2))
+    with pytest.raises(ParamError, match="too short for a hairpin"):
+        lo_route(LoRoute(length=shortest - 2 * STEP, width=2.0, spacing=2.5, bends=2))
+    with pytest.raises(ParamError, match="True or False"):
+        LoRoute(shield=1)
 
 
 # Bounds against the kit ---------------------------------------------------------------------------

@@ -1,11 +1,12 @@
 # Layout checks
 
-buswell has four layout checks of its own, which run on the built GDS ahead of sign-off. The ring
+buswell has five layout checks of its own, which run on the built GDS ahead of sign-off. The ring
 check requires every MOS gate to lie inside a closed guard ring of its kind. The centroid check
 requires the matched device groups of every switch pair, mirror and capacitor array to share one
 centroid. The MIM check requires the drawn MIM rectangles to equal the schematic's cap_cmim
 instances in size, exactly. The series check holds the resistance of the wiring of every
-capacitor bottom net under a limit. All four are written in KLayout Python (`klayout.db`) and take
+capacitor bottom net under a limit. The route check requires the LO and LOB lanes of every LO
+route to be drawn to one width and one length. All five are written in KLayout Python (`klayout.db`) and take
 their layers and rules from the kit under `$PDK_ROOT`. Each GDS must hold exactly one top cell,
 which is read flat on the kit's layers, and every line a check prints names that cell.
 
@@ -186,19 +187,46 @@ Note that a route is counted from the centre of each via group, so the metal und
 group is counted as well. This adds, at each via group, half the group's length along the route
 divided by the route's width.
 
-## 5. Running the checks
+## 5. Route check
 
-`make ring-check`, `make centroid-check`, `make mim-check` and `make series-check` read the GDS
-that `make views` writes into `build/gds` (`GDS_DIR` selects another folder). The ring check and
-the MIM check read every cell, the centroid check the cells with groups, and the series check
-every capacitor array (`cap_array_*.gds`). `make mim-check` compares each cell with the committed
-schematics of `views/` (`VIEWS_DIR` selects another folder). All four run ahead of `signoff run`
-in `make` and in `make test`. The checks can also be started directly.
+The two lanes of an LO route must load the oscillator equally, and at a bend the outer lane is
+longer than the inner one by about twice the lane pitch. A hairpin swaps its lanes between its two
+bends to even this out. A route that lost its crossover would still pass the capacitance balance
+row, because two bends of one sense on a 300 um route differ by 0.5 % at the smallest pitch and 4 %
+at 3 um, under the row's 5 %. The route check therefore measures each lane as drawn.
+
+A lane is the net under the text LO or LOB on a metal's text layer. Exactly one of each must lie
+on a metal shape. From that shape the net is followed through the cuts of the metal stack, Metal1
+to TopMetal2, and the lane is the union of its shapes on every metal, seen from above. The
+crossover's piece on the metal above lies in the lane's own track, so the union is one path.
+
+The union must be one polygon without holes, in the shape of a Manhattan path of one width w with
+flush ends. The length L and the width follow from its area A and perimeter P, because
+A = w L and P = 2 L + 2 w, so L = (P + sqrt(P^2 - 16 A)) / 4, the longer of the two. The values are
+exact in the GDS's database units, and a union whose P^2 - 16 A is not the square of a whole number,
+or whose L and w do not give back A, is no such path and stops the check. Note that a branch as wide
+as the lane reads as more length, as it is in metal.
+
+A route passes when both lanes have one width and their lengths differ by at most one grid step
+of the kit (5 nm). The planted fault lo_route_crossover_dropped draws the hairpin of lo_route_max
+with each lane kept on its side, so that LO reads 386.500 um and LOB 404.500 um, and the check
+fails.
+
+## 6. Running the checks
+
+`make ring-check`, `make centroid-check`, `make mim-check`, `make series-check` and
+`make route-check` read the GDS that `make views` writes into `build/gds` (`GDS_DIR` selects
+another folder). The ring check and the MIM check read every cell, the centroid check the cells
+with groups, the series check every capacitor array (`cap_array_*.gds`) and the route check every
+LO route (`lo_route_*.gds`). `make mim-check` compares each cell with the committed schematics of
+`views/` (`VIEWS_DIR` selects another folder). All five run ahead of `signoff run` in `make` and
+in `make test`. The checks can also be started directly.
 
     python -m buswell.checks.ring GDS [GDS ...]
     python -m buswell.checks.centroid [--expect N] GDS [GDS ...] [--expect N GDS ...]
     python -m buswell.checks.mim [--views DIR] GDS [GDS ...]
     python -m buswell.checks.series [--max OHM] GDS [GDS ...]
+    python -m buswell.checks.route GDS [GDS ...]
 
 An `--expect N` applies to every GDS after it, up to the next `--expect`, and fails a cell with
 fewer than N groups. `make centroid-check` gives each cell the count from the catalog. This is two
@@ -206,7 +234,7 @@ for a switch pair (its two switches) and for a mirror (A and B), and one for eac
 B1 and so on) of a capacitor array. A cell that has lost a whole group therefore fails even when
 the groups left still coincide.
 
-## 6. Output
+## 7. Output
 
 The verdict lines below are printed on stdout, one file after the other.
 
@@ -228,6 +256,9 @@ The verdict lines below are printed on stdout, one file after the other.
 | series   | `series-check: <cell>: <net> on <p> plates: <r> ohm, <s> squares, <g> via groups, least <c> cuts`                             | for each bottom net, in number order                       |
 | series   | `series-check: <cell>: passes, <k> bottom nets, worst <net> at <r> ohm (limit <m> ohm), every via group of 2 or more cuts`    | last, when the cell passes                                 |
 | series   | `series-check: <cell>: fails, worst <net> at <r> ohm (limit <m> ohm); over the limit: <nets>; a via group of one cut: <nets>` | last, when the cell fails                                  |
+| route    | `route-check: <cell>: LO <a> um and LOB <b> um, <w> um wide, equal within one grid step`                                     | when the cell passes                                       |
+| route    | `route-check: <cell>: LO <a> um and LOB <b> um differ by <d> um, more than one grid step of <g> um`                           | when the lengths differ                                    |
+| route    | `route-check: <cell>: LO is <wa> um wide and LOB <wb> um`                                                                     | when the widths differ                                     |
 
 The ring check orders its failing gates by the centre (x, y) of their bounding boxes and prints
 coordinates in um with three decimals. The centroid check prints its pass lines (coincide, no two
@@ -238,12 +269,13 @@ need (7.2975). In a size line the drawn units follow in (x, y) order and the cap
 schematic's order, and either list is left out when its count is 0. The series check prints ohms
 with three decimals and squares with one. A net on one plate is printed as `on one plate`, and a
 net with no via group ends after its ohms. The worst net is the first in number order among nets
-equal to a micro-ohm, and each list of the fail line is printed only when it holds a net.
+equal to a micro-ohm, and each list of the fail line is printed only when it holds a net. The
+route check prints lengths and widths in um with three decimals.
 
 An error is printed on stderr as `<check>-check: error: <message>` (`mim-check: error: ...`), and
 the file it concerns gets no verdict line.
 
-## 7. Exit status
+## 8. Exit status
 
 Every check exits with one of the statuses in the following table. With several files the worst
 status is returned (2 over 1 over 0).
@@ -261,3 +293,5 @@ no source/drain or more than two and on a MIM not wholly over one Metal5 net. Th
 on a missing schematic or one without exactly one `.subckt` of the cell, and on a cap_cmim line
 whose w or l cannot be read or has an unknown unit suffix. The series check stops on a resistance
 missing from the kit's Magic technology file and on a layout that it cannot count (section 4.3).
+The route check stops on a cell without exactly one LO and one LOB text, on a text that lies on no
+metal, and on a lane that is not one path of one width (section 5).
