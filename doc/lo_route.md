@@ -94,8 +94,17 @@ gives them from `signoff run signoff/primitives.toml` at commit 897bb0f.
 | C per um of a lane   | 0.272        | 0.099        | fF/um |
 
 On the straight pair the two lanes are mirror images, and most of each lane's capacitance is the
-coupling to the other lane at 0.21 um. On the hairpin the shield takes the coupling, and the
-remaining 0.35 % comes from the crossover, where LO runs one lane pitch on Metal5.
+coupling to the other lane at 0.21 um. On the hairpin the shield takes most of the coupling. Its
+lanes differ in their drawing only at the crossover, where LO runs one lane pitch and two via
+joints on Metal5, so the 0.35 % left is taken to come from there.
+
+The deck was also run once outside CI at the four crossings of the corners (ss at 1.08 V and
+-40 C, ff at 1.08 V and 85 C, ff with res and cap wcs, ss with res and cap bcs), on the same
+extraction with tests/deckrun.py's header changed to each corner's libraries, and it read the
+figures of the table at each. Note that the extraction has no corner of its own, so a metal
+capacitance that moves with the process is not seen. The balance is a ratio of two lanes drawn on
+the same layers over nearly all their length, so it moves little under such a shift, but the
+capacitance per um is a typical value.
 
 ## 7. Drawn-length check
 
