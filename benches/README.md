@@ -16,6 +16,7 @@ Table 1 lists the benches of the primitives and the cells that each one measures
 | `ron_wiring_min`, `ron_wiring_typ`, `ron_wiring_max` | `benches/switch_pair/ron_wiring.py` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max`, one each |
 | `mirror_ratio` | `benches/mirror/ratio.sp` | `mirror_n_abba_min`, `mirror_n_abba_max`, `mirror_n_cross_min`, `mirror_n_cross_max`, `mirror_p_abba_min`, `mirror_p_abba_max`, `mirror_p_cross_min`, `mirror_p_cross_max` |
 | `cap_ratio` | `benches/cap_array/ratio.sp` | `cap_array_binary_min`, `cap_array_binary_max`, `cap_array_bank_min`, `cap_array_bank_max`, `cap_array_vga` |
+| `lo_cap` | `benches/lo_route/lo_cap.sp` | `lo_route_min`, `lo_route_max` |
 | `reach_ptap_min`, `reach_ptap_max`, `reach_ntap_min`, `reach_ntap_max` | `benches/guard_ring/reach.py` | `guard_ring_ptap_min`, `guard_ring_ptap_max`, `guard_ring_ntap_min`, `guard_ring_ntap_max`, one each |
 
 Table 2 gives the figures. In a figure's name, SIZE stands for `min`, `typ` or `max`, and CELL for
@@ -45,6 +46,11 @@ header holds the full definition and the test conditions.
 | `cap_ratio` | `c_unit_CELL_ff` | fF | C_0 (binary and vga) or the mean capacitance of a net (bank) |
 | `cap_ratio` | `err_top_CELL_pct` | % | C_top / (2^(n-1) C_0) - 1, signed, the top bit of an n-bit array against its weight (binary and vga) |
 | `cap_ratio` | `err_b0_CELL_pct` | % | C_0 / mean - 1, signed (bank) |
+| `lo_cap` | `c_lo_SIZE_ff` | fF | capacitance of LO to every other node, with LOB and the shield at AC ground |
+| `lo_cap` | `c_lob_SIZE_ff` | fF | capacitance of LOB, measured in the same way |
+| `lo_cap` | `c_lo_lob_SIZE_ff` | fF | capacitance between LO and LOB |
+| `lo_cap` | `balance_SIZE_pct` | % | \|C(LO) - C(LOB)\| / ((C(LO) + C(LOB)) / 2) |
+| `lo_cap` | `c_per_um_SIZE_ff` | fF/um | (C(LO) + C(LOB)) / 2 per um of lane |
 | `reach_*` | `reach_um` | um | largest distance from a point inside the ring to the ring's tie diffusion |
 | `reach_*` | `lu_margin_um` | um | LU.b (ptap) or LU.a (ntap) minus `reach_um` |
 
@@ -52,6 +58,12 @@ The `cap_pair` bench holds both switches off, with every pin at 0 V DC, and read
 at the LO frequency. One node of each pair is driven at a time, and each other pin is held at AC
 ground by a source of its own. A capacitance read in the wrong sense comes out negative and fails
 the run, so that a mismatch never rests on a reversed current.
+
+The `lo_cap` bench drives one lane of a route at a time at the LO frequency and holds the other
+lane and the shield at AC ground, so C(LO) contains the coupling to LOB. Each route is placed
+twice, once for each driven lane, and a figure read in the wrong sense fails the run as in
+`cap_pair`. The lane lengths that `c_per_um_SIZE_ff` divides by are written in the deck, and
+`tests/test_lo_cap.py` holds them equal to the catalog's.
 
 The wiring benches give the share of each switch's on-resistance that comes from the layout's
 contacts, vias, strips, risers and buses. Sign-off simulates only extracted cells, so each bench
@@ -93,10 +105,39 @@ signoff refuses this bench, because a ring's extracted netlist holds no device. 
 stand in `signoff/pending`, and `tests/test_guard_ring_reach.py` runs the script on every built
 ring instead and requires `lu_margin_um` >= 0.
 
+The hand figure of the short LO route is computed by a script from the PDK's own values, for one
+straight lane beside its neighbour:
+
+    python3 benches/lo_route/wire_cap.py --metal 2 --width 0.3 --length 10 --spacing 0.21
+
+The area capacitance to the substrate is taken from the SG13G2 Process Specification (sections
+2.16 and 2.17). It gives Metal1's capacitance to the substrate and each metal's to the one below,
+and a higher metal sees these oxides and the empty metal levels in series. The specification
+gives no fringe or coupling figures, so these are read from the nominal variant of Magic's
+extraction table. The neighbour hides most of the inner edge's fringe, so the lane counts the
+outer edge and the two ends. The coupling over a run L at a space s is c_sw L / (s + offset), as
+Magic computes it, except that Magic rounds the offset to its 5 nm grid. Table 3 lists the lines
+printed on success.
+
+| line | unit | meaning |
+|---|---|---|
+| `area_af_per_um2` | aF/um2 | area capacitance to the substrate, from the specification |
+| `area_magic_af_per_um2` | aF/um2 | Magic's area capacitance, for reference |
+| `fringe_af_per_um` | aF/um | fringe of one edge to the substrate |
+| `sidewall_af`, `sidewall_offset_um` | aF, um | c_sw and offset of the coupling |
+| `c_area_ff`, `c_fringe_ff`, `c_couple_ff` | fF | the lane's area, outer fringe and coupling parts |
+| `c_lane_ff` | fF | their sum, the hand figure of `c_lo_SIZE_ff` |
+| `c_isolated_ff` | fF | the same wire alone, with the fringe of both edges |
+
+The script exits 1 on a missing or unreadable kit file, a missing row or value, a garbled number
+or a space within the sidewall offset, and 2 on a missing or malformed option.
+`tests/test_wire_cap.py` holds `c_lo_min_ff` and `c_lob_min_ff` of the extracted `lo_route_min`
+within 10 % of `c_lane_ff`.
+
 ## 3. Benches of the npath_mixer block
 
 The block's decks are written together with the block. The definitions of two of its benches
-are settled already and are given below. Table 3 lists their figures.
+are settled already and are given below. Table 4 lists their figures.
 
 | bench | figure | unit | rows of `signoff/npath_mixer.limits.toml` |
 |---|---|---|---|
@@ -134,7 +175,7 @@ must be a whole number of grid steps. The estimator reads that record:
 
     python benches/wake/estimate.py RECORD --t0 T0 --f-if F_IF --final A_FINAL [--step N]
 
-Table 4 describes the arguments.
+Table 5 describes the arguments.
 
 | argument | unit | meaning |
 |---|---|---|
@@ -150,7 +191,7 @@ early. The final value is taken from `tran` and not from the record's tail, beca
 envelope the tail is still rising. `wake_us` is the last window end after t0 at which the
 amplitude lies outside +-1 dB of A_FINAL, minus t0. It reads late by up to about one window.
 
-Table 5 lists the lines printed on success.
+Table 6 lists the lines printed on success.
 
 | line | unit | meaning |
 |---|---|---|
@@ -158,11 +199,11 @@ Table 5 lists the lines printed on success.
 | `last_rel_db` | dB | last window against A_FINAL, three decimals |
 | `wake_us` | us | wake time, four decimals |
 
-Table 6 gives the exit codes.
+Table 7 gives the exit codes.
 
 | exit | output | cause |
 |---|---|---|
-| 0 | the lines of Table 5 on stdout | the record decides the wake time |
+| 0 | the lines of Table 6 on stdout | the record decides the wake time |
 | 1 | `wake: FAIL: ` and the reason on stderr, no `wake_us` line | the record cannot decide the wake time (see the list below) |
 | 2 | the usage message on stderr | a missing or malformed option |
 
