@@ -152,7 +152,7 @@ def finger_array(draw: Drawer, n_fingers: int, width: float, length: float,
     return FingerArray(activ, tuple(fingers), tuple(strips), pitch, endcap)
 
 
-# Metal lines and via arrays ----------------------------------------------------------------------
+# Metal lines and via arrays -----------------------------------------------------------------------
 def metal_space(tech: Tech, width: float) -> float:
     """Least space beside a Metal2 to Metal5 line of this width over a long parallel run."""
     if width >= tech.rule("Mn_f_w"):

@@ -92,6 +92,13 @@ def test_lo_route_spacing_follows_the_lane_width():
     lo_route(LoRoute(width=0.38, spacing=tech.rule("Mn_b")))
 
 
+def test_lo_route_bounds_follow_the_kit():
+    tech = load()
+    width, spacing = bounds(LoRoute)["width"][0], bounds(LoRoute)["spacing"][0]
+    assert width == pytest.approx(tech.rule("Vn_a") + 2 * tech.rule("Vn_c1"))
+    assert spacing == pytest.approx(tech.rule("Mn_b"))
+
+
 def test_lo_route_bends_and_length():
     with pytest.raises(ParamError, match="even"):
         LoRoute(bends=1)

@@ -118,7 +118,7 @@ def test_every_built_route_passes_at_its_drawn_length(tmp_path, name):
 
 
 @pytest.mark.parametrize("metal", [2, 3, 4])
-@pytest.mark.parametrize("width, spacing", [(0.3, 0.21), (0.5, 0.24), (2.0, 2.5)])
+@pytest.mark.parametrize("width, spacing", [(0.29, 0.21), (0.5, 0.24), (2.0, 2.5)])
 def test_hairpins_between_the_ends_pass(tmp_path, metal, width, spacing):
     params = LoRoute(length=300.0, width=width, metal=metal, spacing=spacing, bends=2, shield=True)
     cell = lo_route(params, name=f"hairpin_{metal}")

@@ -23,11 +23,12 @@ RUNG_PITCHES = 5
 # Parameters ---------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class LoRoute:
-    length:  float = bounded(100.0, 10.0, 400.0, unit="um", about="drawn length of each lane along its centre")
-    # The narrowest lane that holds two crossover vias with their end enclosure on every side.
-    width:   float = bounded(0.5, 0.3, 2.0, unit="um", about="width of each lane and outer shield line")
-    metal:   int   = bounded(3, 2, 4, about="lanes on Metal2 to Metal4, the crossover on the metal above")
-    spacing: float = bounded(0.5, 0.21, 2.5, unit="um", about="space between neighbouring lanes and shields")
+    length:  float = bounded(100.0, 10.0, 400.0, unit="um", about="drawn length of each lane")
+    # The narrowest lane across which a crossover via keeps its end enclosure on both sides
+    # (Vn.a + 2 Vn.c1). The least spacing is Mn.b.
+    width:   float = bounded(0.5, 0.29, 2.0, unit="um", about="width of each lane and outer shield line")
+    metal:   int   = bounded(3, 2, 4, about="lanes on Metal2 to Metal4, the crossover one metal up")
+    spacing: float = bounded(0.5, 0.21, 2.5, unit="um", about="space between neighbouring lines")
     # Both bends of a hairpin turn the same way, so the lanes swap between them. An odd count
     # would need a crossover at a bend, which is not drawn.
     bends:   int   = bounded(0, 0, 2, even=True, about="0 for a straight pair, 2 for a hairpin")
