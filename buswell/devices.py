@@ -221,13 +221,14 @@ def draw_ring(draw: Drawer, kind: str, box: Box, width: float, sides: str = "all
     # contact lattice
     nx = int(round((outer_w - 2 * enclosure - cut) / pitch)) + 1
     ny = int(round((outer_h - 2 * enclosure - cut) / pitch)) + 1
+    band = bands.get(sides)
+    edge_rows = [j for j in range(ny) if j < rows or j >= ny - rows]
     centres = []
     for i in range(nx):
-        for j in range(ny):
-            if not (i < rows or j < rows or i >= nx - rows or j >= ny - rows):
-                continue
-            x, y = outer.x0 + enclosure + cut / 2 + i * pitch, outer.y0 + enclosure + cut / 2 + j * pitch
-            band = bands.get(sides)
+        x = outer.x0 + enclosure + cut / 2 + i * pitch
+        column = range(ny) if i < rows or i >= nx - rows else edge_rows
+        for j in column:
+            y = outer.y0 + enclosure + cut / 2 + j * pitch
             if sides == "all" or band.x0 < x < band.x1 and band.y0 < y < band.y1:
                 centres.append((x, y))
     draw.cuts("Cont", centres, cut)

@@ -56,6 +56,7 @@ class Drawer:
     def __init__(self, tech: Tech, cell: gdstk.Cell):
         self.tech = tech
         self.cell = cell
+        self.edges = {}  # cut size -> ({centre: lower edge}, {centre: upper edge})
 
     def rect(self, layer: str, box: Box, purpose: str = "drawing") -> Box:
         tech = self.tech
@@ -68,8 +69,36 @@ class Drawer:
         return snapped
 
     def cuts(self, layer: str, centres: list[tuple[float, float]], size: float) -> None:
+        """Square cuts of side `size`, the rectangles that rect() would draw one at a time. A cut
+        with an edge off the grid raises, because snapping would move or resize it."""
+        tech = self.tech
+        half = size / 2
+
+        # Each coordinate is snapped once for the drawer's life. Arrays and rings repeat their
+        # coordinates along rows and columns, and the strips of a finger array share their rows.
+        lows, highs = self.edges.setdefault(size, ({}, {}))
+        for value in {value for centre in centres for value in centre}.difference(lows):
+            low, high = tech.snap(value - half), tech.snap(value + half)
+            if high <= low or abs(low - (value - half)) > 1e-6 or abs(high - (value + half)) > 1e-6:
+                self._refuse(layer, centres, size)
+            lows[value], highs[value] = low, high
+
+        number, datatype = tech.layer(layer)
+        rectangle = gdstk.rectangle
+        self.cell.add(*[rectangle((lows[x], lows[y]), (highs[x], highs[y]), number, datatype)
+                        for x, y in centres])
+
+    def _refuse(self, layer: str, centres: list[tuple[float, float]], size: float) -> None:
+        """Raises for the first cut that is empty or off the grid."""
+        snap, half = self.tech.snap, size / 2
         for x, y in centres:
-            self.rect(layer, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+            box = Box(x - half, y - half, x + half, y + half)
+            snapped = Box(snap(box.x0), snap(box.y0), snap(box.x1), snap(box.y1))
+            if snapped.w <= 0 or snapped.h <= 0:
+                raise ValueError(f"empty {layer} rectangle {box}")
+            if max(abs(snapped.x0 - box.x0), abs(snapped.y0 - box.y0),
+                   abs(snapped.x1 - box.x1), abs(snapped.y1 - box.y1)) > 1e-6:
+                raise ValueError(f"{layer} cut {box} has an edge off the {self.tech.grid} um grid")
 
 
 def fit_row(length: float, size: float, space: float, grid: float, even: bool = False) -> list[float]:

@@ -9,7 +9,7 @@ import math
 import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
-from functools import lru_cache
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 KIT       = "ihp-sg13g2"
@@ -61,7 +61,9 @@ class Tech:
         """A length written with an SI prefix, in um."""
         return round(self.value(key) * 1e6, 9)
 
-    @property
+    # Read once, because every snap reads it. A cached_property writes the instance's own dict,
+    # which a frozen dataclass allows.
+    @cached_property
     def grid(self) -> float:
         return self.rule("grid")
 
