@@ -1,12 +1,21 @@
 # ==================================================================================================
 # test_draw_speed.py
-# Cut arrays drawn at once
+# Cut arrays drawn at once, and the drawing benchmark
 # ==================================================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from buswell.geometry import Box, Drawer
 from buswell.tech import load
+
+BENCH = Path(__file__).resolve().parents[1] / "tools" / "bench_draw.py"
+LINE  = re.compile(r"^(buswell|klayout) .* whole process +(\S+) s +drawing +(\S+) s +writing +(\S+) s$")
 
 
 def shapes(cell: gdstk.Cell) -> list:
@@ -76,3 +85,43 @@ def test_refused_cut_draws_nothing_and_raises_again():
     with pytest.raises(ValueError):
         draw.cuts("Cont", [(0.0025, 0.0)], 0.16)
     assert draw.cell.polygons == []
+
+
+# Benchmark ----------------------------------------------------------------------------------------
+def bench(tmp_path, *extra, env=None):
+    return subprocess.run([sys.executable, str(BENCH), "--count", "4", "--out", str(tmp_path), *extra],
+                          capture_output=True, text=True, env=env)
+
+
+def test_bench_prints_both_lines_with_positive_times(tmp_path):
+    run = bench(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert [LINE.match(line).group(1) for line in lines] == ["buswell", "klayout"]
+    for line in lines:
+        assert all(float(value) > 0 for value in LINE.match(line).groups()[1:])
+    assert (tmp_path / "switch_pairs.gds").is_file() and (tmp_path / "sg13_dev_nmos.gds").is_file()
+
+
+def test_bench_without_klayout_fails(tmp_path):
+    # every PATH entry that holds a klayout is dropped
+    path = [entry for entry in os.environ["PATH"].split(os.pathsep)
+            if entry and not (Path(entry) / "klayout").exists()]
+    run = bench(tmp_path, env=dict(os.environ, PATH=os.pathsep.join(path)))
+    assert run.returncode != 0
+    assert "klayout is not on PATH" in run.stderr
+    assert run.stdout == ""
+
+
+def test_bench_with_unknown_kit_fails(tmp_path):
+    run = bench(tmp_path, "--kit", "nokit")
+    assert run.returncode != 0
+    assert "nokit" in run.stderr
+    assert run.stdout == ""
+
+
+def test_drawing_side_refuses_unknown_kit(tmp_path):
+    run = bench(tmp_path, "--draw", "--kit", "nokit")
+    assert run.returncode != 0
+    assert "kit 'nokit'" in run.stderr
+    assert run.stdout == ""
