@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
-.PHONY: pending clean
+.PHONY: bench-draw pending clean
 
 all: signoff
 
@@ -39,8 +39,9 @@ include mk/centroid-check.mk
 include mk/mim-check.mk
 include mk/series-check.mk
 include mk/route-check.mk
+include mk/bench-draw.mk
 
-ring-check centroid-check mim-check series-check route-check: $(STAMP)
+ring-check centroid-check mim-check series-check route-check bench-draw: $(STAMP)
 
 # Sign-off -----------------------------------------------------------------------------------------
 signoff: views ring-check centroid-check mim-check series-check route-check
