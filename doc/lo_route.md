@@ -41,7 +41,7 @@ anything is drawn.
 | Parameter | Type    | Default | Min  | Max   | Unit | Description                                              |
 |-----------|---------|---------|------|-------|------|----------------------------------------------------------|
 | `length`  | real    | 100.0   | 10.0 | 400.0 | um   | drawn length of each lane along its centre               |
-| `width`   | real    | 0.5     | 0.3  | 2.0   | um   | width of each lane and of the outer shield lines         |
+| `width`   | real    | 0.5     | 0.29 | 2.0   | um   | width of each lane and of the outer shield lines         |
 | `metal`   | integer | 3       | 2    | 4     |      | metal of the lanes (Metal2 to Metal4), crossover above   |
 | `spacing` | real    | 0.5     | 0.21 | 2.5   | um   | space between neighbouring lanes and shield lines        |
 | `bends`   | integer | 0       | 0    | 2     |      | 0 for a straight pair, 2 for a hairpin (even counts only) |
@@ -71,7 +71,7 @@ straight pair and the largest is long enough to reach from the block's LO pins t
 
 | Cell           | `length` | `width` | `metal` | `spacing` | `bends` | `shield` | Size            |
 |----------------|----------|---------|---------|-----------|---------|----------|-----------------|
-| `lo_route_min` | 10 um    | 0.3 um  | 2       | 0.21 um   | 0       | no       | 10.0 x 0.81 um  |
+| `lo_route_min` | 10 um    | 0.29 um | 2       | 0.21 um   | 0       | no       | 10.0 x 0.79 um  |
 | `lo_route_max` | 400 um   | 2.0 um  | 4       | 2.5 um    | 2       | yes      | 194.25 x 38 um  |
 
 ## 6. Capacitance bench
@@ -116,15 +116,16 @@ patched cell, outside CI), under the row's 5 %.
 
 ## 8. Parameter sets outside the built cells
 
-Six more parameter sets were drawn at commit 897bb0f and run through signoff's drc, lvs, pex and
-lef on a configuration of their own, outside CI. All four checks passed on all six. The table
+Seven more parameter sets were drawn at commit a3ec1db and run through signoff's drc, lvs, pex and
+lef on a configuration of their own, outside CI. All four checks passed on all seven. The table
 below gives the balance of each, from the extracted capacitors summed on each lane at tt.
 
 | Shape    | `length` | `width` | `metal` | `spacing` | `shield` | Middle line | C(LO) fF | C(LOB) fF | Balance |
 |----------|----------|---------|---------|-----------|----------|-------------|----------|-----------|---------|
-| hairpin  | 100 um   | 0.3 um  | 2       | 0.21 um   | yes      | no          | 46.200   | 46.272    | 0.15 %  |
-| hairpin  | 100 um   | 0.3 um  | 2       | 0.21 um   | no       | no          | 27.027   | 26.919    | 0.40 %  |
-| hairpin  | 100 um   | 0.3 um  | 3       | 0.72 um   | yes      | yes         | 27.547   | 27.732    | 0.67 %  |
+| hairpin  | 100 um   | 0.29 um | 2       | 0.21 um   | yes      | no          | 46.179   | 46.248    | 0.15 %  |
+| hairpin  | 100 um   | 0.29 um | 2       | 0.21 um   | no       | no          | 27.018   | 26.910    | 0.40 %  |
+| hairpin  | 100 um   | 0.29 um | 3       | 0.72 um   | yes      | yes         | 27.531   | 27.717    | 0.67 %  |
 | hairpin  | 300 um   | 0.4 um  | 3       | 0.24 um   | yes      | no          | 115.044  | 115.094   | 0.04 %  |
-| straight | 10 um    | 0.3 um  | 2       | 0.21 um   | yes      | no          | 4.748    | 4.748     | 0.00 %  |
+| hairpin  | 400 um   | 2.0 um  | 4       | 2.5 um    | no       | no          | 31.345   | 31.216    | 0.41 %  |
+| straight | 10 um    | 0.29 um | 2       | 0.21 um   | yes      | no          | 4.743    | 4.743     | 0.00 %  |
 | straight | 400 um   | 2.0 um  | 4       | 2.5 um    | yes      | yes         | 38.325   | 38.325    | 0.00 %  |
