@@ -108,7 +108,7 @@ ring instead and requires `lu_margin_um` >= 0.
 The hand figure of the short LO route is computed by a script from the PDK's own values, for one
 straight lane beside its neighbour:
 
-    python3 benches/lo_route/wire_cap.py --metal 2 --width 0.3 --length 10 --spacing 0.21
+    python3 benches/lo_route/wire_cap.py --metal 2 --width 0.29 --length 10 --spacing 0.21
 
 The area capacitance to the substrate is taken from the SG13G2 Process Specification (sections
 2.16 and 2.17). It gives Metal1's capacitance to the substrate and each metal's to the one below,

@@ -83,18 +83,22 @@ cell is the balance |C(LO) - C(LOB)| / mean, at most 5 %.
 
 Magic extracts a route's capacitance at one typical style, and its resistance extraction gives a
 cell with no device no resistor. Every corner therefore reads the same figures. The table below
-gives them from `signoff run signoff/primitives.toml` at commit 897bb0f.
+gives them from `signoff run signoff/primitives.toml` at commit 098b94a.
 
 | Figure               | lo_route_min | lo_route_max | Unit  |
 |----------------------|--------------|--------------|-------|
-| C(LO)                | 2.717        | 39.497       | fF    |
-| C(LOB)               | 2.717        | 39.359       | fF    |
+| C(LO)                | 2.714        | 39.497       | fF    |
+| C(LOB)               | 2.714        | 39.359       | fF    |
 | C(LO, LOB)           | 2.277        | 1.320        | fF    |
 | balance              | 0.000        | 0.350        | %     |
-| C per um of a lane   | 0.272        | 0.099        | fF/um |
+| C per um of a lane   | 0.271        | 0.099        | fF/um |
 
 On the straight pair the two lanes are mirror images, and most of each lane's capacitance is the
-coupling to the other lane at 0.21 um. On the hairpin the shield takes most of the coupling. Its
+coupling to the other lane at 0.21 um. A hand figure of that pair from the kit's values
+(`benches/lo_route/wire_cap.py`) gives 2.738 fF: 0.055 fF of area to the substrate from the
+SG13G2 Process Specification (sections 2.16 and 2.17), 0.368 fF of fringe on the outer edge and
+the ends, and 2.315 fF of coupling, both from Magic's extraction table. The bench reads 0.9 %
+under it, and `tests/test_wire_cap.py` holds the two within 10 %. On the hairpin the shield takes most of the coupling. Its
 lanes differ in their drawing only at the crossover, where LO runs one lane pitch and two via
 joints on Metal5, so the 0.35 % left is taken to come from there.
 
