@@ -10,7 +10,8 @@ a later review of the LO chain, the LO route and the current budget (U1 to U4), 
 review of the block's benches (S1, S2), a reading of the drawn switch pairs and their
 extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with a random
 fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
-offer against the cells that sign-off builds (T9). Each finding has one row in the table below.
+offer against the cells that sign-off builds (T9), and a reading of the extracted LO routes at
+every corner (T10, T11). Each finding has one row in the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -350,3 +351,22 @@ signoff/pending.
      - tests/test_params.py (each field, True or False, raises ParamError naming it). The
        committed views are held to a rebuild by signoff's rebuilt check, and the cap array
        rows by signoff run signoff/primitives.toml (CI).
+   * - T10
+     - The routes' balance rows read the same figures at all six corners, because Magic
+       extracts wiring capacitance at one typical style and gives a cell with no device no
+       resistor. A metal capacitance that moves with the process is not seen by any route row.
+     - Lesser
+     - None in the project, because the extraction is signoff's. The balance is a ratio of two
+       lanes drawn on the same layers over nearly all their length, so a shift common to a
+       layer moves it little. The datasheet gives the capacitance per um as a typical value,
+       and each row's reason in signoff/primitives.toml says why every corner reads alike.
+     - signoff run signoff/primitives.toml (CI), whose notes give six equal values for each
+       route row. The lo_cap deck at the four crossings, outside CI (doc/lo_route.md,
+       section 6).
+   * - T11
+     - The route check reads a lane's length from its area and perimeter, so a branch as wide
+       as the lane counts as more lane length, and a pad of another width stops the check.
+     - Lesser
+     - Kept. A branch of the lane's width is lane metal of that length, which loads the
+       oscillator as lane does. The datasheet of the checks states it.
+     - tests/test_route_check.py (a 1 um pad on LO stops the check with an error).
