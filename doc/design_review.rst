@@ -369,4 +369,5 @@ signoff/pending.
      - Lesser
      - Kept. A branch of the lane's width is lane metal of that length, which loads the
        oscillator as lane does. The datasheet of the checks states it.
-     - tests/test_route_check.py (a 1 um pad on LO stops the check with an error).
+     - tests/test_route_check.py (a branch of the lane width reads as 1.85 um more of LO, and a
+       1 um pad on LO stops the check with an error).

@@ -90,6 +90,12 @@ def test_a_lane_is_followed_through_vias_to_the_metal_above(cases, grid):
         1, [differ_line("bridged_two_steps", LENGTH + 2 * grid, LENGTH, grid)], "")
 
 
+def test_a_branch_of_the_lane_width_counts_as_length(cases, grid):
+    # 2 um from the lane's centre line, of which the lane's own half width was already counted
+    assert checkrun.run("route", cases["branch"]) == (
+        1, [differ_line("branch", LENGTH + 2.0 - WIDTH / 2, LENGTH, grid)], "")
+
+
 # Inputs it cannot decide --------------------------------------------------------------------------
 @pytest.mark.parametrize("name, message", [
     ("no_lob_label", "0 LOB labels"),

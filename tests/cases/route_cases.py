@@ -79,6 +79,19 @@ def stub(folder: Path, name: str) -> Path:
     return write(folder, name, cell)
 
 
+def branch(folder: Path, name: str) -> Path:
+    """LO with a branch of its own width, 2 um long from the lane's centre line, halfway along."""
+    cell = gdstk.Cell(name)
+    draw = Drawer(load(), cell)
+    y = PITCH / 2
+    draw.rect("Metal2", Box(0, y - WIDTH / 2, LENGTH, y + WIDTH / 2))
+    draw.rect("Metal2", Box(LENGTH / 2, y, LENGTH / 2 + WIDTH, y + 2.0))
+    draw.rect("Metal2", Box(0, -y - WIDTH / 2, LENGTH, -y + WIDTH / 2))
+    label(cell, "LO", WIDTH / 2, y)
+    label(cell, "LOB", WIDTH / 2, -y)
+    return write(folder, name, cell)
+
+
 def floating_label(folder: Path, name: str) -> Path:
     """The LO label lies beside its lane, on no metal."""
     cell = gdstk.Cell(name)
@@ -106,6 +119,7 @@ def write_all(folder: Path) -> dict[str, Path]:
         "bridged":            bridged(folder, "bridged"),
         "bridged_two_steps":  bridged(folder, "bridged_two_steps", extra=2 * grid),
         "stub":               stub(folder, "stub"),
+        "branch":             branch(folder, "branch"),
         "floating_label":     floating_label(folder, "floating_label"),
         "garbled":            garbled(folder),
     }
