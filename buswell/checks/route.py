@@ -12,7 +12,7 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from buswell.checks.runner import ERROR, FAIL, OK, CheckError, error, guarded, run_files  # noqa: E402
+from buswell.checks.runner import FAIL, OK, CheckError, guarded, run_plain  # noqa: E402
 
 PROGRAM = "route-check"
 USAGE   = "usage: python -m buswell.checks.route GDS [GDS ...]"
@@ -124,14 +124,7 @@ def check_cell(kdb, tech, layout, top) -> tuple[int, list[str]]:
 
 # Command line -------------------------------------------------------------------------------------
 def run(argv: list[str]) -> int:
-    if not argv:
-        error(PROGRAM, f"no GDS given; {USAGE}")
-        return ERROR
-    options = [arg for arg in argv if arg.startswith("-")]
-    if options:
-        error(PROGRAM, f"unknown option {options[0]}; {USAGE}")
-        return ERROR
-    return run_files(PROGRAM, argv, check_cell)
+    return run_plain(PROGRAM, USAGE, argv, check_cell)
 
 
 def main(argv: list[str] | None = None) -> int:

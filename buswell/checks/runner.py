@@ -118,6 +118,18 @@ def run_files(program: str, paths: list[str], check) -> int:
     return worst
 
 
+def run_plain(program: str, usage: str, argv: list[str], check) -> int:
+    """GDS paths and no option, each file judged by check."""
+    if not argv:
+        error(program, f"no GDS given; {usage}")
+        return ERROR
+    options = [arg for arg in argv if arg.startswith("-")]
+    if options:
+        error(program, f"unknown option {options[0]}; {usage}")
+        return ERROR
+    return run_files(program, argv, check)
+
+
 def guarded(program: str, run, argv: list[str]) -> int:
     """BaseException is caught as well. A check stopped by anything at all, SystemExit and
     KeyboardInterrupt included, must end in ERROR and never look like a pass."""

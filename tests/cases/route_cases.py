@@ -65,27 +65,15 @@ def bridged(folder: Path, name: str, extra: float = 0.0) -> Path:
     return write(folder, name, cell)
 
 
-def stub(folder: Path, name: str) -> Path:
-    """LO with a 1 um wide pad on its side, which is no lane of one width. A branch as wide as the
-    lane would read as more lane length, which it is in metal."""
+def side(folder: Path, name: str, width: float) -> Path:
+    """LO with a piece of the given width on its side, 2 um long from the lane's centre line,
+    halfway along. A piece of another width than the lane's is no lane of one width. A branch as
+    wide as the lane reads as more lane length, which it is in metal."""
     cell = gdstk.Cell(name)
     draw = Drawer(load(), cell)
     y = PITCH / 2
     draw.rect("Metal2", Box(0, y - WIDTH / 2, LENGTH, y + WIDTH / 2))
-    draw.rect("Metal2", Box(LENGTH / 2, y, LENGTH / 2 + 1.0, y + 2.0))
-    draw.rect("Metal2", Box(0, -y - WIDTH / 2, LENGTH, -y + WIDTH / 2))
-    label(cell, "LO", WIDTH / 2, y)
-    label(cell, "LOB", WIDTH / 2, -y)
-    return write(folder, name, cell)
-
-
-def branch(folder: Path, name: str) -> Path:
-    """LO with a branch of its own width, 2 um long from the lane's centre line, halfway along."""
-    cell = gdstk.Cell(name)
-    draw = Drawer(load(), cell)
-    y = PITCH / 2
-    draw.rect("Metal2", Box(0, y - WIDTH / 2, LENGTH, y + WIDTH / 2))
-    draw.rect("Metal2", Box(LENGTH / 2, y, LENGTH / 2 + WIDTH, y + 2.0))
+    draw.rect("Metal2", Box(LENGTH / 2, y, LENGTH / 2 + width, y + 2.0))
     draw.rect("Metal2", Box(0, -y - WIDTH / 2, LENGTH, -y + WIDTH / 2))
     label(cell, "LO", WIDTH / 2, y)
     label(cell, "LOB", WIDTH / 2, -y)
@@ -118,8 +106,8 @@ def write_all(folder: Path) -> dict[str, Path]:
         "two_lo_labels":      pair(folder, "two_lo_labels", second="LO"),
         "bridged":            bridged(folder, "bridged"),
         "bridged_two_steps":  bridged(folder, "bridged_two_steps", extra=2 * grid),
-        "stub":               stub(folder, "stub"),
-        "branch":             branch(folder, "branch"),
+        "stub":               side(folder, "stub", 1.0),
+        "branch":             side(folder, "branch", WIDTH),
         "floating_label":     floating_label(folder, "floating_label"),
         "garbled":            garbled(folder),
     }
