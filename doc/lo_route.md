@@ -38,19 +38,19 @@ and spacing must each be a whole number of two grid steps (0.01 um), because eve
 on the grid. A value of the wrong type, out of bounds or off the grid raises `ParamError` before
 anything is drawn.
 
-| Parameter | Type    | Default | Min  | Max   | Unit | Description                                              |
-|-----------|---------|---------|------|-------|------|----------------------------------------------------------|
-| `length`  | real    | 100.0   | 10.0 | 400.0 | um   | drawn length of each lane along its centre               |
-| `width`   | real    | 0.5     | 0.29 | 2.0   | um   | width of each lane and of the outer shield lines         |
-| `metal`   | integer | 3       | 2    | 4     |      | metal of the lanes (Metal2 to Metal4), crossover above   |
-| `spacing` | real    | 0.5     | 0.21 | 2.5   | um   | space between neighbouring lanes and shield lines        |
+| Parameter | Type    | Default | Min  | Max   | Unit | Description                                               |
+|-----------|---------|---------|------|-------|------|-----------------------------------------------------------|
+| `length`  | real    | 100.0   | 10.0 | 400.0 | um   | drawn length of each lane along its centre                |
+| `width`   | real    | 0.5     | 0.29 | 2.0   | um   | width of each lane and of the outer shield lines          |
+| `metal`   | integer | 3       | 2    | 4     |      | metal of the lanes (Metal2 to Metal4), crossover above    |
+| `spacing` | real    | 0.5     | 0.21 | 2.5   | um   | space between neighbouring lanes and shield lines         |
 | `bends`   | integer | 0       | 0    | 2     |      | 0 for a straight pair, 2 for a hairpin (even counts only) |
-| `shield`  | boolean | False   |      |       |      | grounded lines beside and between the lanes              |
+| `shield`  | boolean | False   |      |       |      | grounded lines beside and between the lanes               |
 
 The spacing must also hold Mn.e (0.24 um) beside a lane wider than Mn.e_w (0.39 um). A hairpin
-needs a length of at least 16 lane pitches. The narrowest lane holds two crossover vias side by
-side with their end enclosure. An odd number of bends would need a crossover at a bend, which is
-not drawn.
+needs a length of at least 16 lane pitches. The narrowest lane holds a crossover via across it
+with its end enclosure on both sides (Vn.a + 2 Vn.c1). An odd number of bends would need a
+crossover at a bend, which is not drawn.
 
 ## 4. Pins
 
@@ -58,10 +58,10 @@ The pins are listed in the table below, in the order of the GDS labels, the `.su
 the LEF. Each pin has a square of the lane width at both ends of its line in the LEF, and its
 label at the start of the route.
 
-| No. | Pin | Layer        | LEF use | Description                                |
-|-----|-----|--------------|---------|--------------------------------------------|
-| 1   | LO  | lanes' metal | SIGNAL  | one phase of the LO                        |
-| 2   | LOB | lanes' metal | SIGNAL  | the other phase                            |
+| No. | Pin | Layer        | LEF use | Description                                 |
+|-----|-----|--------------|---------|---------------------------------------------|
+| 1   | LO  | lanes' metal | SIGNAL  | one phase of the LO                         |
+| 2   | LOB | lanes' metal | SIGNAL  | the other phase                             |
 | 3   | VSS | lanes' metal | GROUND  | the shield, on one outer line (shield only) |
 
 ## 5. Built cells
