@@ -137,6 +137,7 @@ def lo_route(params: LoRoute, tech: Tech | None = None, name: str | None = None)
             raise ParamError(f"LoRoute.length = {length} um: too short for a hairpin at a {pitch:g} um "
                              f"pitch, which needs at least {round(3 * rung + pitch, 6):g} um")
         centre = [(0.0, 0.0), (leg, 0.0), (leg, rung), (0.0, rung)]
+        x, y = leg, round(rung / 2, 6)
 
     # lanes
     if params.bends == 0:
@@ -147,7 +148,6 @@ def lo_route(params: LoRoute, tech: Tech | None = None, name: str | None = None)
     else:
         # The crossover sits halfway up the rung. LO climbs to the metal above and LOB stays
         # below, over the same path mirrored about the rung's centre.
-        x, y = leg, round(rung / 2, 6)
         below, above = (x - half, y - pitch), (x + half, y + pitch)
         lo = [[(0.0, half), (x - half, half), below],
               [below, (x - half, y), (x + half, y), above],
@@ -177,7 +177,6 @@ def lo_route(params: LoRoute, tech: Tech | None = None, name: str | None = None)
             if params.bends == 0:
                 pieces = [centre]
             else:
-                x, y = leg, round(rung / 2, 6)
                 cut = width / 2 + gap
                 pieces = [[(0.0, 0.0), (x, 0.0), (x, y - cut)], [(x, y + cut), (x, rung), (0.0, rung)]]
             for points in pieces:
@@ -187,15 +186,9 @@ def lo_route(params: LoRoute, tech: Tech | None = None, name: str | None = None)
         # A strap on the metal above joins every shield line near each end of the route. It
         # crosses both lanes, so each lane sees the same strap.
         reach = 3 * half + width / 2
-        ends = [(centre[0], centre[1]), (centre[-1], centre[-2])]
-        for (ex, ey), (nx, ny) in ends:
-            if ey == ny:
-                sense = 1 if nx > ex else -1
-                sx = ex + sense * (width + spacing + strap / 2)
-                band = Box(sx - strap / 2, ey - reach, sx + strap / 2, ey + reach)
-            else:
-                raise ValueError("a route end must run along x")
-            draw.rect(upper, band)
+        for (ex, ey), (nx, _) in ((centre[0], centre[1]), (centre[-1], centre[-2])):
+            sx = ex + math.copysign(width + spacing + strap / 2, nx - ex)
+            band = draw.rect(upper, Box(sx - strap / 2, ey - reach, sx + strap / 2, ey + reach))
             for points, line_width in lines:
                 for (ax, ay), (bx, by) in zip(points, points[1:]):
                     if ay == by and min(ax, bx) <= sx - strap / 2 and max(ax, bx) >= sx + strap / 2 \
