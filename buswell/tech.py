@@ -111,6 +111,27 @@ def _statements(path: Path, what: str) -> list[list[str]]:
     return [line.split("#")[0].split() for line in text.splitlines() if line.split("#")[0].strip()]
 
 
+def extraction_statements(path: Path, variant: str) -> list[tuple[int, list[str]]]:
+    """(line number, words) of each statement of Magic's extraction table that applies to one
+    variant, "" for the nominal one. Lines of a variants block apply to the variants it names,
+    or to all with *."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise TechError(f"cannot read Magic's extraction table {path}: {err}") from None
+    statements, active = [], True
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            names = "".join(words[1:]).split(",")
+            active = "*" in names or f"({variant})" in names
+        elif active:
+            statements.append((number, words))
+    return statements
+
+
 def _gds_types(tech: Tech, name: str) -> set[str]:
     """Magic types that the GDS output style writes to the kit layer name."""
     target = tech.layer(name)
@@ -134,14 +155,8 @@ def read_resistances(tech: Tech, sheets: tuple[str, ...], cuts: tuple[str, ...],
     resist and contact lines of Magic's extraction variant. A kit layer is matched to its line
     through the Magic types that the GDS output style writes to it."""
     found: dict[tuple[str, str], list[float]] = {}
-    active = True
-    for words in _statements(tech.root / EXTRACT, "extraction table"):
-        # lines of a variants block apply to the variants it names, or to all with *
-        if words[0] == "variants":
-            names = " ".join(words[1:])
-            active = names == "*" or f"({variant})" in names.replace(" ", "").split(",")
-            continue
-        if not active or words[0] not in ("resist", "contact") or len(words) < 3:
+    for _, words in extraction_statements(tech.root / EXTRACT, variant):
+        if words[0] not in ("resist", "contact") or len(words) < 3:
             continue
         try:
             value = float(words[2]) / 1000  # milliohms

@@ -12,12 +12,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from buswell.tech import EXTRACT, KIT
+from buswell.tech import EXTRACT, KIT, TechError, extraction_statements
 
 SPEC     = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 KEYWORDS = ("defaultareacap", "defaultperimeter", "defaultsidewall")
-# Magic's nominal extraction variant, which holds the typical capacitances.
-VARIANT  = "()"
+# Magic's nominal extraction variant, written () in the table, which holds the typical
+# capacitances.
+VARIANT  = ""
 
 
 class WireCapError(RuntimeError):
@@ -106,29 +107,20 @@ def area_capacitance(text: str, metal: int) -> float:
 def magic_values(path: Path, metal: int) -> dict[str, list[float]]:
     """The default capacitance lines of one metal's plane in the nominal variant."""
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as err:
-        raise WireCapError(f"cannot read Magic's extraction table {path}: {err}") from None
+        statements = extraction_statements(path, VARIANT)
+    except TechError as err:
+        raise WireCapError(str(err)) from None
 
-    plane, active, found = f"metal{metal}", True, {}
-    for count, line in enumerate(lines, 1):
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        if words[0] == "variants":
-            names = "".join(words[1:]).split(",")
-            active = "*" in names or VARIANT in names
-            continue
-        if not active or words[0] not in KEYWORDS:
-            continue
-        if len(words) >= 3 and words[2] == plane:
+    plane, found = f"metal{metal}", {}
+    for count, words in statements:
+        if words[0] in KEYWORDS and len(words) >= 3 and words[2] == plane:
             if words[0] in found:
                 raise WireCapError(f"{path}:{count}: a second {words[0]} for {plane}")
             found[words[0]] = [number(word, f"{path}:{count}") for word in words[3:]]
 
     for keyword in KEYWORDS:
         if not found.get(keyword):
-            raise WireCapError(f"{path}: no {keyword} value for {plane} in variant {VARIANT}")
+            raise WireCapError(f"{path}: no {keyword} value for {plane} in variant ({VARIANT})")
     return found
 
 
