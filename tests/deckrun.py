@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -34,7 +33,8 @@ def header(process: str = "tt", vdd: float = 1.2, temp: float = 27) -> str:
 def run(deck: Path, cells: str, folder: Path, **corner) -> dict[str, float]:
     """Figures printed as 'name = number'. One ngspice run on one thread, in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    kit_init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
     (folder / "cells.spice").write_text(cells)
 
     # the deck's title line stays first
