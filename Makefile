@@ -12,7 +12,7 @@ CONFIGS := signoff/primitives.toml signoff/npath_mixer.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
+.PHONY: all venv sizes views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
 .PHONY: bench-draw pending clean
 
 all: signoff
@@ -25,6 +25,12 @@ $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
+
+# Sizes --------------------------------------------------------------------------------------------
+# The one writer of sizes.toml. Nothing else regenerates it, so that a fault patch on it stands.
+sizes: $(STAMP)
+	rm -rf build/sizes
+	$(PYTHON) -m buswell.sizing --toml designs/npath_mixer/sizes.toml --doc doc/sizing.rst --run build/sizes
 
 # Views --------------------------------------------------------------------------------------------
 views: $(STAMP)

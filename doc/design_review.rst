@@ -10,8 +10,9 @@ a later review of the LO chain, the LO route and the current budget (U1 to U4), 
 review of the block's benches (S1, S2), a reading of the drawn switch pairs and their
 extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with a random
 fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
-offer against the cells that sign-off builds (T9), and a reading of the extracted LO routes at
-every corner (T10, T11). Each finding has one row in the table below.
+offer against the cells that sign-off builds (T9), a reading of the extracted LO routes at
+every corner (T10, T11) and a reading of the sizing's wiring count against the extracted
+pairs (T12, T13). Each finding has one row in the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -30,10 +31,14 @@ signoff/pending.
        through a plain chain gives about 52 % duty.
      - Serious
      - LO inputs are sines in every bench. Each buffer chain is gated by the other chain's gate,
-       the tran bench prints overlap_ps, and the sizing adds the overlap shunt Rsw T/(2 t_ov).
-       The fast corners are the worst for gain and attenuation.
-     - Not yet covered. Pending rows plan:primitive:lo_buffer_min, plan:primitive:lo_buffer_max,
-       npath_mixer:spec:gain, npath_mixer:spec:atten and plan:npath_mixer:sizes.
+       the tran bench prints overlap_ps, and the sizing adds the overlap shunt Rsw T/(2 t_ov)
+       for t_ov at each of the two transitions, which is Rsw T / overlap_ps from each node. The
+       banks are sized with the LO chain's 5 ps row in that shunt. The fast corners are the
+       worst for gain and attenuation.
+     - The overlap shunt: tests/test_twopath_ideal.py (an ideal two-path circuit with 0, 20, 40
+       and 80 ps of overlap a cycle reads its gain at most 0.18 dB above the model, within
+       0.25 dB). The chain and the block: pending rows plan:primitive:lo_buffer_min,
+       plan:primitive:lo_buffer_max, npath_mixer:spec:gain and npath_mixer:spec:atten.
    * - R2
      - Row 1 can pass with no wiring resistance. Signoff extracts capacitance only unless a cell
        sets parasitics = "rc", and the bare switch at ss_hot (46.2 ohm) leaves 13.8 ohm that vias
@@ -44,7 +49,11 @@ signoff/pending.
        the typical style.
      - For the primitives: tests/test_ron_pair.py (extracted Ron of each pair between 1 and 1.25
        times the bare devices; the bare 20 um switch within 8 % of 33 ohm at tt and 46.2 ohm at
-       ss_hot). For the block: not yet covered, pending row npath_mixer:spec:ron and
+       ss_hot). The sizing: buswell/sizing/wiring.py counts the pair's cuts and metal at Magic's
+       high-end values, and tests/test_pair_wiring.py holds the count at nominal values within
+       25 % of the extracted wiring of switch_pair_typ (2.5 % above it at tt). doc/sizing.rst
+       adds 2.08 ohm of pair wiring and 2.06 ohm of route allowance to the device at ss_hot.
+       For the block: not yet covered, pending rows npath_mixer:spec:ron and
        plan:npath_mixer:hand_checks.
    * - R3
      - A symbol that lists its supplies first connects RF to VDD in every schematic that uses it,
@@ -72,7 +81,10 @@ signoff/pending.
      - C_IF = C_g + 2 C_d with C_g >= C_d / 2. The cap_array bank mode builds nets of
        point-mirrored unit pairs, so any union of them keeps one centroid.
      - The bank array: tests/test_cap_array.py and make centroid-check on cap_array_bank_min and
-       cap_array_bank_max. The sizing and the split banks: pending row plan:npath_mixer:sizes.
+       cap_array_bank_max. The split-bank formula: tests/test_twopath_ideal.py (an ideal two-path
+       circuit with C_g = C_d reads the gain and the -3 dB bandwidth of the grounded bank of the
+       same C_IF within 0.001 dB at every tone, and C_g + C_d would miss the bandwidth by 50 %).
+       The sizing keeps C_g = C_d (doc/sizing.rst, section 4).
    * - R6
      - The bandwidth was compared but bound by no row, so report.json holds no f3db_mhz and both
        model comparisons could not run.
@@ -152,9 +164,11 @@ signoff/pending.
      - Banks of about 12 large units a node (at most 5625 um2 each, rule MIM.g) on shared bottom
        plates, even in count. sizes.toml is written only by make sizes.
      - The bank array's bounds: tests/test_cap_array.py (the largest unit within cmim_maxC and
-       MIM.g, the largest bank under half of MIM.gR). The sizing, the block's banks and the
-       half-units fault: pending rows plan:npath_mixer:sizes, plan:fault:half_units and
-       plan:npath_mixer:area.
+       MIM.g, the largest bank under half of MIM.gR). make sizes is the only writer of
+       sizes.toml: tests/test_sizes.py holds the file equal to its output and shows that make
+       views leaves it untouched, and that halving the units drops the model's attenuation
+       more than 2 dB under row 3. The block's banks and the half-units fault: pending rows
+       plan:fault:half_units and plan:npath_mixer:area.
    * - R15
      - At 1.32 V the 200 uA row allows 350 fF switched a cycle. A crude chain rose 1.22 times
        from tt to ff_hot, and two 150 um shielded Metal4 routes add 26 to 94 uA.
@@ -163,8 +177,9 @@ signoff/pending.
        the switch pair, and sizes.toml holds the 350 fF budget.
      - The routes' own capacitance: the lo_cap bench prints C(LO) and C(LOB) of lo_route_min
        and lo_route_max at every corner (39.5 fF a lane on the 400 um shielded Metal4 hairpin at
-       tt, signoff run signoff/primitives.toml). The budget and the block: not yet covered,
-       pending rows plan:npath_mixer:sizes and npath_mixer:spec:idd.
+       tt, signoff run signoff/primitives.toml). The budget: sizes.toml states 349.9 fF, and
+       tests/test_sizes.py holds it to 200 uA at 1.32 V and 433 MHz. Its comparison with the
+       extracted gate nets and the block: not yet covered, pending row npath_mixer:spec:idd.
    * - U1
      - A 40 % duty row on the LO chain cannot be met with the supply row. The probe reads 39 %
        at ss_hot before extraction, and widening the chain to 40.9 % costs 230 uA.
@@ -371,3 +386,21 @@ signoff/pending.
        oscillator as lane does. The datasheet of the checks states it.
      - tests/test_route_check.py (a branch of the lane width reads as 1.85 um more of LO, and a
        1 um pad on LO stops the check with an error).
+   * - T12
+     - The sizing's count of a switch pair's wiring reads 39 % above the extracted wiring of
+       switch_pair_max (0.69 against 0.50 ohm at nominal values), where the 16 x 10 um pair's
+       long OUT bus is the largest term. At 4 fingers it reads 0.3 to 2.8 % above.
+     - Lesser
+     - Kept. The count errs on the side of more resistance, which makes row 1's sizing
+       safe, and the block's switch has 4 fingers. The cause of the lower extracted bus is
+       not found.
+     - tests/test_pair_wiring.py at 4 x 5 um (within 25 %). The 16 x 10 um figure is from one
+       run outside the tests.
+   * - T13
+     - The kit writes Cont from Magic's alias allcont, while the extraction table gives
+       contact values for alldiffcont and pc (22 and 20 ohm at the high end), so the shared
+       resistance reader finds no value for Cont.
+     - Lesser
+     - buswell/sizing/wiring.py reads the diffusion contact by its Magic name and fails on
+       anything but one positive value. The shared reader is unchanged.
+     - tests/test_pair_wiring.py (the poly contact's value is never taken).

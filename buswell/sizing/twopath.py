@@ -127,7 +127,8 @@ def output_gain(f_if: float, rs: float, rsw: float, c_if: float, r_if: float = m
 def capacitance_for_bandwidth(f_bw: float, rs: float, rsw: float, r_if: float = math.inf) -> float:
     """The C_IF that gives f_bw, eq. 4 solved for C_IF."""
     _positive(f_bw=f_bw)
-    return 1 / (2 * math.pi * f_bw) / (1 / bandwidth(rs, rsw, 1.0, r_if))
+    # f_BW goes as 1/C_IF
+    return bandwidth(rs, rsw, 1.0, r_if) / f_bw
 
 
 # Attenuation --------------------------------------------------------------------------------------
