@@ -84,7 +84,7 @@ signoff/pending.
        cap_array_bank_max. The split-bank formula: tests/test_twopath_ideal.py (an ideal two-path
        circuit with C_g = C_d reads the gain and the -3 dB bandwidth of the grounded bank of the
        same C_IF within 0.001 dB at every tone, and C_g + C_d would miss the bandwidth by 50 %).
-       The sizing keeps C_g = C_d (doc/sizing.rst, section 4).
+       The sizing keeps C_g = C_d (doc/sizing.rst, section 5).
    * - R6
      - The bandwidth was compared but bound by no row, so report.json holds no f3db_mhz and both
        model comparisons could not run.

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from buswell.sizing import design, kit, twopath
-from buswell.sizing.render import read_sizes, render_doc, render_toml
+from buswell.sizing.render import read_sizes, render_doc, render_toml, worst
 from buswell.sizing.twopath import SizingError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -120,6 +120,27 @@ def test_bias_resistors_cost_at_most_their_share_of_gain(result):
 def test_lo_budget():
     # 200 uA at 1.32 V and 433 MHz
     assert read_sizes(SIZES).lo_budget_ff == pytest.approx(200e-6 / (1.32 * 433e6) * 1e15, abs=0.05)
+
+
+# Picks --------------------------------------------------------------------------------------------
+def test_switch_target_is_the_lower_of_the_two():
+    assert design.switch_target(55.85, 60.0) == 55.85
+    assert design.switch_target(55.85, 50.0) == 50.0
+
+
+@pytest.mark.parametrize("order", [(1.08, 1.2, 1.32), (1.32, 1.2, 1.08)])
+def test_lo_budget_takes_the_highest_supply_in_either_order(order):
+    corners = tuple(kit.Corner(f"c{k}", "tt", vdd, 27) for k, vdd in enumerate(order))
+    spec = kit.Spec(corners, {"idd": (None, 200, "uA")})
+    assert design.lo_budget(spec) == pytest.approx((200e-6, 1.32, 200e-6 / (1.32 * 433e6)))
+
+
+@pytest.mark.parametrize("first,second", [(9.5, 12.0), (12.0, 9.5)])
+def test_worst_corner_in_either_order(result, first, second):
+    one = replace(result.corners[0], atten_db=first, ron_total=first)
+    two = replace(result.corners[1], atten_db=second, ron_total=second)
+    assert worst([one, two], "atten_db", highest=False).atten_db == 9.5
+    assert worst([one, two], "ron_total", highest=True).ron_total == 12.0
 
 
 # Reading ------------------------------------------------------------------------------------------

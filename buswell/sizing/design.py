@@ -97,6 +97,11 @@ class Design:
 
 
 # Switch -------------------------------------------------------------------------------------------
+def switch_target(rsw_min: float, ron_row: float) -> float:
+    """R_sw,min, unless row 1 lies under it."""
+    return min(rsw_min, ron_row)
+
+
 def finger_widths(step: float = FINGER_STEP) -> tuple[float, ...]:
     low, high = bounds(SwitchPair)["finger_w"]
     count = int(round((high - low) / step))
@@ -137,16 +142,20 @@ def fit_law(x1: float, y1: float, x2: float, y2: float) -> tuple[float, float]:
     return slope, y1 - slope * x1
 
 
-def unit_side(c_unit: float, corner: kit.Corner, folder: Path) -> float:
-    """The least square side, on two grid steps, whose unit holds c_unit at this corner. The
-    capacitance goes as a s^2 + 4 p s, fitted at two sides."""
+def unit_law(corner: kit.Corner, folder: Path) -> tuple[float, float]:
+    """(a, 4 p) of a square unit's capacitance a s^2 + 4 p s at this corner, fitted at two sides."""
     probe = kit.Probe(4, (5.0,), 0.13, 0.5, (RPPD_PROBES[0],), CAP_PROBES)
     cap = kit.measure(corner, probe, folder).cap
     (s1, s2) = CAP_PROBES
     # C / s = a s + 4 p is a line in s
-    a, four_p = fit_law(s1, cap[s1] / s1, s2, cap[s2] / s2)
+    return fit_law(s1, cap[s1] / s1, s2, cap[s2] / s2)
+
+
+def unit_side(c_unit: float, law: tuple[float, float], grid: float) -> float:
+    """The least square side, on two grid steps, whose unit holds c_unit."""
+    a, four_p = law
     side = (-four_p + math.sqrt(four_p ** 2 + 4 * a * c_unit)) / (2 * a)
-    step = 2 * load().grid
+    step = 2 * grid
     return round(math.ceil(side / step - 1e-9) * step, 3)
 
 
@@ -156,6 +165,14 @@ def rppd_length(r_need: float, width: float, corner: kit.Corner, folder: Path) -
     (l1, l2) = RPPD_PROBES
     slope, offset = fit_law(l1, res[l1], l2, res[l2])
     return math.ceil((r_need - offset) / slope / RPPD_STEP - 1e-9) * RPPD_STEP
+
+
+# LO budget ----------------------------------------------------------------------------------------
+def lo_budget(spec: kit.Spec) -> tuple[float, float, float]:
+    """(row 4 in A, the highest supply, the capacitance switched a cycle that they allow)."""
+    idd_row = spec.limit("idd", "max") * 1e-6
+    vdd_top = max(corner.vdd for corner in spec.corners)
+    return idd_row, vdd_top, idd_row / (vdd_top * F_LO)
 
 
 # Model at a corner --------------------------------------------------------------------------------
@@ -192,7 +209,7 @@ def size(folder: Path, spec: kit.Spec | None = None, tech: Tech | None = None) -
     # switch
     rsw_min = twopath.rsw_min(rs)
     ron_row = spec.limit("ron", "max")
-    target = min(rsw_min, ron_row)
+    target = switch_target(rsw_min, ron_row)
     route = route_allowance(tech)
     length = tech.size("nmos_minL")
     fingers, finger_w, _, wiring = choose_switch(spec, target, route, length, folder, tech)
@@ -215,21 +232,22 @@ def size(folder: Path, spec: kit.Spec | None = None, tech: Tech | None = None) -
     ron_low, r_if_low = at_corner.ron[finger_w], at_corner.rppd[rppd_l]
     f_need = twopath.bandwidth_for_attenuation(goal, F_IF, F_OFFSET)
     c_if_need = twopath.capacitance_for_bandwidth(f_need, rs, ron_low, shunt(r_if_low, ron_low))
+    # Each group is one bank array, so its count keeps to the array's bounds.
+    law = unit_law(attenuation_corner, folder / "unit")
     side_low, side_high = bounds(CapArray)["unit_w"]
-    for count in range(2, 17, 2):
-        side = unit_side(c_if_need / (3 * count), attenuation_corner, folder / f"unit_{count}")
+    units_low, units_high = bounds(CapArray)["units"]
+    for count in range(units_low, units_high + 1, 2):
+        side = unit_side(c_if_need / (3 * count), law, tech.grid)
         if side <= side_high:
             break
     else:
-        raise SizingError(f"no bank of up to 16 units a group holds {c_if_need * 1e12:.1f} pF")
+        raise SizingError(f"no bank of up to {units_high} units a group holds {c_if_need * 1e12:.1f} pF")
     side = max(side, side_low)
 
-    # LO budget
-    idd_row = spec.limit("idd", "max") * 1e-6
-    vdd_top = max(corner.vdd for corner in spec.corners)
-    budget = idd_row / (vdd_top * F_LO)
+    idd_row, vdd_top, budget = lo_budget(spec)
 
-    sizes = Sizes(fingers, finger_w, length, ROUTE_SQUARES, side, count, count, rppd_w, rppd_l, round(budget * 1e15, 1))
+    sizes = Sizes(fingers, finger_w, length, ROUTE_SQUARES, side, count, count, rppd_w, rppd_l,
+                  round(budget * 1e15, 1))
     corners = tuple(corner_figures(sizes, corner, rs, wiring, route, folder / f"corner_{corner.name}")
                     for corner in spec.corners)
     crossings = tuple(corner_figures(sizes, corner, rs, wiring, route, folder / f"crossing_{corner.name}")

@@ -91,6 +91,12 @@ def para(*sentences: str) -> list[str]:
     return textwrap.wrap(" ".join(sentences), width=100, break_on_hyphens=False) + [""]
 
 
+def worst(corners, attribute: str, highest: bool):
+    """The corner with the highest or the lowest figure, the first on a tie."""
+    pick = max if highest else min
+    return pick(corners, key=lambda figures: getattr(figures, attribute))
+
+
 def corner_table(title: str, corners) -> list[str]:
     rows = []
     for figures in corners:
@@ -109,9 +115,9 @@ def render_doc(result: Design) -> str:
     s = result.sizes
     rs, rmin = result.rs, result.rsw_min
     corners = {figures.corner.name: figures for figures in result.corners}
-    worst_ron = max(result.corners, key=lambda figures: figures.ron_total)
-    worst_atten = min(result.corners, key=lambda figures: figures.atten_db)
-    worst_gain = min(result.corners, key=lambda figures: figures.gain_db)
+    worst_ron = worst(result.corners, "ron_total", highest=True)
+    worst_atten = worst(result.corners, "atten_db", highest=False)
+    worst_gain = worst(result.corners, "gain_db", highest=False)
     typical = corners[sizing.NOISE_CORNER]
     f_bw10 = twopath.bandwidth_for_attenuation(10, sizing.F_IF, sizing.F_OFFSET)
     a_v0 = twopath.dc_gain(rs, rmin)
@@ -127,7 +133,7 @@ def render_doc(result: Design) -> str:
         "Mixer-First Receiver with a Self-Adjusted Frequency Tracking Loop\", section II.B, against",
         f"the source that the front-end network presents, {rs:.2f} ohm. The switch, the baseband",
         "banks and the bias resistors are the smallest that hold the specification's rows in the",
-        "model at their worst corners, with the margins of section 4. Each device figure comes from",
+        "model at their worst corners, with the margins of section 5. Each device figure comes from",
         "the kit's own models, simulated by ngspice at each corner of the specification. The sizes",
         "are written to designs/npath_mixer/sizes.toml, which the layout and the schematic both read.")
     out += para(
@@ -135,7 +141,27 @@ def render_doc(result: Design) -> str:
         "transistor-level gain and bandwidth come with the block's benches and are compared with",
         "the model there.")
 
-    out += heading("2. Equations at the match point")
+    out += heading("2. Inputs")
+    out += para("The sizing takes the inputs in the table below. The row limits and the corners are",
+                "read from the specification, and every device figure from the kit.")
+    out += table("Inputs of the sizing", ("Input", "Value", "From"), [
+        ("Source Rs", f"{rs:.2f} ohm", "the front-end network, eq. 8"),
+        ("gamma", f"{twopath.GAMMA:g}", "the paper's LTV model, eq. 6"),
+        ("LO frequency", f"{sizing.F_LO / 1e6:g} MHz", "the specification"),
+        ("Wanted and offset tones", f"{sizing.F_IF / 1e6:g} and {sizing.F_OFFSET / 1e6:g} MHz",
+         "rows 2 and 3"),
+        ("Row 1, switch on-resistance", f"at most {result.ron_row:g} ohm", "the specification"),
+        ("Row 3, attenuation", f"at least {result.atten_row:g} dB", "the specification"),
+        ("Row 4, supply current", f"at most {result.idd_row * 1e6:g} uA", "the specification"),
+        ("Attenuation margin", f"{sizing.ATTEN_MARGIN_DB:g} dB at {sizing.ROW_CORNER_ATTEN}", "the sizing"),
+        ("Gain given to the bias resistors", f"{sizing.RIF_LOSS_DB:g} dB", "the sizing"),
+        ("LO overlap", f"{sizing.OVERLAP_S * 1e12:g} ps a cycle", "the LO chain's overlap row"),
+        ("Route allowance", f"{sizing.ROUTE_SQUARES} squares of {sizing.ROUTE_LAYER}", "the sizing"),
+        ("Wiring values", f"Magic's extraction variant ({sizing.WIRING_VARIANT})", "the kit"),
+        ("Finger and rppd steps", f"{sizing.FINGER_STEP:g} um and {sizing.RPPD_STEP:g} um", "the sizing"),
+    ])
+
+    out += heading("3. Equations at the match point")
     out += para("The table below gives each equation at the boosted source with R_sw = R_sw,min and",
                 "R_IF open, the point at which Z_in equals Rs.")
     out += table("The two-path model at the match point", ("Figure", "Equation", "Value"), [
@@ -149,7 +175,7 @@ def render_doc(result: Design) -> str:
         ("f_BW for exactly 10 dB between 500 kHz and 10 MHz", "4", f"{f_bw10 / 1e6:.2f} MHz"),
     ])
 
-    out += heading("3. Comparison with the paper")
+    out += heading("4. Comparison with the paper")
     out += para("The front-end network is recomputed from the paper's components (C1 = 23 pF,",
                 "C2 = 16 pF, L1 = 15 nH and a 50 ohm antenna). Its figures are compared with the",
                 "paper's own in the table below, and nothing is sized to them.")
@@ -164,7 +190,7 @@ def render_doc(result: Design) -> str:
                 "at the paper's 433 MHz centre. The paper does not state the boosted source or the",
                 "series capacitance.")
 
-    out += heading("4. Sizes")
+    out += heading("5. Sizes")
     out += para("The sizes are given in the table below with what each was chosen for.")
     out += table("Sizes written to sizes.toml", ("Size", "Value", "Chosen for"), [
         ("Switch", f"{s.fingers} fingers of {s.finger_w:.2f} x {s.length:.2f} um",
@@ -201,10 +227,10 @@ def render_doc(result: Design) -> str:
         f"safe side. The banks take {result.mim_um2:,.0f} um2 of MIM in",
         f"{2 * s.units_to_vss + s.units_between} units.")
 
-    out += heading("5. Corners")
+    out += heading("6. Corners")
     out += para(
         "The table below gives the model at each corner of the specification with the sizes of",
-        "section 4. Ron is given for the bare device and with the counted wiring. The bandwidth",
+        "section 5. Ron is given for the bare device and with the counted wiring. The bandwidth",
         "and the attenuation are taken on the bare device, where they are worst, and the gain on",
         "the wired switch. Both include the overlap shunt and the bias resistors.")
     out += corner_table("The model at each corner", result.corners)
@@ -216,18 +242,18 @@ def render_doc(result: Design) -> str:
         f"{sizing.NOISE_CORNER} the noise figure of eq. 5 is",
         f"{twopath.noise_figure(rs, typical.ron_total):.2f} dB with the wired switch.")
 
-    out += heading("6. Crossings")
+    out += heading("7. Crossings")
     out += para(
         "The model was also evaluated at four crossings outside the specification's corners, which",
         "the table below gives. They are printed and nothing is sized to them.")
     out += corner_table("The model at the crossings", result.crossings)
-    low = min(result.crossings, key=lambda figures: figures.atten_db)
-    high = max(result.crossings, key=lambda figures: figures.ron_total)
+    low = worst(result.crossings, "atten_db", highest=False)
+    high = worst(result.crossings, "ron_total", highest=True)
     out += para(
         f"The least attenuation among them is {low.atten_db:.2f} dB at {low.corner.name}, and the",
         f"highest Ron with wiring is {high.ron_total:.2f} ohm at {high.corner.name}.")
 
-    out += heading("7. What the model leaves out")
+    out += heading("8. What the model leaves out")
     out += ["- The transistor. Its resistance moves with the signal and the gate drive, and the LO is",
             "  a sine through the buffers rather than a square wave.",
             "- Harmonic folding beyond eq. 1, and the ripple at the LO rate.",
