@@ -13,8 +13,7 @@ import pytest
 import deckrun
 from buswell.primitives.switch_pair import SwitchPair, switch_pair
 from buswell.sizing.twopath import SizingError
-from buswell.sizing.wiring import (HIGH, LOW, NOMINAL, _drawn, cell_wiring, pair_wiring, resistances,
-                                   wiring_ohm)
+from buswell.sizing.wiring import HIGH, LOW, NOMINAL, _drawn, cell_wiring, pair_wiring, resistances
 from buswell.tech import CIF, EXTRACT, TechError, load
 
 ROOT         = Path(__file__).resolve().parents[1]
@@ -119,7 +118,10 @@ def test_extraction_and_count_agree_on_the_worse_switch(extracted_wiring):
 # Sense of the count -------------------------------------------------------------------------------
 @pytest.mark.parametrize("fewer,more", [(4, 8), (8, 16)])
 def test_more_fingers_give_less_wiring(fewer, more):
-    assert wiring_ohm(more, 5.0) < wiring_ohm(fewer, 5.0)
+    def worst(fingers):
+        return pair_wiring(SwitchPair(fingers=fingers, finger_w=5.0)).worst.ohm
+
+    assert worst(more) < worst(fewer)
 
 
 @pytest.mark.parametrize("narrow,wide", [(4.0, 5.0), (5.0, 6.0)])

@@ -338,7 +338,3 @@ def pair_wiring(params: SwitchPair, variant: str = HIGH, tech: Tech | None = Non
     """cell_wiring of the pair that switch_pair draws for params, drawn in memory."""
     return cell_wiring(switch_pair(params, tech or load()), variant)
 
-
-def wiring_ohm(fingers: int, finger_w: float, variant: str = HIGH, tech: Tech | None = None) -> float:
-    """The larger switch's wiring of a pair of these fingers, the other fields at their defaults."""
-    return pair_wiring(SwitchPair(fingers=fingers, finger_w=finger_w), variant, tech).worst.ohm
