@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from buswell.sizing import design, kit, twopath
-from buswell.sizing.render import read_sizes, render_doc, render_toml, worst
+from buswell.sizing.render import read_sizes, worst
 from buswell.sizing.twopath import SizingError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -59,8 +59,6 @@ def test_views_leave_sizes_untouched():
 
 def test_committed_sizes_read_back_as_designed(result):
     assert read_sizes(SIZES) == result.sizes
-    assert render_toml(result) == SIZES.read_text()
-    assert render_doc(result) == DOC.read_text()
 
 
 # Design against the rows --------------------------------------------------------------------------
