@@ -6,15 +6,22 @@ from __future__ import annotations
 
 import sys
 from dataclasses import fields
+from pathlib import Path
 
 from .params import bounds
-from .primitives import (CapArray, GuardRing, LoRoute, Mirror, SwitchPair, cap_array, guard_ring, lo_route,
-                         mirror, switch_pair)
+from .primitives import (CapArray, GuardRing, LoBuffer, LoRoute, Mirror, SwitchPair, cap_array, guard_ring,
+                         lo_buffer, lo_route, mirror, switch_pair)
 from .primitives.cap_array import square_side
+from .sizing.render import read_sizes
+
+SIZES = Path(__file__).resolve().parents[1] / "designs" / "npath_mixer" / "sizes.toml"
 
 # The VGA's least capacitor, the unit of its 1:2:4 set ("A 0.8V, 152 uW, 433 MHz Mixer-First
 # Receiver with a Self-Adjusted Frequency Tracking Loop", section II.D).
 VGA_UNIT_F = 0.43e-12
+# Switch width per um of the LO chain's last NMOS. The last inverter's input, with its PMOS twice
+# as wide, is then about a third of the switch's gate, as in the block's schematic probe.
+SWITCH_PER_LAST_W = 7.0
 
 
 def at_bound(cls, end: int, **fixed):
@@ -55,6 +62,15 @@ def cells() -> dict:
     # LO routes, a short straight pair and a long shielded hairpin
     catalog["lo_route_min"] = (lo_route, at_bound(LoRoute, 0, shield=False))
     catalog["lo_route_max"] = (lo_route, at_bound(LoRoute, 1, shield=True))
+
+    # The block's switch pair and LO chains, from sizes.toml, between the chains' ends
+    sizes = read_sizes(SIZES)
+    catalog["switch_pair_mixer"] = (switch_pair, SwitchPair(fingers=sizes.fingers, finger_w=sizes.finger_w,
+                                                            length=sizes.length))
+    for end, tag in ends:
+        catalog[f"lo_buffer_{tag}"] = (lo_buffer, at_bound(LoBuffer, end))
+    last_w = round(round(sizes.fingers * sizes.finger_w / SWITCH_PER_LAST_W / 0.05) * 0.05, 6)
+    catalog["lo_buffer_typ"] = (lo_buffer, LoBuffer(last_w=last_w))
     return catalog
 
 

@@ -18,7 +18,7 @@ from buswell.tech import CIF, EXTRACT, TechError, load
 
 ROOT         = Path(__file__).resolve().parents[1]
 DECK         = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
-PAIRS        = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
+PAIRS        = ("switch_pair_min", "switch_pair_typ", "switch_pair_max", "switch_pair_mixer")
 TYP          = "switch_pair_typ"
 # the diffusion contact's line in the high-end variant of Magic's extraction table
 HIGH_CONTACT = " contact alldiffcont   22000\n"

@@ -13,7 +13,7 @@ from deckrun import run
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
-PAIRS = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
+PAIRS = ("switch_pair_min", "switch_pair_typ", "switch_pair_max", "switch_pair_mixer")
 TAGS  = ("min", "typ", "max")
 
 

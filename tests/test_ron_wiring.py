@@ -21,7 +21,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "switch_pair" / "ron_wiring.py"
 DECK   = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
 CONFIG = ROOT / "signoff" / "primitives.toml"
-PAIRS  = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
+PAIRS  = ("switch_pair_min", "switch_pair_typ", "switch_pair_max", "switch_pair_mixer")
 TYP    = "switch_pair_typ"
 
 

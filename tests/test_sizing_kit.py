@@ -14,7 +14,7 @@ from buswell.sizing.twopath import SizingError
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
-PAIRS = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
+PAIRS = ("switch_pair_min", "switch_pair_typ", "switch_pair_max", "switch_pair_mixer")
 PROBE = kit.Probe(4, (5.0, 2.5), 0.13, 0.5, (135.0,), (20.0, 60.0))
 
 

@@ -1,4 +1,4 @@
-ron_pair: on-resistance of each switch of switch_pair_min, _typ and _max, and their mismatch
+ron_pair: on-resistance of each switch of switch_pair_min, _typ, _max and _mixer, and their mismatch
 * ==================================================================================================
 * ron_pair.sp
 * On-resistance and mismatch of the switch pairs
@@ -38,8 +38,15 @@ Xmax2  com     o1max2  o2max2  0    on   0    switch_pair_max
 Imax2  0       o2max2  dc {isign * istep}
 Vmax2  o1max2  0       0
 
+Xmix1  com     o1mix1  o2mix1  on   0    0    switch_pair_mixer
+Imix1  0       o1mix1  dc {isign * istep}
+Vmix1  o2mix1  0       0
+Xmix2  com     o1mix2  o2mix2  0    on   0    switch_pair_mixer
+Imix2  0       o2mix2  dc {isign * istep}
+Vmix2  o1mix2  0       0
+
 * Measurement --------------------------------------------------------------------------------------
-.save v(o1min1) v(o2min2) v(o1typ1) v(o2typ2) v(o1max1) v(o2max2)
+.save v(o1min1) v(o2min2) v(o1typ1) v(o2typ2) v(o1max1) v(o2max2) v(o1mix1) v(o2mix2)
 .control
 let di = 2 * istep
 op
@@ -52,14 +59,18 @@ let ron1_typ_ohm     = (op1.v(o1typ1) - op2.v(o1typ1)) / di
 let ron2_typ_ohm     = (op1.v(o2typ2) - op2.v(o2typ2)) / di
 let ron1_max_ohm     = (op1.v(o1max1) - op2.v(o1max1)) / di
 let ron2_max_ohm     = (op1.v(o2max2) - op2.v(o2max2)) / di
+let ron1_mixer_ohm   = (op1.v(o1mix1) - op2.v(o1mix1)) / di
+let ron2_mixer_ohm   = (op1.v(o2mix2) - op2.v(o2mix2)) / di
 let mismatch_min_pct = 200 * abs(ron1_min_ohm - ron2_min_ohm) / (ron1_min_ohm + ron2_min_ohm)
 let mismatch_typ_pct = 200 * abs(ron1_typ_ohm - ron2_typ_ohm) / (ron1_typ_ohm + ron2_typ_ohm)
 let mismatch_max_pct = 200 * abs(ron1_max_ohm - ron2_max_ohm) / (ron1_max_ohm + ron2_max_ohm)
+let mismatch_mixer_pct = 200 * abs(ron1_mixer_ohm - ron2_mixer_ohm) / (ron1_mixer_ohm + ron2_mixer_ohm)
 let mismatch_signed_min_pct = 200 * (ron1_min_ohm - ron2_min_ohm) / (ron1_min_ohm + ron2_min_ohm)
 let mismatch_signed_typ_pct = 200 * (ron1_typ_ohm - ron2_typ_ohm) / (ron1_typ_ohm + ron2_typ_ohm)
 let mismatch_signed_max_pct = 200 * (ron1_max_ohm - ron2_max_ohm) / (ron1_max_ohm + ron2_max_ohm)
 print ron1_min_ohm ron2_min_ohm mismatch_min_pct mismatch_signed_min_pct
 print ron1_typ_ohm ron2_typ_ohm mismatch_typ_pct mismatch_signed_typ_pct
 print ron1_max_ohm ron2_max_ohm mismatch_max_pct mismatch_signed_max_pct
+print ron1_mixer_ohm ron2_mixer_ohm mismatch_mixer_pct
 .endc
 .end

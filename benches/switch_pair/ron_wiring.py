@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[2]
 DECK   = ROOT / "benches" / "switch_pair" / "ron_pair.sp"
 VIEWS  = ROOT / "views"
-PAIRS  = ("switch_pair_min", "switch_pair_typ", "switch_pair_max")
+PAIRS  = ("switch_pair_min", "switch_pair_typ", "switch_pair_max", "switch_pair_mixer")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR  = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such command|"
                     r"not a valid|undefined parameter|unable to open|too (few|many) parameters", re.I)
