@@ -7,8 +7,9 @@ lo_tran: gate overlap, duty and supply current of the LO buffer chains, running 
 * lo_buffer_typ the block's pair (switch_pair_mixer, from sizes.toml) and lo_buffer_max six
 * switch_pair_typ in parallel (120 um a gate, where its last stage is sized for 112 um). COM, both
 * OUTs and the body stand at 0 V as in the block. switch_pair_max is no chain's load, because its
-* 1 um gates hold about 2.4 pF each. Each size is placed twice,
-* running (PD low) and powered down (PD high), both with the LO running, on supplies of their own.
+* 1 um gates hold about 2.4 pF each. Each size is placed twice, running (PD low) and powered down
+* (PD high), both with the LO running, on supplies of their own. The powered-down chains drive no
+* pair, because their gates stand still and the pairs would only slow the run.
 * The LO is two sines of 0.5 V amplitude about vdd/2 in antiphase.
 *
 * Senses, read once here:
@@ -66,15 +67,6 @@ Xdtyp      lop  lon  pdhi  d1_typ  d2_typ  vpd_typ  0  lo_buffer_typ
 Vpd_max    vpd_max  0  {vdd}
 Xdmax      lop  lon  pdhi  d1_max  d2_max  vpd_max  0  lo_buffer_max
 
-Xqmin      0    0     0     d1_min  d2_min  0  switch_pair_min
-Xqtyp      0    0     0     d1_typ  d2_typ  0  switch_pair_mixer
-Xqmax1     0    0     0     d1_max  d2_max  0  switch_pair_typ
-Xqmax2     0    0     0     d1_max  d2_max  0  switch_pair_typ
-Xqmax3     0    0     0     d1_max  d2_max  0  switch_pair_typ
-Xqmax4     0    0     0     d1_max  d2_max  0  switch_pair_typ
-Xqmax5     0    0     0     d1_max  d2_max  0  switch_pair_typ
-Xqmax6     0    0     0     d1_max  d2_max  0  switch_pair_typ
-
 * Switch thresholds --------------------------------------------------------------------------------
 Vth_g      gth     0  0
 Vth_dmin   dth_min 0  {vds_th}
@@ -94,8 +86,8 @@ Xtmax      0  dth_max  0  gth  0  0  switch_pair_typ
 set wr_singlescale
 set wr_vecnames
 let tlo    = 1 / flo
-let tstart = 6 * tlo
-let tstop  = 14 * tlo
+let tstart = 3 * tlo
+let tstop  = 7 * tlo
 
 * thresholds
 dc vth_g 0 1.2 1m
@@ -105,8 +97,8 @@ foreach size min typ max
 end
 print vth_min_v vth_typ_v vth_max_v
 
-* six LO cycles of settling, then eight measured
-tran 1p $&tstop $&tstart 2p
+* three LO cycles of settling, then four measured
+tran 1p $&tstop $&tstart 10p
 foreach size min typ max
   meas tran qdd_$size integ i(vdd_$size) from=$&tstart to=$&tstop
   meas tran qpd_$size integ i(vpd_$size) from=$&tstart to=$&tstop

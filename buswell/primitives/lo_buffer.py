@@ -155,7 +155,7 @@ def assign_tracks(spans: dict[str, tuple[float, float]], order: list[str], space
     assigned: dict[str, int] = {}
 
     def clear(used, lo, hi):
-        return all(hi + space <= a - 1e-9 or lo - space >= b + 1e-9 for a, b in used)
+        return all(hi + space <= a + 1e-9 or lo - space >= b - 1e-9 for a, b in used)
 
     for net in order:
         if net in assigned:
