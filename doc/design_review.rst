@@ -11,8 +11,9 @@ review of the block's benches (S1, S2), a reading of the drawn switch pairs and 
 extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with a random
 fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
 offer against the cells that sign-off builds (T9), a reading of the extracted LO routes at
-every corner (T10, T11) and a reading of the sizing's wiring count against the extracted
-pairs (T12, T13). Each finding has one row in the table below.
+every corner (T10, T11), a reading of the sizing's wiring count against the extracted
+pairs (T12, T13) and schematic probes of the LO chains into their gate loads (T14). Each finding
+has one row in the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -37,8 +38,14 @@ signoff/pending.
        worst for gain and attenuation.
      - The overlap shunt: tests/test_twopath_ideal.py (an ideal two-path circuit with 0, 20, 40
        and 80 ps of overlap a cycle reads its gain at most 0.18 dB above the model, within
-       0.25 dB). The chain and the block: pending rows plan:primitive:lo_buffer_min,
-       plan:primitive:lo_buffer_max, npath_mixer:spec:gain and npath_mixer:spec:atten.
+       0.25 dB). The chain: lo_buffer gates each NOR on the other chain's gate, and rows
+       lo_overlap_min, _typ and _max (at most 5 ps) read 0 ps at all six corners, with at least
+       74 ps between one gate's fall and the other's rise (signoff run signoff/primitives.toml at
+       commit ea82fa0).
+       The fault lo_buffer_gating_removed, which feeds each NOR with PD in place of the other
+       gate, fails lo_overlap_typ at all six corners (22.5 to 203.6 ps in the same run). benches/lo_buffer/edges.py is held to ideal pulse trains with known overlaps in
+       both orders (tests/test_lo_buffer_edges.py). The block: pending rows
+       npath_mixer:spec:gain and npath_mixer:spec:atten.
    * - R2
      - Row 1 can pass with no wiring resistance. Signoff extracts capacitance only unless a cell
        sets parasitics = "rc", and the bare switch at ss_hot (46.2 ohm) leaves 13.8 ohm that vias
@@ -155,7 +162,13 @@ signoff/pending.
        power-down. Leakage stays low, so no row fails, and the block conducts while off.
      - Lesser
      - The pd bench fails if a switch gate is above 0.1 V in power-down.
-     - Not yet covered. Pending rows npath_mixer:spec:ipd and plan:primitive:lo_buffer_min.
+     - The chain: rows lo_pd_gate_min, _typ and _max (both gates at most 0.1 V with PD high and
+       the LO running) and lo_ipd_min, _typ and _max (at most 0.5 uA) at all six corners. The
+       fault lo_buffer_pd_ignored, whose NAND takes LO in place of PD's inverse, fails
+       lo_pd_gate_typ at all six corners (1.14 to 1.36 V, signoff run at commit ea82fa0).
+       tests/test_lo_buffer.py holds both gates low with PD high for every LO level, by a
+       switch-level reading of each cell's netlist. The block's pd bench: pending row
+       npath_mixer:spec:ipd.
    * - R14
      - 219 units of 0.43 pF a node on plates of their own come to 157,900 um2 against the
        150,000 um2 area row, and cost minutes of RC extraction. A make views that rewrote
@@ -178,16 +191,19 @@ signoff/pending.
      - The routes' own capacitance: the lo_cap bench prints C(LO) and C(LOB) of lo_route_min
        and lo_route_max at every corner (39.5 fF a lane on the 400 um shielded Metal4 hairpin at
        tt, signoff run signoff/primitives.toml). The budget: sizes.toml states 349.9 fF, and
-       tests/test_sizes.py holds it to 200 uA at 1.32 V and 433 MHz. Its comparison with the
-       extracted gate nets and the block: not yet covered, pending row npath_mixer:spec:idd.
+       tests/test_sizes.py holds it to 200 uA at 1.32 V and 433 MHz. The chain's own current:
+       row lo_idd_typ (section U4). The block: pending row npath_mixer:spec:idd.
    * - U1
      - A 40 % duty row on the LO chain cannot be met with the supply row. The probe reads 39 %
        at ss_hot before extraction, and widening the chain to 40.9 % costs 230 uA.
      - Serious
      - Overlap stays binding at 5 ps or less. A duty of at least 30 % only catches a stuck or
        starved gate, and the block's gain and attenuation rows judge the rest.
-     - Not yet covered. Pending rows plan:primitive:lo_buffer_min and
-       plan:primitive:lo_buffer_max.
+     - Rows lo_duty_min, _typ and _max (at least 30 %) and lo_overlap_min, _typ and _max (at
+       most 5 ps), signoff run signoff/primitives.toml at commit ea82fa0. The least duty is
+       lo_buffer_max's at ss_hot (32.2 %), and lo_buffer_typ's is 38.9 % there. The crossings (ss at 1.08 V and
+       -40 C, ff at 1.08 V and 85 C) read 32.1 % and 38.8 % for lo_buffer_max
+       (doc/lo_buffer.md, section 9).
    * - U2
      - The budget assumed c = 30 CPU s per simulated us, but the unextracted probe measures 51
        (reltol 1e-3) to 95 (1e-4), so 150 us would take 64 minutes on two cores.
@@ -214,7 +230,11 @@ signoff/pending.
      - Lesser
      - The typical chain's row is 180 uA. Its current is checked once against C V f summed over
        every extracted net and the devices' own capacitance.
-     - Not yet covered. Pending row plan:primitive:lo_buffer_min.
+     - Row lo_idd_typ (at most 180 uA), whose worst is 119.2 uA at ff_hot (commit ea82fa0).
+       The measurement is held to C V f within 5 % on a kit inverter into a cap_cmim
+       (tests/test_idd_hand.py). On the extracted lo_buffer_typ at ff_hot, C V f summed over
+       every extracted net and the devices' own capacitance reads 114.8 uA against 119.2 uA
+       measured, and the two gate nets carry 49 % of it (tests/test_lo_buffer_cvf.py).
    * - S1
      - An estimator timed at the window's start, with the final value from its own record,
        reads 3.55 us for a block that takes 8.9 us to wake. Its reading can never exceed
@@ -404,3 +424,14 @@ signoff/pending.
      - buswell/sizing/wiring.py reads the diffusion contact by its Magic name and fails on
        anything but one positive value. The shared reader is unchanged.
      - tests/test_pair_wiring.py (the poly contact's value is never taken).
+   * - T14
+     - The largest LO chains (four inverters to a 16 um NMOS) into switch_pair_max, the pair at its
+       parameter bounds, read 25 % duty at ss_hot in a schematic probe, because that pair's 1 um
+       gates hold about 2.4 pF each. A last NMOS of 48 um raised it only to 32 %.
+     - Lesser
+     - Each chain drives the switches it is sized for, 7 um of switch a um of its last NMOS:
+       lo_buffer_min the smallest pair, lo_buffer_typ the block's pair (switch_pair_mixer, built
+       from sizes.toml) and lo_buffer_max six switch_pair_typ in parallel (120 um a gate).
+       switch_pair_max is no chain's load.
+     - tests/test_lo_buffer.py (the deck's loads and their W/L against the catalog), and rows
+       lo_duty_max and lo_overlap_max at all six corners.

@@ -21,13 +21,12 @@ of its own. The primitives built so far are listed below, with their pins in ord
 
 | primitive | pins | cells signed off | datasheet |
 |---|---|---|---|
-| `switch_pair` | COM OUT1 OUT2 G1 G2 B | min, typ (20 um a switch), max | doc/switch_pair.md |
+| `switch_pair` | COM OUT1 OUT2 G1 G2 B | min, typ (20 um a switch), max, mixer (the block's, from sizes.toml) | doc/switch_pair.md |
 | `guard_ring` | B | ptap and ntap, min and max | doc/guard_ring.md |
 | `mirror` | DA DB G S B | n and p, abba and cross, min and max | doc/mirror.md |
 | `cap_array` | TOP B0 .. Bn-1 VSS | binary and bank, min and max, the VGA's 0.43 pF set | doc/cap_array.md |
 | `lo_route` | LO LOB (VSS with the shield) | min (straight, unshielded) and max (shielded hairpin) | doc/lo_route.md |
-
-The primitive `lo_buffer` is not built yet.
+| `lo_buffer` | LOP LON PD G1 G2 VDD VSS | min, typ (for the block's switch, from sizes.toml), max | doc/lo_buffer.md |
 
 ## 3. Commands
 

@@ -11,15 +11,17 @@ Table 1 lists the benches of the primitives and the cells that each one measures
 
 | bench | deck or script | cells |
 |---|---|---|
-| `ron_pair` | `benches/switch_pair/ron_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
+| `ron_pair` | `benches/switch_pair/ron_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max`, `switch_pair_mixer` |
 | `cap_pair` | `benches/switch_pair/cap_pair.sp` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max` |
 | `ron_wiring_min`, `ron_wiring_typ`, `ron_wiring_max` | `benches/switch_pair/ron_wiring.py` | `switch_pair_min`, `switch_pair_typ`, `switch_pair_max`, one each |
 | `mirror_ratio` | `benches/mirror/ratio.sp` | `mirror_n_abba_min`, `mirror_n_abba_max`, `mirror_n_cross_min`, `mirror_n_cross_max`, `mirror_p_abba_min`, `mirror_p_abba_max`, `mirror_p_cross_min`, `mirror_p_cross_max` |
 | `cap_ratio` | `benches/cap_array/ratio.sp` | `cap_array_binary_min`, `cap_array_binary_max`, `cap_array_bank_min`, `cap_array_bank_max`, `cap_array_vga` |
 | `lo_cap` | `benches/lo_route/lo_cap.sp` | `lo_route_min`, `lo_route_max` |
+| `lo_tran` | `benches/lo_buffer/lo_tran.sp`, with `benches/lo_buffer/edges.py` after each run | `lo_buffer_min`, `lo_buffer_typ`, `lo_buffer_max` |
 | `reach_ptap_min`, `reach_ptap_max`, `reach_ntap_min`, `reach_ntap_max` | `benches/guard_ring/reach.py` | `guard_ring_ptap_min`, `guard_ring_ptap_max`, `guard_ring_ntap_min`, `guard_ring_ntap_max`, one each |
 
-Table 2 gives the figures. In a figure's name, SIZE stands for `min`, `typ` or `max`, and CELL for
+Table 2 gives the figures. In a figure's name, SIZE stands for `min`, `typ` or `max` (or `mixer`
+for the block's pair in `ron_pair`), and CELL for
 the cell's name without its primitive's prefix (`n_abba_min`, `binary_max`, `vga`). Each deck's
 header holds the full definition and the test conditions.
 
@@ -51,6 +53,15 @@ header holds the full definition and the test conditions.
 | `lo_cap` | `c_lo_lob_SIZE_ff` | fF | capacitance between LO and LOB |
 | `lo_cap` | `balance_SIZE_pct` | % | \|C(LO) - C(LOB)\| / ((C(LO) + C(LOB)) / 2) |
 | `lo_cap` | `c_per_um_SIZE_ff` | fF/um | (C(LO) + C(LOB)) / 2 per um of lane |
+| `lo_tran` | `vth_SIZE_v` | V | switch threshold: the gate voltage at which switch 1 of the pair that the chains drive draws 100 nA x W/L at 50 mV |
+| `lo_tran` | `overlap_SIZE_ps` | ps | time per LO cycle with both gates above `vth_SIZE_v` |
+| `lo_tran` | `duty1_SIZE_pct`, `duty2_SIZE_pct` | % | share of the record with G1 (G2) above vdd/2 |
+| `lo_tran` | `duty_SIZE_pct` | % | the lower of the two duties |
+| `lo_tran` | `skew12_SIZE_ps`, `skew21_SIZE_ps` | ps | from G1 (G2) falling through `vth_SIZE_v` to G2 (G1) rising through it, the least over the record, negative for an overlap |
+| `lo_tran` | `rise1_SIZE_ps`, `fall1_SIZE_ps`, `rise2_SIZE_ps`, `fall2_SIZE_ps` | ps | 10 % to 90 % of vdd and back, the slowest complete edge of each gate |
+| `lo_tran` | `idd_SIZE_ua` | uA | mean VDD current of the running chains over whole LO cycles |
+| `lo_tran` | `ipd_SIZE_ua` | uA | the same for the chains held in power-down with the LO running |
+| `lo_tran` | `vg_pd_SIZE_v` | V | highest voltage of either gate of the powered-down chains |
 | `reach_*` | `reach_um` | um | largest distance from a point inside the ring to the ring's tie diffusion |
 | `reach_*` | `lu_margin_um` | um | LU.b (ptap) or LU.a (ntap) minus `reach_um` |
 
@@ -64,6 +75,24 @@ lane and the shield at AC ground, so C(LO) contains the coupling to LOB. Each ro
 twice, once for each driven lane, and a figure read in the wrong sense fails the run as in
 `cap_pair`. The lane lengths that `c_per_um_SIZE_ff` divides by are written in the deck, and
 `tests/test_lo_cap.py` holds them equal to the catalog's.
+
+The `lo_tran` bench runs each size of `lo_buffer` twice at 433 MHz, with PD low and with PD high,
+and the LO running in both (two sines of 0.5 V amplitude about vdd/2 in antiphase). The running
+chains drive the switches they are sized for: `lo_buffer_min` the smallest pair, `lo_buffer_typ`
+the block's pair `switch_pair_mixer` and `lo_buffer_max` six `switch_pair_typ` in parallel. The
+powered-down chains drive no pair. After three LO cycles of settling, four whole cycles are
+measured. The supply currents are integrated on ngspice's own time points, and the gates are
+written on a 1 ps grid over the same cycles, to `edges_SIZE.txt` in the run folder. The script
+reads those records and the printed thresholds:
+
+    python3 benches/lo_buffer/edges.py --vdd VDD --f-lo F DIR SIZE [SIZE ...]
+
+It finds every crossing by linear interpolation between samples, so overlap and duty are not
+quantised to the grid. It exits 1 with `edges: FAIL:` and the reason, printing no figure for any
+size, on a missing, empty, garbled or non-uniform record, a record that is not a whole number of
+LO cycles, a missing or garbled threshold line and a gate without a complete rising and falling
+edge through the threshold, vdd/2, 10 % and 90 % of vdd. A stuck or starved gate therefore fails
+the run. It exits 2 on a missing or malformed option.
 
 The wiring benches give the share of each switch's on-resistance that comes from the layout's
 contacts, vias, strips, risers and buses. Sign-off simulates only extracted cells, so each bench

@@ -89,13 +89,17 @@ pairs of one switch, `fingers` / 2 - 1 fingers with drain, gate and source COM.
 
 ## 6. Built cells
 
-The library builds and signs off the three cells in the table below.
+The library builds and signs off the four cells in the table below. `switch_pair_mixer` is the
+block's pair at the size that `designs/npath_mixer/sizes.toml` gives, and the gate load of
+`lo_buffer_typ`. Its binding row is the Ron mismatch (at most 1 %) of `ron_pair`, and its Ron is
+printed.
 
-| Cell              | `fingers` | `finger_w` | `length` | `ring_w` | Size (um)     |
-|-------------------|-----------|------------|----------|----------|---------------|
-| `switch_pair_min` | 4         | 0.75       | 0.13     | 0.3      | 12.26 x 6.46  |
-| `switch_pair_typ` | 4         | 5.0        | 0.13     | 0.5      | 12.60 x 11.22 |
-| `switch_pair_max` | 16        | 10.0       | 1.0      | 2.0      | 76.32 x 19.28 |
+| Cell                | `fingers` | `finger_w` | `length` | `ring_w` | Size (um)     |
+|---------------------|-----------|------------|----------|----------|---------------|
+| `switch_pair_min`   | 4         | 0.75       | 0.13     | 0.3      | 12.26 x 6.46  |
+| `switch_pair_typ`   | 4         | 5.0        | 0.13     | 0.5      | 12.60 x 11.22 |
+| `switch_pair_max`   | 16        | 10.0       | 1.0      | 2.0      | 76.32 x 19.28 |
+| `switch_pair_mixer` | 4         | 4.2        | 0.13     | 0.5      | 12.60 x 10.54 |
 
 ## 7. Benches and figures
 
