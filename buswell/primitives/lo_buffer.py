@@ -142,7 +142,6 @@ class Riser:
     kind: str    # "n" or "p", the row it starts in
     lo:   float  # the Metal2 it starts from, in y
     hi:   float
-    gate: bool = False  # from a gate bar's Via1, not a strip
 
 
 def assign_tracks(spans: dict[str, tuple[float, float]], order: list[str], space: float,
@@ -236,7 +235,6 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
         return value if chain == 1 else round(2 * axis - value, 6)
 
     risers: list[Riser] = []
-    bars: dict[tuple[int, str, str], Box] = {}
     inner: dict[tuple[str, str], list[float]] = {}
     rows: dict[str, list[Box]] = {"n": [], "p": []}
 
@@ -244,10 +242,9 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
     def draw_row(kind: str, base: float) -> None:
         """NMOS arrays hang below y = base with their bars above it, PMOS arrays stand above it with
         their bars below, so that every bar faces the channel."""
-        sense = 1 if kind == "n" else -1
         for chain in (1, 2):
-            layer_cell = gdstk.Cell("chain")
-            local = Drawer(tech, layer_cell)
+            chain_cell = gdstk.Cell("chain")
+            local = Drawer(tech, chain_cell)
             for stage, (x0, _) in zip(columns, spans):
                 mos = getattr(stage, kind)
                 y0 = base - mos.width if kind == "n" else base
@@ -272,9 +269,7 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
                 local.rect("Metal1", bar)
                 local.cuts("Via1", [(x_gate, bar.cy)], via1_size)
                 net = net_of(stage.gate, chain)
-                bars[(chain, stage.name, kind)] = bar
-                risers.append(Riser(mirrored(x_gate, chain), net, kind, bar.cy - via1_size / 2 - metal1_end,
-                                    bar.cy + via1_size / 2 + metal1_end, gate=True))
+                risers.append(Riser(mirrored(x_gate, chain), net, kind, bar.cy - pad_half, bar.cy + pad_half))
 
                 # strip pads
                 for k, strip in enumerate(array.strips):
@@ -291,7 +286,7 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
                     rows[kind].append(bar)
 
             # chain 2 is chain 1 mirrored about the axis
-            for polygon in layer_cell.polygons:
+            for polygon in chain_cell.polygons:
                 if chain == 2:
                     points = [(round(2 * axis - px, 6), py) for px, py in polygon.points]
                     polygon = gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype)
