@@ -219,7 +219,9 @@ def test_the_shrunk_units_fault_is_caught_and_keeps_the_centroid(tmp_path):
     touched = re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
     assert touched == ["buswell/primitives/cap_array.py"]
 
+    # The catalog reads the block's sizes beside the package, so they are copied too.
     shutil.copytree(ROOT / "buswell", tmp_path / "buswell", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
     cell = "cap_array_bank_min"
     subprocess.run([sys.executable, "-m", "buswell.build", "--gds", "gds", "--views", "views", cell],
