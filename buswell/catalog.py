@@ -19,8 +19,8 @@ SIZES = Path(__file__).resolve().parents[1] / "designs" / "npath_mixer" / "sizes
 # The VGA's least capacitor, the unit of its 1:2:4 set ("A 0.8V, 152 uW, 433 MHz Mixer-First
 # Receiver with a Self-Adjusted Frequency Tracking Loop", section II.D).
 VGA_UNIT_F = 0.43e-12
-# Switch width per um of the LO chain's last NMOS. The last inverter's input, with its PMOS twice
-# as wide, is then about a third of the switch's gate, as in the block's schematic probe.
+# Switch width per um of the LO chain's last NMOS. The last inverter's input, its NMOS and a PMOS
+# twice as wide, is then 3/7 of the switch's gate width.
 SWITCH_PER_LAST_W = 7.0
 
 

@@ -91,8 +91,8 @@ The pins are listed below in the order of the GDS labels, the `.subckt` line and
 
 The library builds and signs off the three cells in the table below. `lo_buffer_typ` is sized for
 the block's switch of `designs/npath_mixer/sizes.toml` (4 fingers of 4.2 um), with a last NMOS of
-a seventh of the switch's width, so that the last inverter's input is about a third of the
-switch's gate. Each cell drives the switches that it is sized for in the bench.
+a seventh of the switch's width, so that the last inverter's input (its NMOS and a PMOS twice as
+wide) is 3/7 of the switch's gate width. Each cell drives the switches that it is sized for in the bench.
 
 | Cell            | `stages` | `taper` | `last_w` | `ring_w` | Inverters (NMOS um)     | Gate load in the bench          | Size (um)     |
 |-----------------|----------|---------|----------|----------|-------------------------|---------------------------------|---------------|
