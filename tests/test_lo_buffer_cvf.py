@@ -349,3 +349,14 @@ def test_a_doubled_or_halved_hand_figure_fails(figures, factor):
 def test_the_gate_nets_alone_fall_outside(figures):
     found = figures()
     assert not within(found.gates, found.measured), str(found)
+
+
+# The copy of the bench ---------------------------------------------------------------------------
+def test_the_deck_keeps_the_bench_lo_window_and_lines():
+    bench = (ROOT / "benches" / "lo_buffer" / "lo_tran.sp").read_text().replace("{$size}", "typ").replace("$size", "typ")
+    bench_lines = {" ".join(line.split()) for line in bench.splitlines()}
+    for line in DECK.read_text().splitlines():
+        words = line.split()
+        if words and (words[0] in ("Vlop", "Vlon", ".option", "tran", "meas") or
+                      line.startswith(("let tlo", "let tstart", "let tstop", "let idd_typ_ua", ".param flo", ".param vlo"))):
+            assert " ".join(words) in bench_lines, line

@@ -312,8 +312,8 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
     n_ring = draw_ring(draw, "ptap", n_core.grow(clearance(tech)), params.ring_w)
 
     # Channel tracks
-    channel = sorted({r.net for r in risers if r.net not in ("VDD", "VSS") and
-                      not any(r.net == net for (_, net) in inner)})
+    inner_nets = {net_of(role, chain) for role in n_inner + p_inner for chain in (1, 2)}
+    channel = sorted({r.net for r in risers if r.net not in ("VDD", "VSS") and r.net not in inner_nets})
     net_spans = {}
     for net in channel:
         xs = [r.x for r in risers if r.net == net]
@@ -349,7 +349,7 @@ def lo_buffer(params: LoBuffer, tech: Tech | None = None, name: str | None = Non
     p_base = tech.snap(channel_y0 + gap - trial.outer.y0)
     draw_row("p", p_base)
     core = p_core(p_base)
-    core = extent(rows["p"][:] + [core])
+    core = extent(rows["p"] + [core])
     p_ring = draw_ring(draw, "ntap", core.grow(clearance(tech)), params.ring_w)
 
     # Inner tracks on the rail side of each row
