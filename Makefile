@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv sizes views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
-.PHONY: bench-draw pending clean
+.PHONY: bench-draw pending model-check budget mc clean
 
 all: signoff
 
@@ -36,6 +36,7 @@ sizes: $(STAMP)
 views: $(STAMP)
 	rm -rf build/gds build/views
 	$(PYTHON) -m buswell.build --gds build/gds --views build/views
+	$(PYTHON) designs/npath_mixer/schematic.py --views build/views
 
 update-views: views
 	cp build/views/*.spice build/views/*.lef views/
@@ -52,6 +53,23 @@ ring-check centroid-check mim-check series-check route-check bench-draw: $(STAMP
 # Sign-off -----------------------------------------------------------------------------------------
 signoff: views ring-check centroid-check mim-check series-check route-check
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
+	@$(MAKE) -s budget model-check
+
+# The two-path equations against the block's gain at tt, on the last sign-off run's values
+model-check: $(STAMP)
+	rm -rf build/compare
+	$(PYTHON) -m buswell.sizing.compare --values build/signoff/npath_mixer/spec/values.csv --run build/compare
+
+# Run counts and c of the block's last sign-off run
+budget: $(STAMP)
+	$(PYTHON) tools/budget.py build/signoff/npath_mixer
+
+# Mismatch samples of the block's sampled rows at tt, N of them: make mc N=200
+N ?= 200
+mc: views
+	rm -rf build/mc
+	signoff sim signoff/npath_mixer.toml ron --corner tt --samples $(N) --out build/mc/ron
+	signoff sim signoff/npath_mixer.toml tran --corner tt --samples $(N) --out build/mc/tran
 
 pending:
 	@echo "signoff/pending: what is not met yet"
@@ -71,6 +89,8 @@ test: $(STAMP)
 	@$(STAGE) pytest $(MAKE) -s pytest
 	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
 	@$(STAGE) signoff-npath_mixer signoff run signoff/npath_mixer.toml
+	@$(STAGE) budget $(MAKE) -s budget
+	@$(STAGE) model-check $(MAKE) -s model-check
 	@$(MAKE) -s pending
 
 clean:

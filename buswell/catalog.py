@@ -69,7 +69,9 @@ def cells() -> dict:
                                                             length=sizes.length))
     for end, tag in ends:
         catalog[f"lo_buffer_{tag}"] = (lo_buffer, at_bound(LoBuffer, end))
-    last_w = round(round(sizes.fingers * sizes.finger_w / SWITCH_PER_LAST_W / 0.05) * 0.05, 6)
+    # A switch too narrow for the chain's least last stage still gets that stage.
+    least_w = bounds(LoBuffer)["last_w"][0]
+    last_w = max(least_w, round(round(sizes.fingers * sizes.finger_w / SWITCH_PER_LAST_W / 0.05) * 0.05, 6))
     catalog["lo_buffer_typ"] = (lo_buffer, LoBuffer(last_w=last_w))
     return catalog
 

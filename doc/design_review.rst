@@ -44,7 +44,10 @@ signoff/pending.
        commit ea82fa0).
        The fault lo_buffer_gating_removed, which feeds each NOR with PD in place of the other
        gate, fails lo_overlap_typ at all six corners (22.5 to 203.6 ps in the same run). benches/lo_buffer/edges.py is held to ideal pulse trains with known overlaps in
-       both orders (tests/test_lo_buffer_edges.py). The block: pending rows
+       both orders (tests/test_lo_buffer_edges.py). The block's schematic: the tran bench's
+       overlap row reads 0 ps at all six corners, with at least 65.6 ps of skew (ff_hot), and
+       gain and attenuation hold at every corner (8.41 dB and 11.98 dB at worst, signoff run on
+       the schematic, doc/npath_mixer_tran.md, section 2). The extracted block: pending rows
        npath_mixer:spec:gain and npath_mixer:spec:atten.
    * - R2
      - Row 1 can pass with no wiring resistance. Signoff extracts capacitance only unless a cell
@@ -60,8 +63,9 @@ signoff/pending.
        high-end values, and tests/test_pair_wiring.py holds the count at nominal values within
        25 % of the extracted wiring of switch_pair_typ (2.5 % above it at tt). doc/sizing.rst
        adds 2.08 ohm of pair wiring and 2.06 ohm of route allowance to the device at ss_hot.
-       For the block: not yet covered, pending rows npath_mixer:spec:ron and
-       plan:npath_mixer:hand_checks.
+       For the block's schematic, which holds no wiring, tests/test_npath_mixer.py holds the ron
+       bench within 0.5 % of the bare device at tt and ss_hot. The block's wiring count: pending
+       rows npath_mixer:spec:ron and plan:npath_mixer:hand_checks.
    * - R3
      - A symbol that lists its supplies first connects RF to VDD in every schematic that uses it,
        and no check compares the symbol's or the LEF's pin order with the .subckt line.
@@ -78,8 +82,10 @@ signoff/pending.
      - idd is a time integral over whole LO cycles, checked on a kit inverter into a cap_cmim
        against C V f within 5 %. NF is checked on the ideal two-path with noiseless switches,
        which must read 3.92 dB (a DSB slip reads 0.91 dB).
-     - Not yet covered. Pending rows npath_mixer:spec:idd, plan:npath_mixer:nf and
-       plan:npath_mixer:hand_checks.
+     - The integral: tests/test_idd_hand.py (a kit inverter into a cap_cmim within 5 % of C V f).
+       The block's tran bench integrates i(VDD) over whole LO cycles on ngspice's own points and
+       reads 107.0 uA at ff_hot on the schematic. The extracted block and NF: pending rows
+       npath_mixer:spec:idd and plan:npath_mixer:nf.
    * - R5
      - The first design put 94 pF to ground on each baseband node (about 0.13 mm2 of MIM). A capacitor
        between BBP and BBN was said to do nothing, although 31.3 pF to ground per node plus
@@ -126,9 +132,11 @@ signoff/pending.
      - Serious
      - The budget is stated as runs x simulated us x c. The block keeps about 32 fingers and 12
        bank units a node, and CI prints c, the run counts and each stage's minutes.
-     - Each stage's minutes: tools/stage in make test (every CI run). c and the run counts come
-       with the block's benches: pending rows npath_mixer:spec:gain and
-       plan:npath_mixer:layout.
+     - Each stage's minutes: tools/stage in make test, and c and each bench's run count:
+       tools/budget.py (make budget) after the block's sign-off, both on every CI run. The study
+       doc/npath_mixer_tran.md, section 3, measures c = 55.5 CPU s a simulated us on the
+       schematic at tt and projects 66 minutes on two cores with the extracted block at three
+       times that, over the budget: pending row plan:npath_mixer:budget.
    * - R10
      - The noise row ran last, and a 30 us trnoise record takes 28 to 39 minutes on one core,
        near signoff's 30 minute limit. The half-units fault re-runs tran at six corners.
@@ -145,8 +153,9 @@ signoff/pending.
        linearized capture window.
      - The primitives' decks carry .save lists, run by signoff on every CI run.
        benches/wake/estimate.py refuses a record that is not on a uniform grid
-       (tests/test_wake_estimate.py). A test over every deck of the block: pending row
-       plan:npath_mixer:hand_checks.
+       (tests/test_wake_estimate.py). tests/test_npath_mixer.py requires a .save line in every
+       deck under benches/. The tran bench saves eight vectors and hands its post-processing only
+       the 0.45 us window on a T_LO / 200 grid.
    * - R12
      - If power-down does not reduce the baseband amplitude, the amplitude never leaves +-1 dB
        and wake reads 0 us. A run shorter than t0 + 5 us plus one window can never report more
@@ -180,8 +189,10 @@ signoff/pending.
        MIM.g, the largest bank under half of MIM.gR). make sizes is the only writer of
        sizes.toml: tests/test_sizes.py holds the file equal to its output and shows that make
        views leaves it untouched, and that halving the units drops the model's attenuation
-       more than 2 dB under row 3. The block's banks and the half-units fault: pending rows
-       plan:fault:half_units and plan:npath_mixer:area.
+       more than 2 dB under row 3. The fault half_units (both banks' counts halved in sizes.toml)
+       fails the schematic item of row atten at all six corners (6.82 to 9.74 dB), and
+       switch_width_halved fails row ron's (62.5 to 109.5 ohm), signoff run on the schematic
+       (doc/npath_mixer_tran.md, section 4). The area: pending row plan:npath_mixer:area.
    * - R15
      - At 1.32 V the 200 uA row allows 350 fF switched a cycle. A crude chain rose 1.22 times
        from tt to ff_hot, and two 150 um shielded Metal4 routes add 26 to 94 uA.
@@ -254,7 +265,9 @@ signoff/pending.
      - For an AC-coupled block, ron is read with the LO running, from V(RF) while each switch's
        gate stands at its settled high level. For a DC-coupled block the DC definition stands.
      - The study doc/studies/ac_coupled_input.sp (ngspice, tt) and the definition in
-       benches/README.md. The ron bench: pending row plan:review:S2.
+       benches/README.md. The block's chains are DC-coupled, so the ron bench selects each
+       switch by static levels through its own chain, and tests/test_npath_mixer.py reads
+       both switches alike (37.39 ohm each at tt).
    * - T1
      - switch_pair(ring=False), offered for a pair inside the block's own ring, fails the kit's
        DRC (Cnt.g, Cnt.h, M1.c, M1.c1, Cnt.g2) where a corner contact column stands above the

@@ -10,7 +10,12 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "cases" / "faults").glob("*.patch"))
-CONFIG  = ROOT / "signoff" / "primitives.toml"
+CONFIGS = [ROOT / "signoff" / "primitives.toml", ROOT / "signoff" / "npath_mixer.toml"]
+
+
+def listed_patches() -> list[str]:
+    return [path for config in CONFIGS
+            for path in re.findall(r'^patch\s*=\s*"([^"]+)"', config.read_text(), re.M)]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -19,12 +24,11 @@ def test_patch_is_marked_applies_and_is_listed(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    listed = re.findall(r'^patch\s*=\s*"([^"]+)"', CONFIG.read_text(), re.M)
-    assert str(patch.relative_to(ROOT)) in listed
+    assert str(patch.relative_to(ROOT)) in listed_patches()
 
 
 def test_every_listed_patch_exists():
-    listed = re.findall(r'^patch\s*=\s*"([^"]+)"', CONFIG.read_text(), re.M)
+    listed = listed_patches()
     assert len(listed) >= 4
     # One patch may serve two entries, each judged by another check.
     assert sorted({ROOT / path for path in listed}) == PATCHES

@@ -11,7 +11,11 @@ import numpy as np
 import pytest
 
 from buswell.sizing import twopath
-from tonefit import ToneError, first_order, fit_tones, read_record, run_deck, substitute
+from tonerun import RunError, run_deck, substitute, tones
+
+ToneError   = tones.ToneError
+first_order = tones.first_order
+fit_tones   = tones.fit_tones
 
 DECK       = Path(__file__).parent / "cases" / "twopath" / "ideal_twopath.sp"
 
@@ -183,13 +187,13 @@ def write_record(path, t, v, header="time vbb"):
 
 def test_record_read_back(tmp_path):
     t, v = synthetic([1.0] * 8, samples=200)
-    found_t, found_v = read_record(write_record(tmp_path / "vbb.txt", t, v))
+    found_t, found_v = tones.read_record(write_record(tmp_path / "vbb.txt", t, v), ["time", "vbb"])
     assert found_t == pytest.approx(t, rel=1e-8) and found_v == pytest.approx(v, rel=1e-7)
 
 
 def test_record_missing_fails(tmp_path):
     with pytest.raises(ToneError):
-        read_record(tmp_path / "vbb.txt")
+        tones.read_record(tmp_path / "vbb.txt", ["time", "vbb"])
 
 
 @pytest.mark.parametrize("garble", [
@@ -206,18 +210,18 @@ def test_garbled_record_fails(tmp_path, garble):
     path = write_record(tmp_path / "vbb.txt", t, v)
     path.write_text(garble(path.read_text()))
     with pytest.raises(ToneError):
-        read_record(path)
+        tones.read_record(path, ["time", "vbb"])
 
 
 def test_unknown_param_fails():
-    with pytest.raises(ToneError):
+    with pytest.raises(RunError):
         substitute(DECK.read_text(), ron=1.0)
 
 
 def test_ngspice_error_fails(tmp_path):
     broken = tmp_path / "broken.sp"
     broken.write_text(DECK.read_text().replace("Sp      rf", "Xp      rf"))
-    with pytest.raises(ToneError):
+    with pytest.raises(RunError):
         run_deck(broken, tmp_path / "run")
 
 

@@ -1,0 +1,75 @@
+# ==================================================================================================
+# test_budget.py
+# Run counts and c from sign-off run folders
+# ==================================================================================================
+from __future__ import annotations
+
+import io
+import subprocess
+import sys
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import budget  # noqa: E402
+
+TIMED = "idd_ua = 80.8\nsimulated time (seconds) = {sim}\nTransient analysis time = {cpu}\n"
+
+
+def make_runs(root: Path, bench: str, logs: list[str]):
+    for k, text in enumerate(logs):
+        folder = root / "spec" / bench / f"run{k}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+def run(path):
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        code = budget.main([str(path)])
+    return code, out.getvalue(), err.getvalue()
+
+
+def test_counts_and_c(tmp_path):
+    logs = tmp_path / "npath_mixer"
+    make_runs(logs, "ron", ["ron_ohm = 37.4\n"] * 3)
+    make_runs(logs, "tran", [TIMED.format(sim="1e-06", cpu="50"), TIMED.format(sim="5e-07", cpu="40")])
+    make_runs(logs / "faults" / "half_units" / "run", "tran", [TIMED.format(sim="1e-06", cpu="30")])
+    code, out, err = run(logs)
+    assert code == 0, err
+    assert "budget: npath_mixer ron: 3 runs\n" in out
+    # (50 + 40) CPU s over 1.5 simulated us
+    assert "budget: npath_mixer tran: 2 runs, 1.50 simulated us, 90 CPU s, c = 60.0" in out
+    assert "budget: npath_mixer half_units/tran: 1 runs, 1.00 simulated us, 30 CPU s, c = 30.0" in out
+
+
+@pytest.mark.parametrize("logs", [
+    [TIMED.format(sim="1e-06", cpu="50"), "ron_ohm = 1\n"],
+    [TIMED.format(sim="1e-06", cpu="50") + "Transient analysis time = 3\n"],
+    ["simulated time (seconds) = 1e-06\n"],
+    [TIMED.format(sim="1e-06", cpu="fast")],
+    [TIMED.format(sim="0", cpu="50")],
+], ids=["untimed_run", "two_cpu_lines", "no_cpu_line", "garbled", "zero_time"])
+def test_bad_logs_fail(tmp_path, logs):
+    make_runs(tmp_path / "npath_mixer", "tran", logs)
+    code, out, err = run(tmp_path / "npath_mixer")
+    assert code == 1 and not out and err.startswith("budget: FAIL:")
+
+
+def test_missing_folder_fails(tmp_path):
+    code, out, err = run(tmp_path / "none")
+    assert code == 1 and not out
+
+
+def test_missing_log_fails(tmp_path):
+    (tmp_path / "npath_mixer" / "spec" / "tran" / "tt").mkdir(parents=True)
+    code, out, err = run(tmp_path / "npath_mixer")
+    assert code == 1 and "cannot read" in err
+
+
+def test_usage_exits_2():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "budget.py")], capture_output=True, text=True)
+    assert done.returncode == 2

@@ -10,9 +10,9 @@ at run time, and no rule value is typed into the code.
 
 The first block is `npath_mixer`, a 433 MHz two-path passive mixer front end (LO buffers, cap_cmim
 baseband capacitors, power-down) for a duty-cycled wake-up receiver. The next release adds a
-charge pump, a 4-bit varactor DAC, a binary-capacitor VGA and a frequency-tracking loop. The block
-and the next release are not built yet, and every part of them stands as a row of
-`signoff/pending`.
+charge pump, a 4-bit varactor DAC, a binary-capacitor VGA and a frequency-tracking loop. The
+block's schematic and its ron and tran benches are built (doc/npath_mixer_tran.md), and its
+layout, its other benches and the next release stand as rows of `signoff/pending`.
 
 ## 2. Primitives
 
@@ -36,7 +36,7 @@ The two commands below are all that a fresh clone needs. Both create the virtual
 | command | what it runs |
 |---|---|
 | `make` | the main job: every view, the ring, centroid, MIM, series and route checks, and `signoff run` on every configuration |
-| `make test` | the tests: the same stages with pytest, each stage's minutes, and `signoff/pending` |
+| `make test` | the tests: the same stages with pytest, each stage's minutes, the block's budget and model comparison, and `signoff/pending` |
 
 A new user sees `SIGNOFF OPEN` as the last line of both sign-off runs. OPEN means that every
 failure is listed in `signoff/pending`, one row each with its reason. The primitives stay open on
@@ -45,13 +45,19 @@ extracted netlist holds no device. They also stay open on two planted faults of 
 that their rows do not catch, which are listed as misses with the figures that they read. Two
 more 'tool:' rows record that lvs and the kit's DRC pass a MIM drawn smaller than its cap_cmim,
 which `make mim-check` catches instead. The block stays open on every row of its specification,
-because it is not built yet. CI (`.ci/run`) installs the system packages and then calls
+because it has no layout yet. Signoff holds its schematic to each row that has a bench, and those
+items pass. CI (`.ci/run`) installs the system packages and then calls
 `make test` as written here.
 
 `make sizes` writes `designs/npath_mixer/sizes.toml` and its datasheet `doc/sizing.rst` from the
 two-path model and the kit's models. It is the only writer of sizes.toml, and
 `make views` only reads it, so that a fault patch on the file stands. A test holds both committed
 files equal to the command's output, so a change to the model or the kit shows there.
+
+After the block's sign-off, `make budget` prints each bench's run count and c, the CPU seconds
+per simulated us, and `make model-check` compares the two-path equations with the block's gain
+at tt. `make mc N=200` runs the block's sampled benches with N mismatch samples through
+`signoff sim` and prints their spread.
 
 `make bench-draw` is a benchmark and not a test. It times the drawing of 100 switch pairs
 (4 to 16 fingers of 1 to 4.5 um) in one process, beside KLayout drawing 100 of the kit's SG13_dev

@@ -165,36 +165,65 @@ within 10 % of `c_lane_ff`.
 
 ## 3. Benches of the npath_mixer block
 
-The block's decks are written together with the block. The definitions of two of its benches
-are settled already and are given below. Table 4 lists their figures.
+The block's decks are in `benches/npath_mixer/`, and `signoff run signoff/npath_mixer.toml` runs
+them at the six corners and, for the sampled rows, over 20 mismatch samples at tt. Until the
+block has a layout, signoff runs them on the schematic that `make views` renders. Table 4 lists
+the figures of the benches that are written or whose definitions are settled.
 
-| bench | figure | unit | rows of `signoff/npath_mixer.limits.toml` |
+| bench | figure | unit | rows |
 |---|---|---|---|
 | `ron` | `ron_ohm` | ohm | `ron`, `ron_mc` |
+| `ron` | `ron_bbp_ohm`, `ron_bbn_ohm` | ohm | none, printed |
+| `tran` | `gain_db` | dB | `gain`, `gain_mc` |
+| `tran` | `atten_db` | dB | `atten`, `atten_mc` |
+| `tran` | `idd_ua` | uA | `idd` |
+| `tran` | `overlap_ps` | ps | `overlap` (stretch, the project's) |
+| `tran` | `skew_ps` | ps | `skew` (stretch, the project's) |
+| `tran` | `vth_switch_v` | V | none, printed |
 | `wake` | `wake_us` | us | `wake` |
 
 ### 3.1 ron
 
 `ron_ohm` is the on-resistance from `RF` to a baseband node through one switch, the worse of the
 two switches, with `PD` low. It is a small-signal resistance taken with RF and baseband at 0 V,
-which is the block's operating point. How a switch is selected depends on the coupling of the LO
-inputs.
+which is the block's operating point. The block's LO inputs are DC-coupled, so each switch is
+turned on by static levels on `LOP` and `LON` through its own buffer chain: LOP high and LON low
+select RF to BBP (`ron_bbp_ohm`), and the opposite levels RF to BBN (`ron_bbn_ohm`). Each is read
+on a block of its own. That switch's baseband node is held at 0 V, and R = dV/dI at RF for a
++-10 uA step about 0 V.
 
-With DC-coupled LO inputs, each switch in turn is turned on by static levels on `LOP` and `LON`
-through its own buffer chain. RF and that switch's baseband node are held at 0 V DC, and
-R = dV/dI for a +-10 uA step between them.
+A block with AC-coupled, self-biased LO inputs could not be read this way, because at DC each
+input stage rests at its own trip point whatever the LO pins do. Its switches would be read with
+the LO running as in the `tran` bench: both baseband nodes held at 0 V, RF driven by +10 uA and,
+in a second run, -10 uA, and each switch's resistance taken from V(RF) in its own gate's settled
+high phases. Section 2 of the study "Wake and ron bench studies" (in doc/studies) shows the input
+stage at its trip point. The block built here does not need that form.
 
-With AC-coupled, self-biased LO inputs, static levels cannot select a switch, because at DC each
-input stage rests at its own trip point whatever the LO pins do. The LO then runs as in the
-`tran` bench (sines about VDD/2). Both baseband nodes are held at 0 V, and RF is driven by a
-current of +10 uA and, in a second run, -10 uA about 0 V. V(RF) is read over whole LO cycles once
-the step has settled, while the gate of the switch under test stands at its settled high level
-(past its rising edge and before its falling edge, with the other gate low). Each switch's
-resistance is (V(RF) at +10 uA - V(RF) at -10 uA) / 20 uA, read from its own gate's high phases.
-The difference of the two runs removes the LO feedthrough that both share. Section 2 of the
-study "Wake and ron bench studies" (in doc/studies) shows the input stage at its trip point.
+### 3.2 tran
 
-### 3.2 wake
+The source is 300 ohm with two tones of equal EMF (1.549 mV, -60 dBm available each) at
+f_LO + 500 kHz and f_LO + 10 MHz, and the LO is two sines of 0.5 V amplitude about vdd/2 in
+antiphase, with `PD` low. After 217 LO cycles (0.50 us) of settling, the deck integrates the VDD
+current over a window of 195 cycles (0.45 us) and writes time, V(BBP) - V(BBN) and both gates on
+a grid of T_LO / 200 over the same window to `tran.txt`. The source's figures go to
+`conditions.txt`, and `vth_switch_v` (the gate voltage at which a bare kit switch of the block's
+size draws 100 nA x W/L at 50 mV) to the log. The max step is 20 ps, with gear and reltol 1e-3.
+The choice of settling, window and step is shown in doc/npath_mixer_tran.md, section 3. After
+each run, signoff calls
+
+    python3 benches/npath_mixer/tones.py --vdd VDD DIR
+
+which fits DC and the two tones by least squares at their known frequencies, so that the window
+can be shorter than one IF period. `gain_db` is 20 log10 of the 500 kHz amplitude over EMF/2, and
+`atten_db` is 20 log10 of the 500 kHz amplitude over the 10 MHz amplitude. `overlap_ps` and
+`skew_ps` come from the gate records through `benches/lo_buffer/edges.py`: the time per LO cycle
+with both gates above `vth_switch_v`, and the least time from one gate falling through it to the
+other rising, negative for an overlap. The script exits 1 with `tones: FAIL:` and prints no
+figure on a missing or garbled record, conditions file or threshold line, a record too short to
+tell the tones apart (a fit whose condition number exceeds 30, below about 0.42 us), a tone that
+reads zero and a gate without complete edges. It exits 2 on a missing or malformed option.
+
+### 3.3 wake
 
 `wake_us` is the time from the release of power-down to the gain lying within +-1 dB of its final
 value. The deck holds the block in power-down with the LO running until its state is steady, and
