@@ -70,6 +70,7 @@ mc: views
 	rm -rf build/mc
 	signoff sim signoff/npath_mixer.toml ron --corner tt --samples $(N) --out build/mc/ron
 	signoff sim signoff/npath_mixer.toml tran --corner tt --samples $(N) --out build/mc/tran
+	signoff sim signoff/npath_mixer.toml leak --corner tt --samples $(N) --out build/mc/leak
 
 pending:
 	@echo "signoff/pending: what is not met yet"

@@ -12,8 +12,9 @@ extracted netlists at tt (T1 to T4), a reading of the extracted cap arrays with 
 fault draw against the built cells (T5 to T8), and a reading of the modes that the primitives
 offer against the cells that sign-off builds (T9), a reading of the extracted LO routes at
 every corner (T10, T11), a reading of the sizing's wiring count against the extracted
-pairs (T12, T13) and schematic probes of the LO chains into their gate loads (T14). Each finding
-has one row in the table below.
+pairs (T12, T13), schematic probes of the LO chains into their gate loads (T14) and schematic
+runs of the block's power-down, leakage and wake benches (V1 to V3). Each finding has one row in
+the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -104,8 +105,12 @@ signoff/pending.
      - Serious
      - A stretch row with no limit runs the bw bench at tt. The model comparisons fail on a
        missing figure.
-     - Not yet covered. Pending rows plan:npath_mixer:bw, plan:npath_mixer:model_python and
-       plan:npath_mixer:model_veriloga.
+     - The row bw (stretch, tt, no limit) in signoff/npath_mixer.toml runs the bw bench in every
+       sign-off, and make model-check compares its f3db_mhz with eq. 4 within 25 % after it.
+       tests/test_compare.py: a missing, garbled, zero or negative bw figure, one at another
+       corner only and one in kHz fail. tests/test_bandwidth.py: the ideal two-path circuit
+       through the bench reads within 3 % of eq. 4, and with its banks halved and doubled. The
+       Verilog-A comparison: pending row plan:npath_mixer:model_veriloga.
    * - R7
      - A ring check that crashes on a missing ring prints a traceback naming ring.py, and a short
        says text such as "ring" matches it, so the guard-ring fault counts as caught by a crash.
@@ -164,8 +169,13 @@ signoff/pending.
      - The estimator fails unless the power-down amplitude is at least 20 dB below the final
        value, and fails when the record is too short to decide.
      - tests/test_wake_estimate.py (a PD that does nothing fails, -20.05 dB passes and -19.95 dB
-       fails, a record short of one window past t0 fails). The wake deck: pending row
-       npath_mixer:spec:wake.
+       fails, a record short of one window past t0 fails). The wake deck
+       (benches/npath_mixer/wake.sp) runs on until the estimator decides, to t0 + 7 us at most,
+       and its script wake.py fails with no figure on a refused record.
+       tests/test_npath_wake.py runs the script on records of known shape: a PD that does
+       nothing fails, -20.1 dB passes and -19.9 dB fails, and a short or unsettled record asks
+       the deck to run on. On the schematic the power-down amplitude reads 158 dB or more under
+       the final value at all six corners (signoff sim, wake bench).
    * - R13
      - A gating NOR followed by an odd number of inverters holds both switch gates high in
        power-down. Leakage stays low, so no row fails, and the block conducts while off.
@@ -176,8 +186,16 @@ signoff/pending.
        fault lo_buffer_pd_ignored, whose NAND takes LO in place of PD's inverse, fails
        lo_pd_gate_typ at all six corners (1.14 to 1.36 V, signoff run at commit ea82fa0).
        tests/test_lo_buffer.py holds both gates low with PD high for every LO level, by a
-       switch-level reading of each cell's netlist. The block's pd bench: pending row
-       npath_mixer:spec:ipd.
+       switch-level reading of each cell's netlist. The block: the pd bench
+       (benches/npath_mixer/pd.sp and pd.py) prints no ipd figure when either switch gate is
+       above 0.1 V with the LO running, with LOP held high or with LOP held low, and the highest
+       gate is the figure of the project's binding row pd_gate (at most 0.1 V).
+       tests/test_npath_pd.py runs it on two copies of the schematic in tests/cases/pd, one with
+       the NANDs gated by PD in place of its inverse and one with a single inverter after each
+       NOR (this finding's case). Every state reads at least 1.2 V there and no current is
+       printed, and 0.1001 V fails where 0.0999 V passes. The fault pd_gating_ignored in
+       signoff/npath_mixer.toml fails the schematic item of row pd_gate. On the schematic the gates
+       stay at or below 5.6 uV in power-down.
    * - R14
      - 219 units of 0.43 pF a node on plates of their own come to 157,900 um2 against the
        150,000 um2 area row, and cost minutes of RC extraction. A make views that rewrote
@@ -252,12 +270,14 @@ signoff/pending.
        5 us, so row 5 cannot fail.
      - Serious
      - Each estimate is timed at the end of its window. The final value is the settled amplitude
-       of the tran bench, and the record is refused unless its last window is within 0.5 dB of
-       it.
+       of a run with PD low throughout, made in the wake deck itself with the tran bench's
+       settling and window, because a deck cannot read another bench's run. The record is refused
+       unless its last window is within 0.5 dB of it.
      - tests/test_wake_estimate.py (the analytic 1 dB time within one step early and one step
        plus one window late, the case refused as undecided, the last window at +-0.49 dB passes
-       and +-0.51 dB fails), and the study doc/studies/wake_slow_envelope.py. The wake deck: pending row
-       plan:review:S1.
+       and +-0.51 dB fails), and the study doc/studies/wake_slow_envelope.py.
+       tests/test_npath_wake.py: a final value 0.46 dB off the record decides and 0.52 dB off
+       asks for more record.
    * - S2
      - A DC ron bench cannot select a switch behind AC-coupled, self-biased LO inputs. Each input
        rests at its own trip point (0.617 V at tt) whatever level the LO pin holds.
@@ -448,3 +468,34 @@ signoff/pending.
        switch_pair_max is no chain's load.
      - tests/test_lo_buffer.py (the deck's loads and their W/L against the catalog), and rows
        lo_duty_max and lo_overlap_max at all six corners.
+   * - V1
+     - The leakage row runs at the corners only, where the schematic is symmetric. There V(RF)
+       holds no steady tone at f_LO, and lo_leak_dbm reads the start-up offset of the baseband
+       or the solver's floor (-122 to -158 dBm), while two mismatch samples at tt read -85.7 and
+       -91.4 dBm. With a 20 ps step the same samples read 13.8 and 2.0 dB off a 5 ps step.
+     - Serious
+     - The leak bench runs with a 10 ps step, and the project's stretch row lo_leak_mc reads the
+       figure in 20 samples at tt. The least margin is 0.94 dB (sample 9), on the schematic.
+     - signoff run signoff/npath_mixer.toml (rows lo_leak and lo_leak_mc), and the study
+       doc/studies/leak_settling.py (settling and step).
+   * - V2
+     - The pd bench fails a run with a switch gate above 0.1 V by printing no figure, and
+       signoff counts a run with no value as an error, so a planted fault that holds a gate high
+       in power-down is not counted as caught (signoff run, fault pd_gating_ignored judged by
+       row ipd: "no item went from pass to fail").
+     - Lesser
+     - The highest gate in power-down is the figure of the project's binding row pd_gate (at
+       most 0.1 V), and the post script prints it alone, with exit 0, when a gate is high.
+     - The fault pd_gating_ignored fails spec:pd_gate/schematic at all six corners (1.13 to
+       1.34 V, signoff run on the schematic).
+       tests/test_npath_pd.py (0.1001 V prints the gate alone, 0.0999 V prints every figure).
+   * - V3
+     - A pd bench that starts the LO at vdd/2 reads each NAND's inner node charging over hundreds
+       of LO cycles as supply current: 3.37 nA after 10 cycles and 0.74 nA still in cycle 299
+       against 0.99 nA settled at tt.
+     - Lesser
+     - Both LO inputs start at their peak, LON held for the first half cycle, so that the
+       operating point charges the node. The LO state then reads within 0.1 % after 2, 10 and
+       100 cycles of settling.
+     - The pd deck's settling and window (benches/README.md, section 3.4), and the device count
+       of tests/test_npath_pd.py against the held states.

@@ -46,13 +46,22 @@ def test_counts_and_c(tmp_path):
     assert "budget: npath_mixer half_units/tran: 1 runs, 1.00 simulated us, 30 CPU s, c = 30.0" in out
 
 
+def test_transients_of_one_run_add_up(tmp_path):
+    # the wake deck runs an awake transient and then the release from power-down
+    logs = tmp_path / "npath_mixer"
+    make_runs(logs, "wake", [TIMED.format(sim="9.5e-07", cpu="30") + TIMED.format(sim="4.1e-06", cpu="110")])
+    code, out, err = run(logs)
+    assert code == 0, err
+    assert "budget: npath_mixer wake: 1 runs, 5.05 simulated us, 140 CPU s, c = 27.7" in out
+
+
 @pytest.mark.parametrize("logs", [
     [TIMED.format(sim="1e-06", cpu="50"), "ron_ohm = 1\n"],
     [TIMED.format(sim="1e-06", cpu="50") + "Transient analysis time = 3\n"],
     ["simulated time (seconds) = 1e-06\n"],
     [TIMED.format(sim="1e-06", cpu="fast")],
     [TIMED.format(sim="0", cpu="50")],
-], ids=["untimed_run", "two_cpu_lines", "no_cpu_line", "garbled", "zero_time"])
+], ids=["untimed_run", "extra_cpu_line", "no_cpu_line", "garbled", "zero_time"])
 def test_bad_logs_fail(tmp_path, logs):
     make_runs(tmp_path / "npath_mixer", "tran", logs)
     code, out, err = run(tmp_path / "npath_mixer")

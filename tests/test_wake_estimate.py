@@ -229,3 +229,21 @@ def test_cli_prints_wake(tmp_path):
     lines = [line for line in run.stdout.splitlines() if line.startswith("wake_us = ")]
     assert len(lines) == 1
     assert K_1DB - STEP_S * 1e6 <= float(lines[0].split("=")[1]) <= K_1DB + (STEP_S + T_IF) * 1e6
+
+
+# Undecided against refused ------------------------------------------------------------------------
+def test_short_and_unsettled_records_are_undecided():
+    t, v = record(step_envelope(0.0), T0 + T_IF - 5 * DT)
+    with pytest.raises(estimator.WakeUndecided):
+        estimator.estimate_wake(t, v, T0, F_IF, 1.0, STEP)
+    t, v = record(exponential_envelope(4e-6), T0 + 7e-6)
+    with pytest.raises(estimator.WakeUndecided):
+        estimator.estimate_wake(t, v, T0, F_IF, 1.0, STEP)
+
+
+def test_pd_that_does_nothing_is_refused_not_undecided():
+    # a longer record cannot mend a power-down that passes the tone
+    t, v = record(step_envelope(1.0), T0 + 3 * T_IF)
+    with pytest.raises(estimator.WakeError) as caught:
+        estimator.estimate_wake(t, v, T0, F_IF, 1.0, STEP)
+    assert not isinstance(caught.value, estimator.WakeUndecided)

@@ -42,7 +42,8 @@ def number(text: str, what: str, where: Path) -> float:
 
 
 def read_run(log: Path) -> tuple[float, float] | None:
-    """(CPU s, simulated s) of a timed run, or None for a run that prints neither line."""
+    """(CPU s, simulated s) of a timed run, summed over its transients, or None for a run that
+    prints neither line. Each transient prints one line of each."""
     try:
         text = log.read_text(errors="replace")
     except OSError as err:
@@ -50,9 +51,11 @@ def read_run(log: Path) -> tuple[float, float] | None:
     cpu, simulated = CPU.findall(text), SIMULATED.findall(text)
     if not cpu and not simulated:
         return None
-    if len(cpu) != 1 or len(simulated) != 1:
-        raise BudgetError(f"{log}: {len(cpu)} CPU and {len(simulated)} simulated time lines, not one each")
-    return number(cpu[0], "CPU time", log), number(simulated[0], "simulated time", log)
+    if len(cpu) != len(simulated):
+        raise BudgetError(f"{log}: {len(cpu)} CPU and {len(simulated)} simulated time lines, not as "
+                          f"many of each")
+    return (sum(number(value, "CPU time", log) for value in cpu),
+            sum(number(value, "simulated time", log) for value in simulated))
 
 
 def survey(logs: Path) -> dict[str, Bench]:

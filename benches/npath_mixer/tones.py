@@ -63,8 +63,9 @@ def read_record(path, header=COLUMNS) -> list[np.ndarray]:
     return [data[:, k].copy() for k in range(len(header))]
 
 
-def read_conditions(path) -> dict[str, float]:
-    """The lines 'name value' of the deck's conditions file, each name of NEEDED once."""
+def read_conditions(path, needed=NEEDED, optional=()) -> dict[str, float]:
+    """The lines 'name value' of a deck's conditions file: each name of needed once, each of
+    optional at most once, every value positive."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -80,10 +81,11 @@ def read_conditions(path) -> dict[str, float]:
             name, value = fields[0], float(fields[1]) if len(fields) == 2 else math.nan
         except ValueError:
             value = math.nan
-        if name not in NEEDED or name in values or not (math.isfinite(value) and value > 0):
+        known = name in needed or name in optional
+        if not known or name in values or not (math.isfinite(value) and value > 0):
             raise ToneError(f"{path}:{number}: cannot read {line.strip()[:60]!r}")
         values[name] = value
-    missing = [name for name in NEEDED if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise ToneError(f"{path}: no {' '.join(missing)}")
     return values

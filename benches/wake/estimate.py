@@ -33,6 +33,10 @@ class WakeError(ValueError):
     """The record cannot give a wake time. The message says why."""
 
 
+class WakeUndecided(WakeError):
+    """The record ends too soon to decide, and a longer one might."""
+
+
 @dataclass(frozen=True)
 class WakeResult:
     wake_s:      float  # last window end after t0 outside the band, minus t0
@@ -141,7 +145,7 @@ def estimate_wake(t, v, t0: float, f_if: float, final: float, step: int = STEP_S
     if t[0] > t0 - window_s + slack:
         raise WakeError("record holds no full IF window before t0 (power-down cannot be checked)")
     if t[-1] + dt < t0 + window_s - slack:
-        raise WakeError("record does not extend one full IF window past t0")
+        raise WakeUndecided("record does not extend one full IF window past t0")
     rel_db = _rel_db(amplitude, final)
 
     # power-down
@@ -156,7 +160,7 @@ def estimate_wake(t, v, t0: float, f_if: float, final: float, step: int = STEP_S
     # settled end
     last_rel = float(rel_db[-1])
     if not abs(last_rel) <= tol_db:
-        raise WakeError(f"last window is {last_rel:+.2f} dB from the settled final value, outside "
+        raise WakeUndecided(f"last window is {last_rel:+.2f} dB from the settled final value, outside "
                         f"+-{tol_db:g} dB: the record is too short or the gain has not settled")
 
     # last window outside the band

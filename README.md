@@ -56,7 +56,7 @@ files equal to the command's output, so a change to the model or the kit shows t
 
 After the block's sign-off, `make budget` prints each bench's run count and c, the CPU seconds
 per simulated us, and `make model-check` compares the two-path equations with the block's gain
-at tt. `make mc N=200` runs the block's sampled benches with N mismatch samples through
+and bandwidth at tt, and the wake time with the estimator's reading of eq. 4's band. `make mc N=200` runs the block's sampled benches with N mismatch samples through
 `signoff sim` and prints their spread.
 
 `make bench-draw` is a benchmark and not a test. It times the drawing of 100 switch pairs

@@ -181,6 +181,16 @@ the figures of the benches that are written or whose definitions are settled.
 | `tran` | `skew_ps` | ps | `skew` (stretch, the project's) |
 | `tran` | `vth_switch_v` | V | none, printed |
 | `wake` | `wake_us` | us | `wake` |
+| `wake` | `pd_rel_db`, `last_rel_db` | dB | none, printed |
+| `wake` | `final_gain_db` | dB | none, printed |
+| `wake` | `record_after_t0_us` | us | none, printed |
+| `bw` | `f3db_mhz` | MHz | `bw` (stretch, the project's, tt, no limit) |
+| `bw` | `gain0_db`, `fcorner_mhz` | dB, MHz | none, printed |
+| `leak` | `lo_leak_dbm` | dBm | `lo_leak` (stretch), `lo_leak_mc` (stretch, the project's, 20 samples) |
+| `pd` | `ipd_ua` | uA | `ipd` |
+| `pd` | `pd_gate_v` | V | `pd_gate` (the project's) |
+| `pd` | `ipd_lo_ua`, `ipd_high_ua`, `ipd_low_ua` | uA | none, printed |
+| `pd` | `vg_lo_v`, `vg_high_v`, `vg_low_v` | V | none, printed |
 
 ### 3.1 ron
 
@@ -226,10 +236,34 @@ reads zero and a gate without complete edges. It exits 2 on a missing or malform
 ### 3.3 wake
 
 `wake_us` is the time from the release of power-down to the gain lying within +-1 dB of its final
-value. The deck holds the block in power-down with the LO running until its state is steady, and
-lets `PD` fall at t0 with the 500 kHz IF tone present throughout. It writes V(BBP)-V(BBN) on a
-linearized grid from at least one IF period before t0 to the end of the run, and one IF period
-must be a whole number of grid steps. The estimator reads that record:
+value. The deck `benches/npath_mixer/wake.sp` drives the block as the `tran` bench does, with the
+500 kHz IF tone alone, and runs two transients on one block:
+
+1. PD low throughout, with the `tran` bench's settling, window and step. The IF amplitude of this
+   run, fitted with DC by least squares, is the final value A_FINAL, and it is also printed as
+   `final_gain_db` against EMF/2.
+2. PD high from the start, so that the block sits in its steady power-down (the operating point
+   with PD high) with the LO and the tone running, and PD falling in 100 ps at t0 = 2.1 us. The
+   record of V(BBP)-V(BBN) is kept from one IF period and ten LO cycles before t0.
+
+The second run stops at checkpoints, the first one LO cycle after t0 plus one IF period and then
+every 0.1 us. At each, the deck writes the record and calls `wake.py decide`, which answers through
+`decision.raw` whether the estimator can decide yet, can never decide (the power-down check failed
+or a file is unreadable), or needs a longer record. The run ends at the first checkpoint that
+decides or cannot, and at t0 + 7 us at the latest. The record's end goes to `conditions.txt`.
+After the run, signoff calls
+
+    python3 benches/npath_mixer/wake.py measure DIR
+
+which puts the record on a grid of T_LO / 20 by linear interpolation between the simulator's
+points, so that one IF period is exactly 17320 steps, and hands it to the estimator
+`benches/wake/estimate.py` with A_FINAL. It prints `wake_us`, `pd_rel_db`, `last_rel_db`,
+`final_gain_db` and `record_after_t0_us`, or exits 1 with `wake: FAIL:` and no figure when the
+estimator refuses the record or a file is missing or garbled. The baseband nodes are held at 0 V
+by the bias resistors in both states and RF rests at 0 V, so the banks keep their DC level in
+power-down and waking is not a recharge.
+
+The estimator can also be run by hand on any record:
 
     python benches/wake/estimate.py RECORD --t0 T0 --f-if F_IF --final A_FINAL [--step N]
 
@@ -240,12 +274,12 @@ Table 5 describes the arguments.
 | `RECORD` | | two text columns, time (s) and V(BBP)-V(BBN) (V), on a uniform grid, with `#` lines skipped |
 | `--t0` | s | falling edge of `PD` |
 | `--f-if` | Hz | frequency of the IF tone (500e3) |
-| `--final` | V | settled IF amplitude that the `tran` bench reads at the same corner and tone level |
+| `--final` | V | settled IF amplitude at the same corner and tone level |
 | `--step` | samples | slide of the window, 10 by default, which is also the figure's resolution |
 
 The amplitude at the IF is a single-bin DFT over exactly one IF period, slid by N samples. Each
 estimate is timed at the end of its window, so a rising envelope makes the figure late and never
-early. The final value is taken from `tran` and not from the record's tail, because on a slow
+early. The final value comes from the awake run and not from the record's tail, because on a slow
 envelope the tail is still rising. `wake_us` is the last window end after t0 at which the
 amplitude lies outside +-1 dB of A_FINAL, minus t0. It reads late by up to about one window.
 
@@ -276,3 +310,117 @@ A record is refused with exit 1 when any of the following holds:
 - The record is missing, empty, garbled, not finite or not on a uniform grid, or one IF period is
   not a whole number of its steps.
 - A_FINAL is not a positive number or t0 is not a number.
+
+### 3.4 pd
+
+`ipd_ua` is the supply current of the block in power-down, the largest of three states. The deck
+`benches/npath_mixer/pd.sp` places three blocks with `PD` at vdd, each on a supply of its own,
+with RF on 300 ohm to 0 V. The LO runs on `xlo` as in the `tran` bench, `xhigh` holds `LOP` at
+vdd and `LON` at 0 V, and `xlow` holds the opposite levels. One transient of 25 LO cycles (58 ns)
+is run with gear, reltol 1e-3 and a 20 ps max step, and the current of each state is the
+integral of its supply current over the last 20 cycles on the simulator's own points, divided by
+their time. Both LO inputs start at their peak (`LON` is held there for the first half cycle), so
+that the operating point charges the inner node of each NAND as far as the running LO does.
+Started from vdd/2, that node creeps up over hundreds of cycles, and its charge reads as supply
+current (3.4 nA after 10 cycles against 0.99 nA at tt). The deck prints the highest gate voltage
+of each state and writes the currents and gates to `pd.txt`. After each run, signoff calls
+
+    python3 benches/npath_mixer/pd.py DIR
+
+Table 8 gives the figures.
+
+| figure | unit | definition |
+|---|---|---|
+| `ipd_lo_ua`, `ipd_high_ua`, `ipd_low_ua` | uA | mean VDD current with the LO running, with LOP held high and with LOP held low |
+| `ipd_ua` | uA | the largest of the three |
+| `pd_gate_v` | V | the highest gate voltage of the three states (row `pd_gate`, at most 0.1 V) |
+| `vg_lo_v`, `vg_high_v`, `vg_low_v` | V | the higher of the highest V(g1) and V(g2) over the window, printed by the deck |
+
+When a gate is above 0.1 V in any state (review R13), the script prints `pd_gate_v` alone,
+writes `pd: FAIL:` and the gates to stderr and exits 0, so that row `pd_gate` fails on its value
+and row `ipd`, which has no figure, fails too. An exit of 1 would make signoff drop the gate
+figure with the run. The script exits 1 with `pd: FAIL:` and no current when a current is not
+above zero, and on a missing or garbled `pd.txt` (a wrong header, a missing, repeated or unknown
+state, or a line that is not a state and two finite numbers). It exits 2 on a missing argument. The
+leakage reads a thousandth of the limit or less, so the bench lists `ipd_ua` in `as_printed`.
+
+### 3.5 bw
+
+`f3db_mhz` is the frequency at which the baseband response has fallen 3 dB (half power) below its
+low-frequency gain, the bandwidth f_BW of eq. 4. The 300 ohm source carries six tones of equal EMF
+(1.549 mV, -60 dBm available each) at f_LO + 0.5, 2, 3.5, 5, 6.5 and 8 MHz. LO, `PD`, settling
+(217 LO cycles) and solver options (gear, reltol 1e-3, max step 20 ps) are those of `tran`. After
+the settling, the deck writes time and V(BBP) - V(BBN) on a grid of T_LO / 200 over 310 LO
+cycles (0.716 us) to `bw.txt`, and the EMF and the offsets to `conditions.txt`. After each run,
+signoff calls
+
+    python3 benches/npath_mixer/bandwidth.py DIR
+
+which fits DC and the six tones by least squares at their known frequencies with the fit of
+`tones.py`, and divides each amplitude by EMF/2. The line 1/|H|^2 = a + b f^2 through the six
+points gives the low-frequency gain and the first-order corner. `f3db_mhz` is the lowest
+frequency at which (gain0 / |H|)^2 reaches 2, interpolated linearly in f^2 between the two tones
+around it, so that a first-order response reads its corner exactly. Table 9 lists the lines
+printed on success.
+
+| line | unit | meaning |
+|---|---|---|
+| `f3db_mhz` | MHz | half-power frequency below the low-frequency gain (row `bw`) |
+| `gain0_db` | dB | low-frequency gain against EMF/2, 20 log10(1/sqrt(a)) |
+| `fcorner_mhz` | MHz | sqrt(a/b), the corner of the first-order fit |
+
+The offsets lie 1.5 MHz apart so that the fit can tell them apart on a short window. The window
+was chosen by `doc/studies/bw_window.py`, which cuts shorter records from one 2 us run at tt: the
+fit accepts 300 LO cycles and longer, and 310 cycles (condition number 19.2) keeps clear of its
+limit of 30. The script exits 1 with `bandwidth: FAIL:` and prints no figure on a missing or
+garbled record or conditions file, fewer than three tones or a tone given twice, a record too
+short to tell the tones apart, a tone that reads zero, a response that does not fall off as first
+order, and a response already 3 dB down at the lowest tone or not 3 dB down by the highest. It
+exits 2 on a missing argument. `tests/test_bandwidth.py` runs the deck with the block replaced by
+the ideal circuit of `tests/cases/twopath/ideal_tran.sp`, which must read within 3 % of eq. 4,
+and with its banks doubled and halved.
+
+### 3.6 leak
+
+`lo_leak_dbm` is the power at f_LO that the block delivers into the 300 ohm source resistor at
+`RF`, with `PD` low, the LO running as in the `tran` bench and no RF tone. The deck
+`benches/npath_mixer/leak.sp` places the resistor alone from RF to 0 V. After 87 LO cycles
+(0.20 us) of settling, it writes V(RF) on a grid of T_LO / 200 over exactly 433 LO cycles
+(1.00 us) to `leak.txt`, and f_LO and the resistance to `conditions.txt`. The solver runs gear
+with reltol 1e-3 and a 10 ps max step. The `.tran` card takes its times from parameter
+expressions, because `$&` in a control script keeps six digits and would end the window up to
+0.005 cycles short. After each run, signoff calls
+
+    python3 benches/npath_mixer/leak.py DIR
+
+which fits DC and the tone at f_LO by least squares with the fit of `tones.py` and prints
+|V|^2 / (2 x 300 ohm) in dBm. Over whole LO cycles, DC, the harmonics of f_LO and tones a whole
+number of MHz away from it do not enter the fit. The script exits 1 with `leak: FAIL:` and prints
+no figure on a missing or garbled record or conditions file, a step more than 0.1 % from the
+record's mean step, a record more than 1e-4 cycles from a whole number of LO cycles, and a tone
+that reads zero. It exits 2 on a missing argument. `tests/test_leak.py` runs the deck on the
+stand-in cell `tests/cases/leak/tone_cell.spice`, which drives a sine current into RF. A tone of
+-80 dBm at f_LO must read within 0.1 dB of (I x 300)^2 / (2 x 300 ohm), a current twice as large
+must read 6.02 dB higher, and tones of -60 dBm at 2 f_LO and at f_LO + 10 MHz must read below
+-100 dBm.
+
+The schematic is symmetric, so without mismatch V(RF) repeats every half LO cycle and holds no
+steady tone at f_LO. At the six corners the figure is what remains of the start-up offset of
+V(BBP) - V(BBN), which reaches RF as a square wave at f_LO, or the solver's own floor once that
+offset has decayed. Mismatch gives the block a steady leakage, so the project's stretch row
+`lo_leak_mc` reads the same figure in 20 samples at tt. Table 10 gives the figure in dBm after
+each settling time, cut from one 2.5 us run of each case with the bench's step and grid, without
+mismatch and for two mismatch samples at each corner (signoff's seeds 1 and 2).
+
+| settling (us) | tt | tt, sample 1 | tt, sample 2 | ff_cold | ff_cold, sample 1 | ff_cold, sample 2 |
+|---|---|---|---|---|---|---|
+| 0.10 | -110.41 | -85.90 | -90.68 | -121.10 | -88.36 | -93.28 |
+| 0.20 | -122.17 | -85.69 | -91.40 | -125.26 | -88.15 | -94.19 |
+| 0.50 | -150.74 | -85.62 | -91.65 | -126.19 | -88.09 | -94.42 |
+| 1.50 | -155.72 | -85.62 | -91.65 | -127.21 | -88.03 | -94.42 |
+
+0.20 us is the shortest settling within 0.3 dB of 1.5 us on every mismatch sample, and 0.10 us
+reads up to 1.14 dB off. The step was chosen on the same samples at tt after 0.20 us: a 20 ps
+step read them 13.8 and 2.0 dB away from a 5 ps step, and a 10 ps step within 0.1 dB. Without
+mismatch at tt, 20 ps and 10 ps read -122.07 and -122.17 dBm. These figures are printed by
+`doc/studies/leak_settling.py`.

@@ -54,7 +54,7 @@ tests/test_npath_mixer.py holds the bench's Ron within 0.5 % of the sizing's own
 device at tt and ss_hot. The layout's wiring, which doc/sizing.rst budgets at 4.1 ohm at ss_hot,
 comes with the extracted block.
 
-`make mc N=200` runs both sampled benches with 200 samples through `signoff sim`. Its ron half
+`make mc N=200` runs the sampled benches with 200 samples through `signoff sim`. Its ron half
 (`signoff sim signoff/npath_mixer.toml ron --corner tt --samples 200`) read Ron from 36.88 to
 38.20 ohm, sigma 0.25 ohm. The 200-sample tran run was not made, because it takes about four
 CPU hours.
@@ -100,9 +100,9 @@ samples and the half-units fault at 6 corners). On the schematic at c = 55.5 tha
 13.6 minutes on two cores. With the extracted block's c taken as three times the schematic's
 (167 s/us), it is 4910 CPU s, 41 minutes. The rest of `.ci/run` took 23.7 minutes on two cores
 (taskset, commit bd648a6), and the tests added here take about half a minute more, so the
-projection is about 66 minutes, over the budget of 60. The pd, wake, leak, bw and noise benches
-are still to come. The row plan:npath_mixer:budget in signoff/pending keeps this open until the
-extracted block's c is measured.
+projection is about 66 minutes, over the budget of 60. With the pd, wake, leak and bw benches
+it is about 115 minutes (doc/npath_mixer_power.md, section 5), and the row
+plan:npath_mixer:budget in signoff/pending keeps it open.
 
 ## 4. Faults
 
@@ -123,7 +123,7 @@ the open source during the gaps between the gates, which the model leaves out.
 
 ## 6. Crossings
 
-`doc/studies/tran_crossings.py` ran the ron and tran decks once on the committed schematic at the
+`doc/studies/crossings.py ron tran` ran the ron and tran decks once on the committed schematic at the
 four crossings, outside CI. Every binding row holds (Table 5).
 
 | crossing | Ron (ohm) | gain (dB) | atten (dB) | idd (uA) | overlap (ps) | skew (ps) |
