@@ -175,7 +175,7 @@ signoff/pending.
        tests/test_npath_wake.py runs the script on records of known shape: a PD that does
        nothing fails, -20.1 dB passes and -19.9 dB fails, and a short or unsettled record asks
        the deck to run on. On the schematic the power-down amplitude reads 158 dB or more under
-       the final value at all six corners (signoff sim, wake bench).
+       the final value at all six corners (signoff run on the schematic).
    * - R13
      - A gating NOR followed by an odd number of inverters holds both switch gates high in
        power-down. Leakage stays low, so no row fails, and the block conducts while off.

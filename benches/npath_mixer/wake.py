@@ -157,7 +157,8 @@ def first_order_wake(folder, f_bw: float) -> float:
     tau = 1 / (2 * math.pi * f_bw)
     step = 1 / (f_lo * GRID)
     start = t0 - 1 / f_if - 10 / f_lo
-    grid = start + step * np.arange(int((1 / f_if + 20 / f_lo + 10 * tau) / step) + 1 + int(1 / (f_if * step)))
+    end = t0 + 1 / f_if + 10 / f_lo + 10 * tau
+    grid = start + step * np.arange(int((end - start) / step) + 1)
     after = np.clip(grid - t0, 0, None)
     response = np.where(grid < t0, 0.0, steady(grid) - steady(t0) * np.exp(-after / tau))
     final = math.hypot(sine, cosine)

@@ -30,7 +30,9 @@ The wake time is set almost wholly by the estimator, whose window is one IF peri
 band's own time constant is 66 ns (eq. 4), and the reading moves from 0.81 to 0.92 of a window
 with the phase of the IF tone at t0, which differs between corners. Every run decided at its
 first checkpoint, 2.0 us after t0, so the wake runs simulate 5.05 us each, of which 0.95 us is the
-awake run for the final value. The final value reads 8.42 to 9.07 dB of gain, within 0.04 dB of
+awake run for the final value. The resumed checkpoints were run once on a copy of the deck at tt
+whose first checkpoint lay half a window after t0, with 0.3 us between them (`signoff sim`). It
+resumed four times, decided 2.2 us after t0 and read 1.7531 us against 1.7529 us. The final value reads 8.42 to 9.07 dB of gain, within 0.04 dB of
 the `tran` bench's gain at the same corner, which also carries the 10 MHz tone.
 
 The power-down current is the leakage of the chains' PMOS on VDD. The held states read above the
