@@ -263,7 +263,7 @@ estimator refuses the record or a file is missing or garbled. The baseband nodes
 by the bias resistors in both states and RF rests at 0 V, so the banks keep their DC level in
 power-down and waking is not a recharge.
 
-The estimator can also be run by hand on any record:
+The estimator can also be run on its own on any record:
 
     python benches/wake/estimate.py RECORD --t0 T0 --f-if F_IF --final A_FINAL [--step N]
 
