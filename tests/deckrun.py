@@ -55,6 +55,26 @@ def run(deck: Path, cells: str, folder: Path, **corner) -> dict[str, float]:
     return figures
 
 
+def subckts(text: str, parameters: bool = True) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """{name: (pins, instance lines split)} of a netlist, with the key=value fields dropped when
+    parameters is false."""
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = [field for field in line.split() if parameters or "=" not in field]
+        if not fields or fields[0].startswith("*"):
+            continue
+        assert not fields[0].startswith("+"), f"continued line: {line}"
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            found[name] = (fields[2:], [])
+        elif fields[0].lower() == ".ends":
+            name = None
+        else:
+            assert name is not None, f"element outside a subcircuit: {line}"
+            found[name][1].append(fields)
+    return found
+
+
 def netlists(cells) -> tuple[str, str]:
     """The committed schematics and the layouts extracted by `signoff extract`, with the
     extraction that signoff/primitives.toml sets for each cell."""

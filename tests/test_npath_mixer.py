@@ -14,7 +14,7 @@ import pytest
 from buswell import catalog
 from buswell.sizing import kit
 from buswell.sizing.render import read_sizes
-from deckrun import run
+from deckrun import run, subckts
 
 ROOT      = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "views" / "npath_mixer.spice"
@@ -26,24 +26,6 @@ KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
 _spec = importlib.util.spec_from_file_location("npath_schematic", ROOT / "designs" / "npath_mixer" / "schematic.py")
 schematic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(schematic)
-
-
-def subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """{name: (pins, instance lines split)}"""
-    found, name = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            name = fields[1]
-            found[name] = (fields[2:], [])
-        elif fields[0].lower() == ".ends":
-            name = None
-        else:
-            assert name is not None, f"element outside a subcircuit: {line}"
-            found[name][1].append(fields)
-    return found
 
 
 def test_committed_schematic_is_rendered():

@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from buswell.sizing import kit
-from deckrun import run
+from deckrun import run, subckts
 
 ROOT      = Path(__file__).resolve().parents[1]
 BENCH     = ROOT / "benches" / "npath_mixer" / "pd.sp"
@@ -136,28 +136,10 @@ def test_missing_folder_is_a_usage_error():
 
 
 # Device count -------------------------------------------------------------------------------------
-def subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """{name: (pins, instance lines split, parameters dropped)}"""
-    found, name = {}, None
-    for line in text.splitlines():
-        fields = [field for field in line.split() if "=" not in field]
-        if not fields or fields[0].startswith("*"):
-            continue
-        assert not fields[0].startswith("+"), f"continued line: {line}"
-        if fields[0].lower() == ".subckt":
-            name = fields[1]
-            found[name] = (fields[2:], [])
-        elif fields[0].lower() == ".ends":
-            name = None
-        else:
-            found[name][1].append(fields)
-    return found
-
-
 def supply_terminals(text: str, top: str = "npath_mixer", supply: str = "VDD"):
     """(flattened device, terminal) of every kit MOS terminal on the top cell's supply. Any other
     element on the supply fails, because its current would go uncounted."""
-    cells = subckts(text)
+    cells = subckts(text, parameters=False)
     found = []
 
     def walk(cell: str, path: str, nets: dict[str, str]):
@@ -274,7 +256,7 @@ def test_gate_held_high_fails_with_no_current(tmp_path, case):
 
 @pytest.mark.parametrize("case", ["gating_inverted", "odd_inverters"])
 def test_case_is_the_schematic_but_for_its_chains(case):
-    committed = subckts(COMMITTED.read_text())
-    broken = subckts((CASES / f"{case}.spice").read_text())
+    committed = subckts(COMMITTED.read_text(), parameters=False)
+    broken = subckts((CASES / f"{case}.spice").read_text(), parameters=False)
     assert broken.keys() == committed.keys()
     assert [name for name in committed if broken[name] != committed[name]] == ["lo_buffer_typ"]
