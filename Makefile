@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv sizes views update-views ring-check centroid-check mim-check series-check route-check signoff pytest test
-.PHONY: bench-draw pending model-check budget mc clean
+.PHONY: bench-draw pending model-check budget mc core clean
 
 all: signoff
 
@@ -38,6 +38,14 @@ views: $(STAMP)
 	$(PYTHON) -m buswell.build --gds build/gds --views build/views
 	$(PYTHON) designs/npath_mixer/schematic.py --views build/views
 
+# The study core: the block's schematic with the primitives' extracted switch_pair_mixer and
+# lo_buffer_typ, from the netlists of the last primitives sign-off. A study view for cost and window
+# studies, never a sign-off view; it stands until the block's own extraction replaces it.
+NETLISTS ?= build/signoff/primitives/netlists
+core: views
+	rm -rf build/core
+	$(PYTHON) designs/npath_mixer/core.py --schematic build/views/npath_mixer.spice --netlists $(NETLISTS) --out build/core/npath_mixer.spice
+
 update-views: views
 	cp build/views/*.spice build/views/*.lef views/
 
@@ -60,9 +68,10 @@ model-check: $(STAMP)
 	rm -rf build/compare
 	$(PYTHON) -m buswell.sizing.compare --values build/signoff/npath_mixer/spec/values.csv --run build/compare
 
-# Run counts and c of the block's last sign-off run
+# Run counts and c of the block's last sign-off run, and the projection of .ci/run on two cores once
+# every row runs on the extracted block (tools/budget.toml gives its terms and their runs)
 budget: $(STAMP)
-	$(PYTHON) tools/budget.py build/signoff/npath_mixer
+	$(PYTHON) tools/budget.py build/signoff/npath_mixer --projection tools/budget.toml
 
 # Mismatch samples of the block's sampled rows at tt, N of them: make mc N=200
 N ?= 200

@@ -13,8 +13,8 @@ fault draw against the built cells (T5 to T8), and a reading of the modes that t
 offer against the cells that sign-off builds (T9), a reading of the extracted LO routes at
 every corner (T10, T11), a reading of the sizing's wiring count against the extracted
 pairs (T12, T13), schematic probes of the LO chains into their gate loads (T14) and schematic
-runs of the block's power-down, leakage and wake benches (V1 to V3). Each finding has one row in
-the table below.
+runs of the block's power-down, leakage and wake benches (V1 to V3) and the bench cost study on
+the schematic and the study core (W1 to W4). Each finding has one row in the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -499,3 +499,45 @@ signoff/pending.
        100 cycles of settling.
      - The pd deck's settling and window (benches/README.md, section 3.4), and the device count
        of tests/test_npath_pd.py against the held states.
+   * - W1
+     - The leak deck read its figure over 433 LO cycles at a 10 ps step. A 22-cycle window after
+       0.20 us at 10 ps reads up to 3.5 dB off a 2.5 ps run (study core, tt), because the
+       solver's steps fall on the LO edges differently from cycle to cycle; only the long window
+       averaged that out, at 1406 of the block's 2970 CPU s on two cores. The leakage of a
+       mismatched block also settles over about 0.4 us, by up to 3.5 dB.
+     - Serious
+     - 5 ps, 152 cycles (0.35 us) of settling and a 22-cycle window: within 0.12 dB of 2.5 ps,
+       and within 0.2 dB of the old deck on two mismatch samples on both views and at tt on the
+       study core, at about 0.6 of its CPU time. The symmetric schematic's tt figure, the
+       start-up residue, moved by 3.8 dB and is a listed miss (plan:miss:leak_residue_tt).
+     - doc/studies/leak_window.py and doc/studies/cost.py (Bench cost study, sections 3 and 4);
+       tests/test_bench_cost.py and tests/test_leak.py.
+   * - W2
+     - The tran deck's gain scatters from run to run by up to 0.24 dB at a 20 ps step (schematic,
+       sample 1, settling changed alone), and its supply current, the integral of a spiky current
+       on the solver's own points, reads 1 to 1.4 % low at tt from a 24 ps step up.
+     - Lesser
+     - 0.40 us of settling at T_LO / 96, the longest step whose gain and attenuation stayed within
+       0.1 dB of the old deck at ten points. The supply current at tt on the schematic reads
+       1.37 % low and is a listed miss (plan:miss:tran_idd_step); the row idd keeps 46 % of
+       margin. The wake deck keeps 0.50 us and 20 ps, which no trial bettered within 1 %.
+     - doc/studies/cost.py trial run (Bench cost study, section 2); tests/test_bench_cost.py.
+   * - W3
+     - The kit's ngspice set-up keeps KLU off as not correct for every simulation. On the old
+       tran deck it moved schematic sample 1 by 0.15 dB, the size of W2's scatter.
+     - Lesser
+     - The block runs KLU through its configuration's [spice] options: on the committed decks it
+       read every figure within the study's bounds on the schematic, and equal on the study core
+       at 0.58 to 0.80 of the CPU time, except the leakage residue of W1.
+     - doc/studies/cost.py (Bench cost study, section 4); tests/test_bench_cost.py runs the tran
+       deck with both solvers.
+   * - W4
+     - The block's sign-off could not reach the repair issue's 1800 CPU s of simulation on the
+       schematic with its figures unchanged: the wake deck's cost is set by its estimator's
+       2 us window on each side of the release, and its settling and step were left alone.
+     - Lesser
+     - None beyond W1 to W3; the row plan:npath_mixer:budget in signoff/pending carries the
+       figures. make budget projects .ci/run on two cores with every row on the extracted
+       block from the study core's measured ratios, and fails over 55 minutes.
+     - tools/budget.py with tools/budget.toml (tests/test_budget.py); Bench cost study,
+       section 5.

@@ -109,9 +109,12 @@ def test_split_counted_once_is_caught(ideal_runs):
 
 
 # Bench deck ---------------------------------------------------------------------------------------
-def test_bench_keeps_the_tran_source_and_settling():
-    for name in ("flo", "vlo", "rs", "pav_dbm", "emf", "nsettle", "tmax"):
+def test_bench_keeps_the_tran_source_and_its_own_settling():
+    for name in ("flo", "vlo", "rs", "pav_dbm", "emf"):
         assert param(BENCH, name) == param(TRAN, name), name
+    # the tran bench settles for 0.40 us at T_LO / 96 since the bench cost study; this bench
+    # keeps 0.50 us at 20 ps
+    assert (param(BENCH, "nsettle"), param(BENCH, "tmax")) == ("217", "20p")
     assert ".option method=gear reltol=1e-3" in BENCH.read_text()
 
 

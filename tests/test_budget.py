@@ -82,3 +82,73 @@ def test_missing_log_fails(tmp_path):
 def test_usage_exits_2():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "budget.py")], capture_output=True, text=True)
     assert done.returncode == 2
+
+
+# Projection ---------------------------------------------------------------------------------------
+PROJECTION = """limit_minutes = 55
+cores = 2
+[fixed_minutes]
+pytest = {fixed}
+[ratio]
+tran = 2.0
+"""
+
+
+def project(tmp_path, text, logs=None):
+    if logs is None:
+        logs = tmp_path / "npath_mixer"
+        # 90 CPU s of tran, taken twice on the extracted block and shared by two cores: 1.5 min
+        make_runs(logs, "tran", [TIMED.format(sim="1e-06", cpu="50"), TIMED.format(sim="5e-07", cpu="40")])
+    path = tmp_path / "projection.toml"
+    path.write_text(text)
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        code = budget.main([str(logs), "--projection", str(path)])
+    return code, out.getvalue(), err.getvalue()
+
+
+def test_projection_just_under_the_limit_passes(tmp_path):
+    code, out, err = project(tmp_path, PROJECTION.format(fixed=53.4))
+    assert code == 0, err
+    assert "budget: npath_mixer tran: 2 runs, 1.50 simulated us, 90 CPU s, c = 60.0 CPU s per simulated us; extracted 180 CPU s" in out
+    assert "53.4 min outside the block's simulations + 1.5 min of them = 54.9 min (limit 55)" in out
+    assert out.endswith("budget: PASS\n")
+
+
+def test_projection_just_over_the_limit_fails(tmp_path):
+    code, out, err = project(tmp_path, PROJECTION.format(fixed=53.6))
+    assert code == 1
+    assert "= 55.1 min (limit 55)" in out and "not under 55 min" in err
+
+
+def test_fault_runs_take_their_bench_ratio(tmp_path):
+    logs = tmp_path / "npath_mixer"
+    make_runs(logs, "tran", [TIMED.format(sim="1e-06", cpu="60")])
+    make_runs(logs / "faults" / "half_units" / "run", "tran", [TIMED.format(sim="1e-06", cpu="30")])
+    code, out, err = project(tmp_path, PROJECTION.format(fixed=10), logs)
+    assert code == 0, err
+    assert "half_units/tran: 1 runs, 1.00 simulated us, 30 CPU s, c = 30.0 CPU s per simulated us; extracted 60 CPU s" in out
+    # (60 + 30) CPU s x 2 / 2 cores = 1.5 min
+    assert "= 11.5 min" in out
+
+
+@pytest.mark.parametrize("text, message", [
+    (PROJECTION.format(fixed=10).replace("tran = 2.0", "ron = 2.0"), "no ratio for the bench tran"),
+    (PROJECTION.format(fixed=10) + "wake = 1.5\n", "the bench wake"),
+    (PROJECTION.format(fixed=10).replace("cores = 2\n", ""), "has no cores"),
+    (PROJECTION.format(fixed=10).replace("tran = 2.0", 'tran = "fast"'), "not a positive number"),
+    (PROJECTION.format(fixed=-1), "not a positive number"),
+    (PROJECTION.format(fixed=10).replace("cores = 2", "cores = 0"), "not a whole number"),
+    (PROJECTION.format(fixed=10).replace("[ratio]", "[ratio"), "garbled"),
+], ids=["no_ratio", "bench_with_no_runs", "missing_line", "garbled_ratio", "negative_minutes",
+        "no_cores", "garbled_toml"])
+def test_bad_projection_fails(tmp_path, text, message):
+    code, out, err = project(tmp_path, text)
+    assert code == 1 and not out and err.startswith("budget: FAIL:") and message in err
+
+
+def test_missing_projection_file_fails(tmp_path):
+    logs = tmp_path / "npath_mixer"
+    make_runs(logs, "tran", [TIMED.format(sim="1e-06", cpu="50")])
+    code = budget.main([str(logs), "--projection", str(tmp_path / "none.toml")])
+    assert code == 1

@@ -92,17 +92,18 @@ def test_tone_6_db_higher_reads_6_db_higher(at_limit, tmp_path):
     assert figures["lo_leak_dbm"] - base["lo_leak_dbm"] == pytest.approx(20 * math.log10(2), abs=0.1)
 
 
-@pytest.mark.parametrize("frequency", [2 * F_LO, F_LO + 10e6], ids=["2f_lo", "f_lo_plus_10MHz"])
+# The window of 22 LO cycles resolves f_LO / 22 (19.7 MHz), so a tone one bin away is rejected.
+@pytest.mark.parametrize("frequency", [2 * F_LO, F_LO * (1 + 1 / 22)], ids=["2f_lo", "f_lo_plus_one_bin"])
 def test_tone_off_the_bin_reads_far_lower(tmp_path, frequency):
     code, figures, err = post(run_bench(tmp_path / "run", amplitude_a(-60), frequency))
     assert code == 0, err
     assert figures["lo_leak_dbm"] < -60 - 40
 
 
-def test_window_is_433_cycles_after_the_settling(at_limit):
+def test_window_is_22_cycles_after_the_settling(at_limit):
     t, _ = leak.tones.read_record(at_limit / leak.RECORD, leak.COLUMNS)
-    assert leak.whole_cycles(t, F_LO) == 433
-    assert t[0] * F_LO == pytest.approx(87, abs=1e-6)
+    assert leak.whole_cycles(t, F_LO) == 22
+    assert t[0] * F_LO == pytest.approx(152, abs=1e-6)
 
 
 def test_bench_writes_what_the_post_reads():

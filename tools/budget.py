@@ -2,11 +2,18 @@
 # budget.py
 # Run counts and CPU cost of a sign-off run's simulations
 # ==================================================================================================
-# usage: tools/budget.py LOGS  (the run's folder, build/signoff/NAME)
+# usage: tools/budget.py LOGS [--projection FILE]
+# LOGS is the run's folder, build/signoff/NAME. With --projection, the file gives the minutes of
+# .ci/run outside the block's simulations, the cores, the limit and each bench's ratio of CPU s on
+# the extracted core to the schematic. It then prints, beside each bench's c, its CPU s taken by
+# that ratio, and the projected minutes of .ci/run once every row runs on the extracted block, and
+# fails when the projection is not under the limit.
 from __future__ import annotations
 
+import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,24 +91,108 @@ def survey(logs: Path) -> dict[str, Bench]:
     return benches
 
 
+# Projection ---------------------------------------------------------------------------------------
+@dataclass
+class Projection:
+    limit_min: float
+    cores:     int
+    fixed_min: dict[str, float]  # stage: minutes of .ci/run outside the block's simulations
+    ratio:     dict[str, float]  # bench: CPU s on the extracted core / on the schematic
+
+
+def positive(value, what: str, where: Path) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not value > 0:
+        raise BudgetError(f"{where}: {what} is {value!r}, not a positive number")
+    return float(value)
+
+
+def read_projection(path: Path) -> Projection:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise BudgetError(f"cannot read {path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise BudgetError(f"{path} is garbled: {err}") from None
+    for key in ("limit_minutes", "cores", "fixed_minutes", "ratio"):
+        if key not in data:
+            raise BudgetError(f"{path} has no {key}")
+    for key in ("fixed_minutes", "ratio"):
+        if not isinstance(data[key], dict) or not data[key]:
+            raise BudgetError(f"{path}: {key} is not a table of figures")
+    cores = data["cores"]
+    if isinstance(cores, bool) or not isinstance(cores, int) or cores < 1:
+        raise BudgetError(f"{path}: cores is {cores!r}, not a whole number of at least 1")
+    return Projection(
+        limit_min=positive(data["limit_minutes"], "limit_minutes", path),
+        cores=cores,
+        fixed_min={k: positive(v, f"fixed_minutes.{k}", path) for k, v in data["fixed_minutes"].items()},
+        ratio={k: positive(v, f"ratio.{k}", path) for k, v in data["ratio"].items()})
+
+
+def project(benches: dict[str, Bench], projection: Projection, where: Path) -> dict[str, float]:
+    """Each timed bench's CPU s on the extracted block. A fault's run takes its bench's ratio. A
+    bench whose ratio is listed must have timed runs, and a timed bench must have a ratio."""
+    extracted = {}
+    for key, bench in benches.items():
+        kind = key.split("/")[-1]
+        if not bench.timed:
+            continue
+        if kind not in projection.ratio:
+            raise BudgetError(f"{where} gives no ratio for the bench {kind}")
+        extracted[key] = bench.cpu_s * projection.ratio[kind]
+    for kind in projection.ratio:
+        if not any(key.split("/")[-1] == kind for key in extracted):
+            raise BudgetError(f"the bench {kind}, whose ratio {where} gives, has no timed run")
+    return extracted
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: tools/budget.py LOGS", file=sys.stderr)
+    if len(argv) == 3 and argv[1] == "--projection":
+        logs, projection_file = Path(argv[0]), Path(argv[2])
+    elif len(argv) == 1:
+        logs, projection_file = Path(argv[0]), None
+    else:
+        print("usage: tools/budget.py LOGS [--projection FILE]", file=sys.stderr)
         return 2
     try:
-        benches = survey(Path(argv[0]))
+        benches = survey(logs)
+        extracted = {}
+        if projection_file is not None:
+            projection = read_projection(projection_file)
+            extracted = project(benches, projection, projection_file)
     except BudgetError as err:
         print(f"budget: FAIL: {err}", file=sys.stderr)
         return 1
 
-    name = Path(argv[0]).name
+    name = logs.name
     for key, bench in benches.items():
         line = f"budget: {name} {key}: {bench.runs} runs"
         if bench.timed:
             line += (f", {bench.simulated * 1e6:.2f} simulated us, {bench.cpu_s:.0f} CPU s, "
                      f"c = {bench.c:.1f} CPU s per simulated us")
+        if key in extracted:
+            line += f"; extracted {extracted[key]:.0f} CPU s"
         print(line)
+    if projection_file is None:
+        return 0
+
+    schematic_s = sum(bench.cpu_s for bench in benches.values())
+    extracted_s = sum(extracted.values())
+    simulation_min = extracted_s / projection.cores / 60
+    fixed_min = sum(projection.fixed_min.values())
+    total_min = fixed_min + simulation_min
+    print(f"budget: {name} simulations: {schematic_s:.0f} CPU s on the schematic, "
+          f"{extracted_s:.0f} CPU s on the extracted block")
+    print(f"budget: projection of .ci/run on {projection.cores} cores with every row on the "
+          f"extracted block: {fixed_min:.1f} min outside the block's simulations + "
+          f"{simulation_min:.1f} min of them = {total_min:.1f} min (limit {projection.limit_min:g})")
+    if not total_min < projection.limit_min:
+        print(f"budget: FAIL: the projection, {total_min:.1f} min, is not under "
+              f"{projection.limit_min:g} min", file=sys.stderr)
+        return 1
+    print("budget: PASS")
     return 0
 
 

@@ -4,7 +4,8 @@ bw: -3 dB bandwidth of the npath_mixer baseband response, multi-tone transient
 * Six RF tones through the mixer at 433 MHz
 * ==================================================================================================
 * The 300 ohm source carries six tones of equal EMF (-60 dBm available each, as in tran.sp) at
-* f_LO plus each offset. LO, PD and settling are those of tran.sp.
+* f_LO plus each offset. LO and PD are those of tran.sp, with 217 LO cycles (0.50 us) of settling
+* and a 20 ps max step.
 *
 * Sense, read once here: the record bw.txt holds time and V(BBP) - V(BBN) on a grid of T_LO / 200
 * over the window. benches/npath_mixer/bandwidth.py fits every tone there, takes |H| against EMF/2,

@@ -24,12 +24,15 @@ tran: conversion gain, 10 MHz attenuation, supply current and gate overlap of np
 .param emf     = {sqrt(8 * rs * 1e-3 * pow(10, pav_dbm / 10))}
 .param f_if    = 500k
 .param f_off   = 10meg
-* 217 LO cycles (0.50 us) of settling and a window of 195 (0.45 us), fitted at the two tones,
-* read the gain and the attenuation within 0.03 dB of a 2 us FFT after 0.5 us at tt and ff_cold.
-* A 40 ps max step scatters the same figures by up to 0.6 dB at tt.
-.param nsettle = 217
+* 174 LO cycles (0.40 us) of settling and a window of 195 (0.45 us), fitted at the two tones,
+* read the gain and the attenuation within 0.07 dB of a 2 us FFT after 0.5 us at tt and ff_cold.
+* The solver's step is the max step nearly everywhere, so the run's cost follows it. T_LO / 96
+* (24.06 ps) read within 0.06 dB of 0.50 us of settling at 20 ps, at tt, ff_hot, ff_cold and two
+* mismatch samples on the schematic and on the study core; 25 ps missed by 0.12 dB on one sample,
+* and 30 ps by 0.36 dB (Bench cost study, section 2).
+.param nsettle = 174
 .param nwindow = 195
-.param tmax    = 20p
+.param tmax    = {1 / flo / 96}
 .param vds_th  = 50m
 .param ith     = 100n
 .csparam flo     = {flo}

@@ -4,7 +4,7 @@ wake: time from power-down release to the gain within 1 dB of its final value, n
 * Power-down release with the LO and the IF tone running
 * ==================================================================================================
 * The deck runs two transients on one block. The first holds PD low throughout and reads the
-* settled IF amplitude over the tran bench's settling and window, which is the final value. The
+* settled IF amplitude after 0.50 us over the tran bench's window, which is the final value. The
 * second holds PD high from the start, so the block is in its steady power-down with the LO and
 * the tone running, and releases it at t0. It stops at checkpoints and asks
 * benches/npath_mixer/wake.py whether the estimator can decide yet. It ends at the first
@@ -20,7 +20,9 @@ wake: time from power-down release to the gain within 1 dB of its final value, n
 .param pav_dbm = -60
 .param emf     = {sqrt(8 * rs * 1e-3 * pow(10, pav_dbm / 10))}
 .param f_if    = 500k
-* the same settling, window and max step as the tran bench
+* 217 LO cycles (0.50 us) of settling, the tran bench's window and a 20 ps max step. The tran
+* bench settles for 0.40 us at T_LO / 96; 0.40 us here moved the wake time by 0.3 % and would save
+* 2 % of this deck's simulated time, and 40 ps moved it by 2.2 % (Bench cost study, section 2).
 .param nsettle = 217
 .param nwindow = 195
 .param tmax    = 20p

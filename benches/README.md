@@ -213,12 +213,13 @@ stage at its trip point. The block built here does not need that form.
 
 The source is 300 ohm with two tones of equal EMF (1.549 mV, -60 dBm available each) at
 f_LO + 500 kHz and f_LO + 10 MHz, and the LO is two sines of 0.5 V amplitude about vdd/2 in
-antiphase, with `PD` low. After 217 LO cycles (0.50 us) of settling, the deck integrates the VDD
+antiphase, with `PD` low. After 174 LO cycles (0.40 us) of settling, the deck integrates the VDD
 current over a window of 195 cycles (0.45 us) and writes time, V(BBP) - V(BBN) and both gates on
 a grid of T_LO / 200 over the same window to `tran.txt`. The source's figures go to
 `conditions.txt`, and `vth_switch_v` (the gate voltage at which a bare kit switch of the block's
-size draws 100 nA x W/L at 50 mV) to the log. The max step is 20 ps, with gear and reltol 1e-3.
-The choice of settling, window and step is shown in doc/npath_mixer_tran.md, section 3. After
+size draws 100 nA x W/L at 50 mV) to the log. The max step is T_LO / 96 (24.06 ps), with gear and
+reltol 1e-3. The window is shown in doc/npath_mixer_tran.md, section 3, and the settling and the
+step in the bench cost study (doc/studies/bench_cost.md, section 2). After
 each run, signoff calls
 
     python3 benches/npath_mixer/tones.py --vdd VDD DIR
@@ -239,9 +240,9 @@ reads zero and a gate without complete edges. It exits 2 on a missing or malform
 value. The deck `benches/npath_mixer/wake.sp` drives the block as the `tran` bench does, with the
 500 kHz IF tone alone, and runs two transients on one block:
 
-1. PD low throughout, with the `tran` bench's settling, window and step. The IF amplitude of this
-   run, fitted with DC by least squares, is the final value A_FINAL, and it is also printed as
-   `final_gain_db` against EMF/2.
+1. PD low throughout, with 217 LO cycles (0.50 us) of settling, the `tran` bench's window and a
+   20 ps max step. The IF amplitude of this run, fitted with DC by least squares, is the final
+   value A_FINAL, and it is also printed as `final_gain_db` against EMF/2.
 2. PD high from the start, so that the block sits in its steady power-down (the operating point
    with PD high) with the LO and the tone running, and PD falling in 100 ps at t0 = 2.1 us. The
    record of V(BBP)-V(BBN) is kept from one IF period and ten LO cycles before t0.
@@ -349,7 +350,8 @@ leakage reads a thousandth of the limit or less, so the bench lists `ipd_ua` in 
 `f3db_mhz` is the frequency at which the baseband response has fallen 3 dB (half power) below its
 low-frequency gain, the bandwidth f_BW of eq. 4. The 300 ohm source carries six tones of equal EMF
 (1.549 mV, -60 dBm available each) at f_LO + 0.5, 2, 3.5, 5, 6.5 and 8 MHz. LO, `PD`, settling
-(217 LO cycles) and solver options (gear, reltol 1e-3, max step 20 ps) are those of `tran`. After
+(217 LO cycles) and solver options (gear, reltol 1e-3, max step 20 ps) are those that `tran` had
+before the bench cost study. After
 the settling, the deck writes time and V(BBP) - V(BBN) on a grid of T_LO / 200 over 310 LO
 cycles (0.716 us) to `bw.txt`, and the EMF and the offsets to `conditions.txt`. After each run,
 signoff calls
@@ -384,10 +386,10 @@ and with its banks doubled and halved.
 
 `lo_leak_dbm` is the power at f_LO that the block delivers into the 300 ohm source resistor at
 `RF`, with `PD` low, the LO running as in the `tran` bench and no RF tone. The deck
-`benches/npath_mixer/leak.sp` places the resistor alone from RF to 0 V. After 87 LO cycles
-(0.20 us) of settling, it writes V(RF) on a grid of T_LO / 200 over exactly 433 LO cycles
-(1.00 us) to `leak.txt`, and f_LO and the resistance to `conditions.txt`. The solver runs gear
-with reltol 1e-3 and a 10 ps max step. The `.tran` card takes its times from parameter
+`benches/npath_mixer/leak.sp` places the resistor alone from RF to 0 V. After 152 LO cycles
+(0.35 us) of settling, it writes V(RF) on a grid of T_LO / 200 over exactly 22 LO cycles (51 ns)
+to `leak.txt`, and f_LO and the resistance to `conditions.txt`. The solver runs gear with reltol
+1e-3 and a 5 ps max step. The `.tran` card takes its times from parameter
 expressions, because `$&` in a control script keeps six digits and would end the window up to
 0.005 cycles short. After each run, signoff calls
 
@@ -395,20 +397,25 @@ expressions, because `$&` in a control script keeps six digits and would end the
 
 which fits DC and the tone at f_LO by least squares with the fit of `tones.py` and prints
 |V|^2 / (2 x 300 ohm) in dBm. Over whole LO cycles, DC, the harmonics of f_LO and tones a whole
-number of MHz away from it do not enter the fit. The script exits 1 with `leak: FAIL:` and prints
+number of f_LO / 22 (19.7 MHz) away from it do not enter the fit; once the block has settled,
+V(RF) repeats every LO cycle and holds no other tone. The script exits 1 with `leak: FAIL:` and prints
 no figure on a missing or garbled record or conditions file, a step more than 0.1 % from the
 record's mean step, a record more than 1e-4 cycles from a whole number of LO cycles, and a tone
 that reads zero. It exits 2 on a missing argument. `tests/test_leak.py` runs the deck on the
 stand-in cell `tests/cases/leak/tone_cell.spice`, which drives a sine current into RF. A tone of
 -80 dBm at f_LO must read within 0.1 dB of (I x 300)^2 / (2 x 300 ohm), a current twice as large
-must read 6.02 dB higher, and tones of -60 dBm at 2 f_LO and at f_LO + 10 MHz must read below
+must read 6.02 dB higher, and tones of -60 dBm at 2 f_LO and at f_LO + f_LO / 22 must read below
 -100 dBm.
 
 The schematic is symmetric, so without mismatch V(RF) repeats every half LO cycle and holds no
 steady tone at f_LO. At the six corners the figure is what remains of the start-up offset of
 V(BBP) - V(BBN), which reaches RF as a square wave at f_LO, or the solver's own floor once that
 offset has decayed. Mismatch gives the block a steady leakage, so the project's stretch row
-`lo_leak_mc` reads the same figure in 20 samples at tt. Table 10 gives the figure in dBm after
+`lo_leak_mc` reads the same figure in 20 samples at tt. The settling, window and step above are
+those of the bench cost study (doc/studies/bench_cost.md, section 3). The deck before it settled
+for 0.20 us and read 433 cycles at a 10 ps step, which the study found to average out a step
+error of up to 3.5 dB that a short window at 10 ps shows. Table 10, for that earlier deck, gives
+the figure in dBm after
 each settling time, cut from one 2.5 us run of each case with the bench's step and grid, without
 mismatch and for two mismatch samples at each corner (signoff's seeds 1 and 2).
 

@@ -111,7 +111,9 @@ The deck `benches/lo_buffer/lo_tran.sp` runs every cell at 433 MHz on its extrac
 wire resistance, at each of the six corners of the specification. The LO inputs are two sines of
 0.5 V amplitude about VDD/2 in antiphase. Each cell is placed twice on supplies of its own, once
 running (PD low) and once powered down (PD high) with the LO still running. Three LO cycles settle
-the chains, and the next four are measured. The binding rows of each cell are given below.
+the chains, and the next four are measured. The binding rows of each cell are given below. They
+are rows of the specification's primitives limits, and the bench and the stretch rows (skew, edges,
+switch threshold and the other cells' running current) are the project's.
 
 | Row              | Figure            | Limit      | Definition                                                             |
 |------------------|-------------------|------------|------------------------------------------------------------------------|

@@ -26,6 +26,11 @@ layout.
 | `lo_leak_mc` (stretch, the project's) | at most -80 dBm | -80.94 dBm | tt, sample 9 | -102.8 to -80.94 |
 | `bw` (stretch, no limit) | none | 2.138 MHz | tt | |
 
+The leak figures of Table 1 are those of the leak deck before the bench cost study (0.20 us of
+settling, 433 cycles at 10 ps). With the deck it left (0.35 us, 22 cycles at 5 ps, KLU), the
+sign-off of section 5 of that study read lo_leak at -127.96 to -113.96 dBm over the corners, the
+symmetric schematic's residue, and lo_leak_mc at -80.79 dBm (tt, sample 9), 0.79 dB of margin.
+
 The wake time is set almost wholly by the estimator, whose window is one IF period (2 us). The
 band's own time constant is 66 ns (eq. 4), and the reading moves from 0.81 to 0.92 of a window
 with the phase of the IF tone at t0, which differs between corners. Every run decided at its
@@ -78,7 +83,8 @@ crossings of the sizing, outside CI. Every binding row holds (Table 3).
 
 ## 5. Budget
 
-Table 4 gives each bench's runs and cost in the sign-off run of Table 1 (`make budget`), with eight
+This section gives the budget before the bench cost study, which cut the leak and tran decks and
+replaces it (doc/studies/bench_cost.md, section 5). Table 4 gives each bench's runs and cost in the sign-off run of Table 1 (`make budget`), with eight
 runs at a time on the 8-core machine.
 
 | bench | runs | simulated us | CPU s | c (CPU s per simulated us) |

@@ -81,6 +81,11 @@ cycles) were chosen, within 0.03 dB at both corners. A window under 0.42 us is r
 (condition number above 30). With a 40 ps step, the same candidates scatter by up to 0.6 dB at tt
 (+0.443 dB gain at 0.50 and 0.60 us), so 40 ps is refused.
 
+The bench cost study (doc/studies/bench_cost.md, section 2) later cut the settling to 0.40 us
+(174 cycles) and set the max step to T_LO / 96 (24.06 ps), which reads the gain and the
+attenuation within 0.1 dB of the choice above at tt, ff_hot, ff_cold and two mismatch samples, on
+the schematic and on the study core. The figures of Table 2 are those of the earlier bench.
+
 Table 4 gives c, the CPU seconds per simulated us on one thread, from the same study (four runs
 side by side on the 8-core machine, 2.501 us each).
 
@@ -91,7 +96,8 @@ side by side on the 8-core machine, 2.501 us each).
 | ff_cold | 20 ps | 148.0 | 59.2 | 8.431 | 11.999 |
 | ff_cold | 40 ps | 108.7 | 43.5 | 8.413 | 12.005 |
 
-In the sign-off run of Table 2, `tools/budget.py` (make budget, printed by every CI run) read 26
+The rest of this section is the budget as it stood before the bench cost study, which replaces
+it (doc/studies/bench_cost.md, section 5). In the sign-off run of Table 2, `tools/budget.py` (make budget, printed by every CI run) read 26
 tran runs of 0.95 us at c = 81.3 and 6 half-units fault runs at c = 66.6, with eight runs at a
 time on the 8-core machine, and 26 ron runs. The spec check took 308 s and the faults 140 s there.
 
