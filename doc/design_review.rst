@@ -138,10 +138,11 @@ signoff/pending.
      - The budget is stated as runs x simulated us x c. The block keeps about 32 fingers and 12
        bank units a node, and CI prints c, the run counts and each stage's minutes.
      - Each stage's minutes: tools/stage in make test, and c and each bench's run count:
-       tools/budget.py (make budget) after the block's sign-off, both on every CI run. The study
-       doc/npath_mixer_tran.md, section 3, measures c = 55.5 CPU s a simulated us on the
-       schematic at tt and projects 66 minutes on two cores with the extracted block at three
-       times that, over the budget: pending row plan:npath_mixer:budget.
+       tools/budget.py (make budget) after the block's sign-off, both on every CI run. The Bench
+       cost study, section 5, projects 53.2 minutes on two cores with every row on the
+       extracted block, from the study core's measured ratios with KLU, and make budget fails
+       over 55; .ci/run itself took 38.1 minutes on two cores (pending row
+       plan:npath_mixer:ci_two_cores).
    * - R10
      - The noise row ran last, and a 30 us trnoise record takes 28 to 39 minutes on one core,
        near signoff's 30 minute limit. The half-units fault re-runs tran at six corners.
@@ -536,8 +537,9 @@ signoff/pending.
        schematic with its figures unchanged: the wake deck's cost is set by its estimator's
        2 us window on each side of the release, and its settling and step were left alone.
      - Lesser
-     - None beyond W1 to W3; the row plan:npath_mixer:budget in signoff/pending carries the
-       figures. make budget projects .ci/run on two cores with every row on the extracted
-       block from the study core's measured ratios, and fails over 55 minutes.
+     - None beyond W1 to W3: .ci/run took 38.1 minutes on two cores with 2574 CPU s, and the
+       row plan:npath_mixer:ci_two_cores in signoff/pending carries it as out of reach. make
+       budget projects .ci/run on two cores with every row on the extracted block from the study
+       core's measured ratios at 53.2 minutes, and fails over 55 minutes.
      - tools/budget.py with tools/budget.toml (tests/test_budget.py); Bench cost study,
        section 5.

@@ -60,7 +60,7 @@ the schematic, and the projection of `.ci/run` on two cores once every row runs 
 block. It fails when the projection is not under 55 minutes; `tools/budget.toml` gives the terms
 and the runs that measured them. `make core` writes that study core, the block's schematic with
 the primitives' extracted `switch_pair_mixer` and `lo_buffer_typ` from the last primitives
-sign-off (build/core/npath_mixer.spice), for the bench cost study (doc/studies/bench_cost.md). It
+sign-off (build/core/npath_mixer.spice), for the Bench cost study. It
 is never a sign-off view. `make model-check` compares the two-path equations with the block's gain
 and bandwidth at tt, and the wake time with the estimator's reading of eq. 4's band. `make mc N=200` runs the block's sampled benches with N mismatch samples through
 `signoff sim` and prints their spread.

@@ -218,8 +218,8 @@ current over a window of 195 cycles (0.45 us) and writes time, V(BBP) - V(BBN) a
 a grid of T_LO / 200 over the same window to `tran.txt`. The source's figures go to
 `conditions.txt`, and `vth_switch_v` (the gate voltage at which a bare kit switch of the block's
 size draws 100 nA x W/L at 50 mV) to the log. The max step is T_LO / 96 (24.06 ps), with gear and
-reltol 1e-3. The window is shown in doc/npath_mixer_tran.md, section 3, and the settling and the
-step in the bench cost study (doc/studies/bench_cost.md, section 2). After
+reltol 1e-3. The window is shown in "npath_mixer: schematic, ron and tran benches", section 3, and the settling and the step in the
+Bench cost study, section 2. After
 each run, signoff calls
 
     python3 benches/npath_mixer/tones.py --vdd VDD DIR
@@ -412,7 +412,7 @@ steady tone at f_LO. At the six corners the figure is what remains of the start-
 V(BBP) - V(BBN), which reaches RF as a square wave at f_LO, or the solver's own floor once that
 offset has decayed. Mismatch gives the block a steady leakage, so the project's stretch row
 `lo_leak_mc` reads the same figure in 20 samples at tt. The settling, window and step above are
-those of the bench cost study (doc/studies/bench_cost.md, section 3). The deck before it settled
+those of the Bench cost study, section 3. The deck before it settled
 for 0.20 us and read 433 cycles at a 10 ps step, which the study found to average out a step
 error of up to 3.5 dB that a short window at 10 ps shows. Table 10, for that earlier deck, gives
 the figure in dBm after

@@ -84,7 +84,7 @@ crossings of the sizing, outside CI. Every binding row holds (Table 3).
 ## 5. Budget
 
 This section gives the budget before the bench cost study, which cut the leak and tran decks and
-replaces it (doc/studies/bench_cost.md, section 5). Table 4 gives each bench's runs and cost in the sign-off run of Table 1 (`make budget`), with eight
+replaces it (Bench cost study, section 5). Table 4 gives each bench's runs and cost in the sign-off run of Table 1 (`make budget`), with eight
 runs at a time on the 8-core machine.
 
 | bench | runs | simulated us | CPU s | c (CPU s per simulated us) |
@@ -108,7 +108,7 @@ minutes: 28.3 for the rows and 3.3 for the faults, with 3509 CPU s of simulation
 `tran`, 31.6 for `wake` and 49.8 for `leak`). Taking the extracted block's c as three times the
 schematic's, the block's simulations would take 10,500 CPU s, 88 minutes on two cores. The rest of
 `.ci/run` took 23.7 minutes on two cores at commit bd648a6, so the projection is about 115 minutes,
-about twice the budget of 60, and the row plan:npath_mixer:budget in signoff/pending keeps it
-open. A study of solver options and windows on the extracted block must take c, the leak step and
+about twice the budget of 60, and the row plan:npath_mixer:budget in signoff/pending kept it
+open until the Bench cost study. A study of solver options and windows on the extracted block must take c, the leak step and
 the wake run's power-down part down by about half before the bench list is frozen. The noise bench
 is still to come.

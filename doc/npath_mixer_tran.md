@@ -81,7 +81,7 @@ cycles) were chosen, within 0.03 dB at both corners. A window under 0.42 us is r
 (condition number above 30). With a 40 ps step, the same candidates scatter by up to 0.6 dB at tt
 (+0.443 dB gain at 0.50 and 0.60 us), so 40 ps is refused.
 
-The bench cost study (doc/studies/bench_cost.md, section 2) later cut the settling to 0.40 us
+The Bench cost study, section 2, later cut the settling to 0.40 us
 (174 cycles) and set the max step to T_LO / 96 (24.06 ps), which reads the gain and the
 attenuation within 0.1 dB of the choice above at tt, ff_hot, ff_cold and two mismatch samples, on
 the schematic and on the study core. The figures of Table 2 are those of the earlier bench.
@@ -97,7 +97,7 @@ side by side on the 8-core machine, 2.501 us each).
 | ff_cold | 40 ps | 108.7 | 43.5 | 8.413 | 12.005 |
 
 The rest of this section is the budget as it stood before the bench cost study, which replaces
-it (doc/studies/bench_cost.md, section 5). In the sign-off run of Table 2, `tools/budget.py` (make budget, printed by every CI run) read 26
+it (Bench cost study, section 5). In the sign-off run of Table 2, `tools/budget.py` (make budget, printed by every CI run) read 26
 tran runs of 0.95 us at c = 81.3 and 6 half-units fault runs at c = 66.6, with eight runs at a
 time on the 8-core machine, and 26 ron runs. The spec check took 308 s and the faults 140 s there.
 
@@ -107,8 +107,9 @@ samples and the half-units fault at 6 corners). On the schematic at c = 55.5 tha
 (167 s/us), it is 4910 CPU s, 41 minutes. The rest of `.ci/run` took 23.7 minutes on two cores
 (taskset, commit bd648a6), and the tests added here take about half a minute more, so the
 projection is about 66 minutes, over the budget of 60. With the pd, wake, leak and bw benches
-it is about 115 minutes (doc/npath_mixer_power.md, section 5), and the row
-plan:npath_mixer:budget in signoff/pending keeps it open.
+it was about 115 minutes ("npath_mixer: power-down, wake, bandwidth and LO leakage", section
+5), and the row plan:npath_mixer:budget in signoff/pending kept it open until the Bench cost
+study.
 
 ## 4. Faults
 

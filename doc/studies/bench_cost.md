@@ -42,15 +42,17 @@ section 2 also uses for the step trials.
 
 ## 2. tran and wake: settling and step
 
-ngspice's accounting of one tran run at tt on the schematic (`rusage all`) shows where the time
-goes: 44,832 time points over 0.85 us, a mean step of 19 ps against the 20 ps max step, 3.3
-Newton iterations a point, and 93 % of the time in loading the devices. The step is the max step
-nearly everywhere, so the cost follows the simulated time divided by the max step. Looser
-tolerances (abstol 1e-10, vntol 1e-5) and the trapezoidal method saved 1 to 5 % of that run.
+ngspice's accounting of one run shows where the time goes. A scratch copy of the tran deck with
+0.40 us of settling at 20 ps, run at tt on the schematic with `rusage all` in place of `rusage
+trantime`, took 44,832 time points over 0.85 us, a mean step of 19 ps against the 20 ps max step,
+3.3 Newton iterations a point, and 93 % of its time in loading the devices. The step is the max
+step nearly everywhere, so the cost follows the simulated time divided by the max step. Further
+scratch copies with looser tolerances (abstol 1e-10, vntol 1e-5, chgtol 1e-13) or the
+trapezoidal method saved 1 to 5 % of that run.
 
-The settling was cut first. The window study of doc/npath_mixer_tran.md (Table 3) reads the
-start-up transient of the tones as -0.064 dB of gain at 0.40 us of settling, against -0.018 dB at
-0.50 us, at tt.
+The settling was cut first. The window study of "npath_mixer: schematic, ron and tran benches"
+(section 3, Table 3) reads the start-up transient of the tones as -0.064 dB of gain at 0.40 us of
+settling, against -0.018 dB at 0.50 us, at tt.
 
 The max step was then tried on the tran deck with 0.40 us of settling:
 
@@ -87,7 +89,7 @@ deck, past the 1 % bound, and stands as a listed miss in signoff/pending
 (plan:miss:tran_idd_step); the row idd has 46 % of margin on the schematic.
 
 The wake deck keeps 0.50 us of settling and 20 ps. In the same run, 0.40 us of settling moved its
-wake time by up to 0.33 % (schematic, tt) for 2 to 4 % less CPU time, and 0.40 us at 40 ps moved
+wake time by up to 0.33 % (schematic, tt) for about 4 % less CPU time, and 0.40 us at 40 ps moved
 it by up to 3.6 % (core, ff_cold). In the run of section 4, T_LO / 96 moved it by 1.12 % at tt on
 the schematic. Its cost is set by the estimator, which needs one whole IF period (2 us) of
 power-down before the release and most of one after it, and no change of step was found that
@@ -128,16 +130,18 @@ by about 10 dB per 0.1 us; the core's own asymmetry gives it a steady figure. Ta
 | core | sample 1 | -95.68 | -95.20 | -95.32 | -0.35 | +0.12 |
 | core | sample 2 | -85.46 | -84.53 | -84.53 | -0.93 | -0.01 |
 
-At 10 ps a short window reads up to 3.5 dB off 2.5 ps on a steady figure, and the old deck's
-433-cycle window is what averaged that error out. At 5 ps a 22-cycle window is within 0.12 dB of
-2.5 ps. The committed deck settles for 152 cycles (0.35 us) and reads 22 cycles (51 ns) at 5 ps.
-Trials of 6.01 and 7.22 ps with the same window, on the same points (run with `cost.py --bench
-leak --try`, outside the committed runs), read core sample 1 0.67 and 1.45 dB off the old deck,
-and were dropped.
+At 10 ps a short window reads up to 3.5 dB off 2.5 ps on a steady figure. The old deck's
+433-cycle window at 10 ps read its mismatch samples and the core's tt within 0.2 dB of the
+committed deck (section 4), so the long window averaged most of that error out, at the cost of
+its length. At 5 ps a 22-cycle window is within 0.12 dB of 2.5 ps. The committed deck settles for
+152 cycles (0.35 us) and reads 22 cycles (51 ns) at 5 ps. Trials of 6.01 and 7.22 ps with the
+same window on the same points, run with an earlier form of cost.py whose output is not kept,
+read core sample 1 0.67 and 1.45 dB off the old deck and were dropped.
 
 A breakpoint every step that forces the steps onto a grid locked to the LO (a triangle source
 with its corners every T_LO / 232) made every cycle alike, but ngspice cuts the step after each
-breakpoint, and the run took twice as long; that trial deck was not kept.
+breakpoint, and the run took about twice as long; that scratch trial deck and its output were not
+kept.
 
 ## 4. Figures against the old decks and the solvers
 
@@ -173,8 +177,8 @@ two as expected failures.
 Table 5 gives the block's sign-off with the committed decks and KLU (`signoff run
 signoff/npath_mixer.toml --out DIR` on the working tree of the commit that adds this study, eight
 runs at a time on the 8-core machine, read by `tools/budget.py DIR --projection
-tools/budget.toml`), beside the run of the same kind before the study (doc/npath_mixer_power.md,
-Table 4).
+tools/budget.toml`), beside the run of the same kind before the study ("npath_mixer: power-down, wake, bandwidth and LO leakage",
+section 5, Table 4).
 
 | bench | runs | CPU s before | CPU s now | c now (CPU s per simulated us) | extracted, by the study's ratio |
 |---|---|---|---|---|---|
@@ -192,7 +196,48 @@ extracted core to the schematic are those of the run of section 4 with KLU, in t
 1.58 for tran, 1.64 for wake and bw, 1.84 for leak and 1.62 for pd. With the default solver they
 would be 2.2 to 2.7.
 
-TWOCORE
+`.ci/run` on a clean clone of that commit, pinned to two cores (`taskset -c 0,1`, empty HOME, the
+other cores idle), took 38.08 minutes, against 39.7 at commit d7bb4d3. Table 6 gives its stages
+and the block's simulations as `make budget` read them in that run.
+
+| stage | minutes before (d7bb4d3) | minutes now |
+|---|---|---|
+| views and layout checks | | 0.10 |
+| pytest | 3.8 | 5.51 |
+| signoff-primitives | 8.9 | 8.90 |
+| signoff-npath_mixer | 26.7 | 23.35 |
+| budget, model-check, set-up | | 0.22 |
+| all | 39.7 | 38.08 |
+
+| bench | CPU s before | CPU s now |
+|---|---|---|
+| `leak` | 1406 | 1036 |
+| `wake` | 716 | 759 |
+| `tran` | 624 | 556 |
+| `half_units` fault, `tran` | 147 | 144 |
+| `bw` | 31 | 31 |
+| `pd` | 21 | 23 |
+| `pd_gating_ignored` fault, `pd` | 25 | 26 |
+| all | 2970 | 2574 |
+
+On two cores the leak deck took 0.74 of its CPU time before and the tran deck 0.89, less than the
+0.6 and 0.74 that the runs side by side on eight cores read, and the wake deck, whose deck did not
+change, read 6 % more; single runs of one deck on idle cores scattered by up to 30 % between
+solvers, so these CPU figures carry that much noise. The block's sign-off stage fell by 3.35
+minutes, and the tests of the changed decks added most of the 1.7 minutes of pytest.
+
+The repair issue's bars, 32 minutes of `.ci/run` on two cores with 1800 CPU s of the block's
+simulations, are not met: the run took 38.08 minutes with 2574 CPU s. The row
+plan:npath_mixer:ci_two_cores in signoff/pending carries these figures. What stands in the way
+is sections 2 and 3: no step or window that reads the same figures is cheaper, and the wake deck,
+now the second cost, is set by its estimator.
+
+`make budget` in the same run projected `.ci/run` on two cores with every row on the extracted
+block at 53.0 minutes: 16.4 minutes outside the block's simulations (the terms of tools/budget.toml
+before this run), and 4386 CPU s of simulation, the run's 2574 taken by the study's ratios. With
+the terms of this run (16.6 minutes) it is 53.2 minutes, under the limit of 55, and the row
+plan:npath_mixer:budget left signoff/pending. The projection holds KLU on the extracted block;
+with the default solver the ratios are 2.2 to 2.7, and it would be near 75 minutes.
 
 ## 6. Not done
 
