@@ -126,3 +126,10 @@ def test_run_figures_and_cost_are_read(tmp_path):
                                       "idd_ua = 80.5\n")
     (tmp_path / "post.log").write_text("gain_db = 8.7\n")
     assert cost.read_run(tmp_path) == {"cpu_s": 30.0, "sim_us": 1.5, "idd_ua": 80.5, "gain_db": 8.7}
+
+
+def test_garbled_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text("simulated time (seconds) = 1e-06\nTransient analysis time = 20\n")
+    (tmp_path / "post.log").write_text("gain_db = fast\n")
+    with pytest.raises(cost.StudyError, match="not a number"):
+        cost.read_run(tmp_path)

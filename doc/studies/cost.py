@@ -208,11 +208,11 @@ def read_run(folder: Path) -> dict[str, float]:
                 try:
                     result[name] = float(value)
                 except ValueError:
-                    pass
+                    raise StudyError(f"{log}: {name} = {value} is not a number") from None
     return result
 
 
-def jobs_for(base: Path, view: str, bench: str) -> list[tuple]:
+def jobs_for(view: str, bench: str) -> list[tuple]:
     worst, sampled, _ = BENCHES[bench]
     corners = ",".join(dict.fromkeys(("tt", worst, *EXTRA.get(bench, ()))))
     jobs = []
@@ -248,6 +248,12 @@ def within(figure: str, a: float, b: float) -> tuple[float, bool]:
     return b - a, abs(b - a) <= BOUND_ABS[figure]
 
 
+def runs_of(results: dict, view: str, bench: str, variant: str, solver: str) -> dict[str, dict]:
+    """The figures of each run of one deck variant with one solver on one view, by run."""
+    name = study_name(bench, variant, solver)
+    return {run: r for (v, n, run), r in results.items() if v == view and n == name}
+
+
 def report(results: dict, benches: list[str], views: list[str]) -> int:
     print("cost: CPU s a run and c (CPU s per simulated us), one thread a run")
     print(f"{'view':<9} {'bench':<6} {'variant':<7} {'run':<14} {'sparse_s':>9} {'klu_s':>8} "
@@ -255,9 +261,7 @@ def report(results: dict, benches: list[str], views: list[str]) -> int:
     for view in views:
         for bench in benches:
             for variant in variants(bench):
-                sparse = {run: r for (v, n, run), r in results.items()
-                          if v == view and n == study_name(bench, variant, "sparse")}
-                for run, r in sparse.items():
+                for run, r in runs_of(results, view, bench, variant, "sparse").items():
                     k = results.get((view, study_name(bench, variant, "klu"), run), {})
                     if "cpu_s" not in r:
                         print(f"{view:<9} {bench:<6} {variant:<7} {run:<14} {'(no transient)':>9}")
@@ -276,9 +280,7 @@ def report(results: dict, benches: list[str], views: list[str]) -> int:
     for view in views:
         for bench in benches:
             for variant in variants(bench):
-                sparse = {run: r for (v, n, run), r in results.items()
-                          if v == view and n == study_name(bench, variant, "sparse")}
-                for run, here in sparse.items():
+                for run, here in runs_of(results, view, bench, variant, "sparse").items():
                     old = results.get((view, study_name(bench, "old", "sparse"), run))
                     if variant == "old":
                         old = None
@@ -378,7 +380,7 @@ def main(argv=None) -> int:
             (base / view).mkdir(parents=True)
             for solver in SOLVERS:
                 configs[view, solver] = write_config(base / view, view, args.bench, solver)
-        jobs = [job for view in args.view for bench in args.bench for job in jobs_for(base, view, bench)]
+        jobs = [job for view in args.view for bench in args.bench for job in jobs_for(view, bench)]
         # the longest first, so that the pool ends together
         order = {"leak": 0, "wake": 1, "tran": 2, "bw": 3, "pd": 4, "ron": 5}
         jobs.sort(key=lambda job: (order[job[1].split("_")[0]], job[0] == "schematic"))
