@@ -13,8 +13,9 @@ fault draw against the built cells (T5 to T8), and a reading of the modes that t
 offer against the cells that sign-off builds (T9), a reading of the extracted LO routes at
 every corner (T10, T11), a reading of the sizing's wiring count against the extracted
 pairs (T12, T13), schematic probes of the LO chains into their gate loads (T14) and schematic
-runs of the block's power-down, leakage and wake benches (V1 to V3) and the bench cost study on
-the schematic and the study core (W1 to W4). Each finding has one row in the table below.
+runs of the block's power-down, leakage and wake benches (V1 to V3), the bench cost study on
+the schematic and the study core (W1 to W4) and a report of the LO chains' release with the LO
+stopped (X1). Each finding has one row in the table below.
 A fix that is written but not yet built is named with the pending row that keeps it open in
 signoff/pending.
 
@@ -543,3 +544,9 @@ signoff/pending.
        core's measured ratios at 53.2 minutes, and fails over 55 minutes.
      - tools/budget.py with tools/budget.toml (tests/test_budget.py); Bench cost study,
        section 5.
+   * - X1
+     - PD falling with both LO inputs above the NAND's threshold (LO stopped high or at VDD/2)
+       raises both gates together until the NOR latch resolves.
+     - Lesser
+     - None; lo_buffer datasheet, section 1.
+     - No bench releases PD with the LO stopped.

@@ -6,9 +6,13 @@ The LO buffer drives the two gates of the commutating switch pair from the block
 Both chains are drawn in one cell, because non-overlap is a property of the pair. Each chain takes
 its LO sine (0.5 V amplitude about VDD/2, DC-coupled) into a NAND2 with the inverse of PD, then a
 NOR2 with the other chain's gate, then an even number of tapered inverters whose last output is
-the switch gate. A gate can therefore rise only after the NOR has seen the other gate fall, and the
-two gates never conduct together. With both gates low for a short gap in every half cycle, the
-duty of each gate is below 50 %.
+the switch gate. With the LO running, a gate can therefore rise only after the NOR has seen the
+other gate fall, so the two gates never conduct together. With both gates low for a short gap in
+every half cycle, the duty of each gate is below 50 %.
+
+When PD falls while both LO inputs stand above the NAND's threshold (an LO stopped high, or resting
+at VDD/2 before it starts), both NAND outputs fall together and release both NORs at once. Both
+gates then rise together, and both switches conduct until the NOR latch resolves.
 
 PD high holds the NAND's output high whatever the LO does, so the NOR's output and both gates stay
 low and no stage toggles. The LO still drives the NAND's gate capacitance, but that charge comes
